@@ -1,0 +1,1 @@
+"""Measurements, simulation runners and trim for the halver converter."""
