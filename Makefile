@@ -1,0 +1,29 @@
+# halver build and checks
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out signoff/halver.limits.toml signoff/corners.toml,$(CONFIGS))
+
+.PHONY: all ctrl test signoff clean
+
+all: ctrl
+
+# controller: RTL to kit cells, written as SPICE by pin name
+ctrl: netlist/halver_ctrl.spice
+
+build/ctrl/halver_ctrl.json: rtl/halver_ctrl.sv rtl/synth.tcl
+	mkdir -p build/ctrl
+	OUT=$@ TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
+
+netlist/halver_ctrl.spice: build/ctrl/halver_ctrl.json halver/logic_spice.py
+	$(PYTHON) -m halver.logic_spice $< $(CELLS_SPICE) $@ --top halver_ctrl --ports "vout gnd clk en ready low fire done"
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build netlist/halver_ctrl.spice
