@@ -1,0 +1,55 @@
+import json
+
+import numpy as np
+import pytest
+
+from halver import logic_spice, post
+from test_measure import write_ascii_raw
+
+LIBRARY = """\
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB
++ VPB VPWR Q
+.ends
+"""
+
+
+def design(cells):
+    return {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]},
+                  "y": {"direction": "output", "bits": [4]}},
+        "netnames": {"a": {"bits": [2]}, "b": {"bits": [3]}, "y": {"bits": [4]}, "$x": {"bits": [5], "hide_name": 1}},
+        "cells": cells}}}
+
+
+def test_cells_connect_by_pin_name_with_supplies():
+    cells = {"u1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"Y": [5], "B": [3], "A": [2]}},
+             "u2": {"type": "sky130_fd_sc_hd__dfxtp_1", "connections": {"Q": [4], "D": [5], "CLK": [2]}}}
+    text = logic_spice.spice_text(design(cells), "top", logic_spice.cell_pins(LIBRARY), ["vout", "gnd", "a", "b", "y"])
+    lines = text.splitlines()
+    assert lines[0] == ".subckt top vout gnd a b y"
+    assert "a n5 gnd gnd vout vout y sky130_fd_sc_hd__dfxtp_1" in lines[1]
+    assert "a b gnd gnd vout vout n5 sky130_fd_sc_hd__nand2_1" in lines[2]
+
+
+def test_unknown_cell_and_open_pin_fail():
+    pins = logic_spice.cell_pins(LIBRARY)
+    with pytest.raises(logic_spice.NetlistError, match="not in the kit"):
+        logic_spice.spice_text(design({"u1": {"type": "sky130_fd_sc_hd__xor9_1", "connections": {}}}), "top", pins,
+                               ["vout", "gnd", "a", "b", "y"])
+    with pytest.raises(logic_spice.NetlistError, match="not connected"):
+        logic_spice.spice_text(design({"u1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": [2]}}}), "top",
+                               pins, ["vout", "gnd", "a", "b", "y"])
+
+
+def test_post_prints_figures(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 101)
+    write_ascii_raw(tmp_path / "bench.raw", {"time": list(time), "v(vout)": list(1.3 + 0.1 * time / 1e-6)})
+    assert post.main(["reg", "--raw", str(tmp_path / "bench.raw"), "--no-stress", "--from", "0.5u"]) == 0
+    assert "vout_avg_v = 1.375000" in capsys.readouterr().out
+
+
+def test_post_fails_on_missing_input(tmp_path, capsys):
+    assert post.main(["reg", "--raw", str(tmp_path / "none.raw"), "--no-stress"]) == 1
+    assert "no raw file" in capsys.readouterr().err
