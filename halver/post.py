@@ -117,10 +117,14 @@ def startup(plot, options, start, stop):
     return lines
 
 def idle(plot, options, start, stop):
+    """Input current averaged over whole event periods, at least three of them."""
     time = plot.time
-    stop = measure.whole_periods(start, stop, options.period)
-    return [f"iin_ua = {measure.average(time, vector(plot, options.iin), start, stop) * 1e6:.4f}",
-            f"averaged from {start * 1e6:.4f} to {stop * 1e6:.4f} us"]
+    edges = measure.event_starts(time, vector(plot, options.command), vector(plot, options.vout), start, stop)
+    if len(edges) < 4:
+        raise measure.MeasureError(f"{len(edges)} event start(s) in the window; the idle average needs three whole event periods")
+    first, last = edges[0], edges[-1]
+    return [f"iin_ua = {measure.average(time, vector(plot, options.iin), first, last) * 1e6:.4f}",
+            f"averaged over {len(edges) - 1} event periods from {first * 1e6:.4f} to {last * 1e6:.4f} us"]
 
 BENCHES = {"reg": reg, "eff": eff, "ripple": ripple, "loadstep": loadstep, "psrr": psrr, "startup": startup, "idle": idle,
            "stress": None}

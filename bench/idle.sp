@@ -1,0 +1,15 @@
+* halver input current with no load
+.include ../netlist/halver.spice
+.include harness.inc
+.include supply.inc
+VEN en_source 0 {vio}
+REN en_source en 1k
+ILOAD load 0 0
+.include steady.inc
+.tran 100p 12u
+.control
+set num_threads=1
+run
+write bench.raw
+.endc
+.end

@@ -1,0 +1,15 @@
+* halver regulation at 1 mA, trim code 8
+.include ../netlist/halver.spice
+.include harness.inc
+.include supply.inc
+VEN en_source 0 {vio}
+REN en_source en 1k
+ILOAD load 0 1m
+.include steady.inc
+.tran 100p 2u
+.control
+set num_threads=1
+run
+write bench.raw
+.endc
+.end
