@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan of the halver was read against the specification before any circuit was drawn,
+in three rounds of hand calculation. Each finding below gives the case that failed, how
+serious it is, what the plan does about it, and the run that shows the fix. The status
+column says what that run gives today.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A chain of shared bootstrap capacitors left S1a with 0.45 to 0.59 VOUT of gate drive in steady pulse
+       skipping, below threshold at ss and -40 C, so P1 moved no charge.
+     - Breaks every row at ss
+     - VOUTH is a static rail from a clocked doubler with a reservoir. CBH refreshes from VOUT, M3H and CTH
+       from VOUTH in P2. Only CTH to M1H is shared (40 and 20 times the gate charge of S1a).
+     - core_ladder bench: VB at every turn-on after 300 back-to-back and 300 isolated events, tt and
+       ss_m40c_3v0
+     - open
+   * - 2
+     - A refresh PMOS timed by its own domain's command conducts outside its phase in the CB and CT domains
+       and ties two rails with different references.
+     - Breaks rows
+     - The CB and CT domains take both phase commands (seven shifter channels).
+     - core_ladder bench, and every refresh PMOS named in stress_v
+     - open
+   * - 3
+     - Left alone, M1 and M3 follow CT by 15 to 26%, so S1b and S3a see 1.70 to 1.92 V at ff and 3.7 V, and
+       more with larger bootstrap plates.
+     - Risks the stress rows
+     - MIM balance capacitors from CT to each midpoint, sized to its ground load.
+     - stress_v with S1a, S1b, S3a, S3b named, in the ripple and loadstep benches at ff_85c_3v6
+     - open
+   * - 4
+     - A strobe at the falling edge sees only P1 of the running event and fires a second event back to back
+       half the time at ff, 3.6 V and 3 mA.
+     - Breaks ripple
+     - Strobe about 2 ns after the falling edge, more VOUT decoupling, CF sized against both ends.
+     - ripple bench at ff_85c_3v6 with the count of back-to-back events
+     - open
+   * - 5
+     - Three dead times in series and a flip-flop's clock-to-output at 1.28 V left P1 1.7 to 3.2 ns at ss.
+     - Risks loadstep
+     - One dead time per transition, make order kept, P1 = CLK and FIRE from a transparent-low latch.
+     - phasegen_block bench at ss_m40c_3v0, conduction windows of at least 4.2 ns
+     - open
+   * - 6
+     - The precharge stopped at READY with empty domains, VOUT sagged to 0.45 V at ff, and a partial event put
+       more than 1.98 V across S1a.
+     - Breaks startup and its stress
+     - The precharge stays on until the comparator first reports VOUT high. READY has hysteresis, latches
+       power up off, and no event runs below 0.95 V.
+     - startup bench at ff_85c_3v6 and ss_m40c_3v0: lowest VOUT after READY, stress_v with S1a named
+     - open
+   * - 7
+     - The planned runs came to about 490 CPU minutes.
+     - Makes the plan unverifiable in CI
+     - Benches start near steady state, the trim search is one reading and six checks, mismatch is four
+       samples.
+     - the whole sign-off in CI, with the CPU time of each bench in the README
+     - open
+   * - 8
+     - Sixteen 10 mV steps from code 8 reached -80 and +70 mV.
+     - Minor
+     - Taps at -75 to +75 mV, code 8 at +5 mV.
+     - divider bench over all 16 codes at ss and ff
+     - met at tt_27c_3v3 and ss_m40c_3v0 (schematic, signoff sim, 1.2248 to 1.3757 V); ff to run
+   * - 9
+     - The controller's slack was to be judged at 1.6 V and above, while it runs from VOUT.
+     - Risks the meaning of the slack rows
+     - The flow times ss_n40C_1v28 and ff_n40C_1v56.
+     - ctrl_flow slack rows
+     - not built
+   * - 10
+     - Gate drive, loss and peak current budgets did not close as first written.
+     - Minor
+     - Budgets restated (9 pJ a event after the third round), wires sized for the peak current, and the
+       shifter capacitors' rating quoted in the datasheet.
+     - eff bench printing efficiency; gate-drive energy per event from core_ladder
+     - open
+   * - 11
+     - "Conduction loss equals drive loss" has no balance point in pulse skipping.
+     - Minor
+     - The sweep is taken as loss per delivered charge against width, and the series time constant at every
+       corner sets the width where it asks for more.
+     - make tables (sizing/tables/switch_width.csv): loss per charge rises with width, so 300 um is set by
+       the time constant
+     - done
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - With a 3 mA load and 2.5 mA of precharge, VOUT never reaches V_READY and the controller stays in
+       reset.
+     - Breaks the main function at full load
+     - Precharge 3.5 to 7 mA at every corner.
+     - startup_block bench at 3 mA at every corner
+     - open
+   * - 13
+     - At 2.9 V in, a 36 pF event carries 22 pC against 33 pC a clock, the loop saturates and passes the tone
+       at about -10 dB.
+     - Breaks supply rejection
+     - CF 80 pF (after the third round), 1.5 nF of VOUT decoupling, the tone bench at 3 mA.
+     - psrr bench at 3 mA at every corner; ripple bench at ff_85c_3v6
+     - open
+   * - 14
+     - A decision resolving as the decision latch closes gives a runt P1 that the shifters need not agree on.
+     - Breaks the stress limit, rarely
+     - A metastability filter after the held decision feeds every channel.
+     - phasegen_block bench with FIRE moving at the closing edge, counting events that are not whole
+     - open
+   * - 15
+     - M3's division was set for a rest level above VOUT, but P2 leaves M3 at VOUT; S3a reaches 2.08 V at the
+       low capacitor corner.
+     - Breaks the stress limit
+     - M3 rests at VOUT through a keeper, with a division near 0.5.
+     - S3a and S3b from M3 = VOUT and VOUT + 0.3 V at both capacitor corners
+     - open
+   * - 16
+     - EN falling during P1 with an asynchronous reset skips P2 and leaves CT and M3 high while VOUT empties.
+     - Breaks the stress limit on disable
+     - EN is synchronised and acts only between events.
+     - EN falling in P1 and in P2 at 3.6 V and 3 mA until VOUT is empty
+     - logic done (rtl/halver_ctrl.sv has no asynchronous reset); run not made
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 17
+     - In the start-up event that first fills the M1 domain, M1 follows CT to 2 VOUT and S1a sees 2.1 V after
+       the next P2 edge.
+     - Breaks startup_stress at ff
+     - A diode clamp from VMID holds M1 at VMID less a threshold.
+     - start-up at ff, lowest V_READY, weakest precharge, 1 and 3 mA, S1a's largest voltage per event
+     - open
+   * - 18
+     - A plain cross-coupled shifter for S3b swings 0 to 2 VOUT across its devices.
+     - Breaks every stress row
+     - S3b takes a capacitive shifter (or one cascoded at VOUT); the doubler's NMOS sit in a p-well on VOUT.
+     - stress_v of every bench with the shifter and doubler devices named
+     - open
+   * - 19
+     - CT preset to VMID while the divisions assume CT = M3 = VOUT puts up to 2.08 V across S1a in the first P2.
+     - Breaks startup_stress and any re-enable
+     - CT is preset to VOUT through a slow resistor.
+     - the start-up runs, and EN low then high at ff at both capacitor corners
+     - open
+   * - 20
+     - VOUTH's reservoir to ground holds VOUTH near 2.3 V while a disabled macro's load empties VOUT.
+     - Breaks the stress limit on disable
+     - The reservoir sits between VOUTH and VOUT.
+     - EN falling in P1 and in P2 at 3 mA at all three corners
+     - open
