@@ -1,0 +1,270 @@
+* halver_startup block bench: precharge, READY, presets and stress
+.include ../netlist/halver_startup.spice
+
+.param iload=1m
+.param t_release=2u
+.param t_disable=3u
+
+* Supplies and pins
+VVIN vin_source 0 {vdd}
+RVIN vin_source vin_wire 1
+LVIN vin_wire vin 0.5n
+CVIN vin 0 200p ; core's VIN decoupling, estimate
+VEN en_source 0 pulse(0 {vio} 100n 1n 1n {t_disable-100n} 1)
+REN en_source en 1k
+
+* Controller stand-in: done latches at VOUT = 1.3 V while en is high
+BLATCH latch 0 V = (v(en) > 0.9) * (((v(vout) > 1.3) + (v(latch_held) > 0.5)) > 0.5)
+RLATCH latch latch_held 1k
+CLATCH latch_held 0 1p
+BDONE done_source 0 V = v(vout) * v(latch_held)
+RDONE done_source done 100
+
+* Converter stand-in: holds VOUT at 1.3 V once done is high, until t_release
+VHOLD hold_source 0 1.3
+SHOLD hold_source vout hold_on 0 hold_switch
+BHOLDON hold_on 0 V = v(latch_held) * (time < {t_release})
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* Power stage loads, estimates
+CCT ct 0 5p
+CCB cb 0 1p
+CM1 m1 0 2p
+CM3 m3 0 2p
+CFLY ct cb 80p ; CF
+CBAL1 ct m1 2p ; balance capacitor, division 0.5
+CBAL3 ct m3 2p
+CREADY ready 0 20f
+
+* VOUT: kit capacitor, on-macro decoupling, load
+COUT vout 0 1n
+CDEC vout 0 1.5n
+BLOAD vout 0 I = {iload} * tanh(max(v(vout), 0) / 0.05)
+
+XDUT vin vout 0 en done ct cb m1 m3 ready halver_startup
+
+.control
+set num_threads=1
+save vin vout en done ct cb m1 m3 ready i(VVIN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id] all
+tran 0.1n 6u
+
+* precharge current through the output device
+let ipre = abs(@m.xdut.xpout.msky130_fd_pr__pfet_01v8[id])
+meas tran t_0 when v(vout)=0.02 rise=1
+meas tran precharge_ma_0v0 find ipre when v(vout)=0.02 rise=1
+meas tran precharge_ma_0v6 find ipre when v(vout)=0.6 rise=1
+meas tran precharge_ma_1v0 find ipre when v(vout)=1.0 rise=1
+meas tran precharge_ma_1v3 find ipre when v(vout)=1.29 rise=1
+meas tran t_en when v(en)=0.9 rise=1
+meas tran t_1v3 when v(vout)=1.3 rise=1
+meas tran t_precharge_on when ipre=1m rise=1
+let precharge_delay_ns = (t_precharge_on - t_en) * 1e9
+let vout_1v3_us = (t_1v3 - t_en) * 1e6
+let precharge_ma_0v0 = precharge_ma_0v0 * 1e3
+let precharge_ma_0v6 = precharge_ma_0v6 * 1e3
+let precharge_ma_1v0 = precharge_ma_1v0 * 1e3
+let precharge_ma_1v3 = precharge_ma_1v3 * 1e3
+
+* READY thresholds
+let ready_half = v(ready) - 0.5 * v(vout)
+meas tran t_ready_rise when ready_half=0 rise=1
+meas tran t_ready_fall when ready_half=0 fall=last
+meas tran v_ready_rise_v find v(vout) when ready_half=0 rise=1
+meas tran v_ready_fall_v find v(vout) when ready_half=0 fall=last
+meas tran ct_at_ready find v(ct) at=t_ready_rise
+meas tran m3_at_ready find v(m3) at=t_ready_rise
+meas tran m1_at_ready find v(m1) at=t_ready_rise
+meas tran cb_at_ready find v(cb) at=t_ready_rise
+meas tran vout_at_ready find v(vout) at=t_ready_rise
+
+* regulation: en high, done high, VOUT held
+meas tran vmid_v avg v(xdut.vmid) from=1.7u to=1.95u
+meas tran clamp_v avg v(xdut.clamp) from=1.7u to=1.95u
+meas tran bias_mid_v avg v(xdut.bias_mid) from=1.7u to=1.95u
+meas tran pgate_v avg v(xdut.pgate) from=1.7u to=1.95u
+meas tran ramp_gate_v avg v(xdut.ramp_gate) from=1.7u to=1.95u
+meas tran ct_v avg v(ct) from=1.7u to=1.95u
+meas tran m1_v avg v(m1) from=1.7u to=1.95u
+meas tran m3_v avg v(m3) from=1.7u to=1.95u
+meas tran iq avg i(VVIN) from=1.7u to=1.95u
+let quiescent_ua = -iq * 1e6
+meas tran ien avg i(VEN) from=1.7u to=1.95u
+let en_current_ua = -ien * 1e6
+
+* largest voltage across two terminals of any MOS
+define mx(p, q) (p + q + abs(p - q)) / 2
+define mn(p, q) (p + q - abs(p - q)) / 2
+define spread(p, q, r, u) vecmax(mx(mx(p, q), mx(r, u)) - mn(mn(p, q), mn(r, u)))
+let stress_v = 0
+set worst = none
+let s = spread(v(xdut.clamp), v(xdut.clamp), v(m1), v(m1))
+if s > stress_v
+  let stress_v = s
+  set worst = xclamp
+end
+let s = spread(v(xdut.ref_low), v(xdut.pre), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnr
+end
+let s = spread(v(xdut.ref_mid), v(xdut.bias_mid), v(xdut.ref_low), v(xdut.ref_low))
+if s > stress_v
+  let stress_v = s
+  set worst = xnc2
+end
+let s = spread(v(xdut.pgate), v(xdut.bias_high), v(xdut.ref_mid), v(xdut.ref_mid))
+if s > stress_v
+  let stress_v = s
+  set worst = xnc1
+end
+let s = spread(v(xdut.pgate), v(xdut.bias_mid), v(xdut.ref_top), v(xdut.ref_top))
+if s > stress_v
+  let stress_v = s
+  set worst = xpr2
+end
+let s = spread(v(xdut.ref_top), v(xdut.pgate), v(vin), v(vin))
+if s > stress_v
+  let stress_v = s
+  set worst = xpr1
+end
+let s = spread(v(xdut.pre_top), v(xdut.pgate), v(vin), v(vin))
+if s > stress_v
+  let stress_v = s
+  set worst = xptop
+end
+let s = spread(v(xdut.pre_bottom), v(xdut.bias_mid), v(xdut.pre_top), v(xdut.pre_top))
+if s > stress_v
+  let stress_v = s
+  set worst = xpcas
+end
+let s = spread(v(vout), v(xdut.bias_low), v(xdut.pre_bottom), v(xdut.pre_bottom))
+if s > stress_v
+  let stress_v = s
+  set worst = xpout
+end
+let s = spread(v(xdut.pre), v(done), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xppre
+end
+let s = spread(v(xdut.pre), v(done), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnpre
+end
+let s = spread(v(xdut.ready_ref), v(xdut.above), v(xdut.ready_hyst), 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnhyst
+end
+let s = spread(v(xdut.sense), v(vout), v(xdut.tail), 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnsa
+end
+let s = spread(v(xdut.sense_ref), v(xdut.ready_ref), v(xdut.tail), 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnsb
+end
+let s = spread(v(xdut.sense_ref), v(xdut.sense_ref), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xpsb
+end
+let s = spread(v(xdut.sense), v(xdut.sense_ref), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xpsa
+end
+let s = spread(v(xdut.above), v(xdut.sense), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xpi1
+end
+let s = spread(v(xdut.above), v(xdut.sense), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xni1
+end
+let s = spread(v(xdut.below), v(xdut.above), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xpi2
+end
+let s = spread(v(xdut.below), v(xdut.above), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xni2
+end
+let s = spread(v(xdut.ramp_gate), v(xdut.above), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xprg
+end
+let s = spread(v(ct), v(xdut.vmid), v(xdut.ct_mid), v(xdut.ct_mid))
+if s > stress_v
+  let stress_v = s
+  set worst = xncta
+end
+let s = spread(v(xdut.ct_mid), v(xdut.ramp_gate), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xnctb
+end
+let s = spread(v(m3), v(xdut.ramp_gate), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xnm3
+end
+let s = spread(v(cb), v(xdut.below), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xncb
+end
+let s = spread(v(xdut.en_b), v(en), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xpen
+end
+let s = spread(v(xdut.en_b), v(en), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnen
+end
+let s = spread(v(xdut.ready_stack), v(xdut.en_b), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xprd1
+end
+let s = spread(v(ready), v(xdut.below), v(xdut.ready_stack), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xprd2
+end
+let s = spread(v(ready), v(xdut.below), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnrd1
+end
+let s = spread(v(ready), v(xdut.en_b), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnrd2
+end
+
+echo "precharge_ma_0v0 = $&precharge_ma_0v0"
+echo "precharge_ma_0v6 = $&precharge_ma_0v6"
+echo "precharge_ma_1v0 = $&precharge_ma_1v0"
+echo "precharge_ma_1v3 = $&precharge_ma_1v3"
+echo "precharge_delay_ns = $&precharge_delay_ns"
+echo "vout_1v3_us = $&vout_1v3_us"
+echo "v_ready_rise_v = $&v_ready_rise_v"
+echo "v_ready_fall_v = $&v_ready_fall_v"
+echo "vmid_v = $&vmid_v"
+echo "quiescent_ua = $&quiescent_ua"
+echo "en_current_ua = $&en_current_ua"
+echo "stress_v = $&stress_v"
+echo "stress_device = $worst"
+.endc
+.end
