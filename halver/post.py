@@ -139,6 +139,7 @@ def parser():
     make.add_argument("--vout", default="vout", help="output node (default vout)")
     make.add_argument("--command", default="xdut.s1on", help="P1 command node that marks events (default xdut.s1on)")
     make.add_argument("--no-stress", action="store_true", help="skip the terminal stress check")
+    make.add_argument("--drop-raw", action="store_true", help="delete the raw file once it is measured (it can exceed 1 GB)")
     make.add_argument("--vin", default="vin", help="input pin node (default vin)")
     make.add_argument("--iin", default="-i(vsup)", help="input current into the pin (default -i(vsup))")
     make.add_argument("--iload", default="i(vload)", help="load current out of VOUT (default i(vload))")
@@ -180,6 +181,9 @@ def main(argv=None):
             lines += BENCHES[options.bench](plot, options, start, stop)
         if deck is not None:
             lines += report_stress(plot, deck)
+        if options.drop_raw:
+            del plot
+            raw_path.unlink()
     except (measure.MeasureError, raw.RawError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"halver.post {options.bench}: {error}", file=sys.stderr)
         return 1
