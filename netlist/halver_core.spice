@@ -1,0 +1,298 @@
+* halver_core: 2:1 power stage, floating drivers, shifters, VOUTH pump and decoupling
+
+* MIM tile, eight 25 x 25 um units of cap_mim_m3_1 (1.25 pF each)
+* c1 is the met3 bottom plate; its substrate parasitic is 0.012 fF/um2 of plate.
+.subckt halver_core_mim8 top bottom sub
+XU0 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XU1 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XU2 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XU3 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XU4 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XU5 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XU6 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XU7 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+CBOTTOM bottom sub 60f ; estimate, 5000 um2 of plate
+.ends halver_core_mim8
+
+* Capacitive level shifter into the domain x..xh
+* The input side runs from vout. A coupling pair sets and resets the latch, whose
+* two nodes carry equal loads so that a jump of the domain moves them alike.
+.subckt halver_core_shifter s vout gnd x xh on onb
+
+* input drive, 0..vout
+XINN sb s gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINP sb s vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSETN set sb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSETP set sb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRESETN reset s gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRESETP reset s vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* coupling pair, 80 fF each, bottom plates on the driven side
+XCSET p set sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+XCRESET n reset sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+
+* latch
+XLATCHPN p n x x sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLATCHPP p n xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLATCHNN n p x x sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLATCHNP n p xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* outputs, one equal load on each latch node
+XONN on n x x sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONP on n xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XONBN onb p x x sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONBP onb p xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+.ends halver_core_shifter
+
+* Gate driver of one power switch, fan-out about 4 a stage
+* The last stage drives 280 um of gate (about 0.32 pF).
+.subckt halver_core_driver on gate x xh
+XD1N d1 on x x sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD1P d1 on xh xh sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XD2N gate d1 x x sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9
+.ends halver_core_driver
+
+* Gate driver of a refresh PMOS, low while the channel is set
+.subckt halver_core_refresh_gate on gate x xh
+XR0N onb on x x sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XR0P onb on xh xh sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR1N r1 onb x x sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1P r1 onb xh xh sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XR2N gate r1 x x sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XR2P gate r1 xh xh sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+.ends halver_core_refresh_gate
+
+.subckt halver_core vin vout gnd ct cb m1 m3 clk ready s1on s2on s3on s4on
+
+* Power switches
+* nfet_01v8 at L 0.15 and 1.3 V drive is about 1.15 kOhm um at tt and 1.26 at ff 85 C,
+* so 280 um gives 4.1 to 4.5 Ohm, three in series 13.5 Ohm at most, and 0.42 pC of gate
+* charge at 1.5 fC/um. Each floating switch sits in its own p-well tied to its source.
+XS1A vin g1a m1 m1 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+XS1B m1 g1b ct ct sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+XS2 vout g2 cb cb sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+XS3A ct g3a m3 m3 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+XS3B m3 g3b vout vout sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+XS4 cb g4 gnd gnd sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+
+* Flying capacitor, 80 pF in 64 units, bottom plate on cb (0.48 pF to substrate)
+XCF0 ct cb gnd halver_core_mim8
+XCF1 ct cb gnd halver_core_mim8
+XCF2 ct cb gnd halver_core_mim8
+XCF3 ct cb gnd halver_core_mim8
+XCF4 ct cb gnd halver_core_mim8
+XCF5 ct cb gnd halver_core_mim8
+XCF6 ct cb gnd halver_core_mim8
+XCF7 ct cb gnd halver_core_mim8
+
+* Midpoint balance
+* Each midpoint has about 0.65 pF to ac ground (well, wiring, shifter pair, S1a or S3b
+* junctions), so an equal MIM from ct sets a division near 0.5.
+XBALANCE_M1 m1 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XBALANCE_M3 m3 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+CBALANCE_M1 ct gnd 4f ; estimate, bottom plate
+CBALANCE_M3 ct gnd 4f ; estimate, bottom plate
+
+* Wire and well loads
+CWIRE_CT ct gnd 0.3p ; estimate
+CWIRE_CB cb gnd 0.2p ; estimate
+CWIRE_M1 m1 gnd 0.1p ; estimate
+CWIRE_M3 m3 gnd 0.1p ; estimate
+CWELL_CB cb cbh 0.3p ; estimate, p-well to deep n-well
+CWELL_M3 m3 m3h 0.3p ; estimate, p-well to deep n-well
+CWELL_CT ct cth 0.3p ; estimate, p-well to deep n-well
+CWELL_M1 m1 m1h 0.3p ; estimate, p-well to deep n-well
+CWELL_VOUT vout vouth 0.3p ; estimate, p-well to deep n-well
+CDNW_CB cbh gnd 0.2p ; estimate, 30 x 30 um tile with sidewall
+CDNW_M3 m3h gnd 0.2p ; estimate, 30 x 30 um tile with sidewall
+CDNW_CT cth gnd 0.25p ; estimate, tile with two shifters
+CDNW_M1 m1h gnd 0.2p ; estimate, 30 x 30 um tile with sidewall
+CDNW_VOUTH vouth gnd 0.3p ; estimate, S3b tile and pump switches
+
+* S4, domain gnd..vout
+XS4_SHIFT s4on vout gnd gnd vout s4_on s4_onb halver_core_shifter
+XS4_DRIVE s4_on g4 gnd vout halver_core_driver
+
+* S2, domain cb..cbh, refreshed from vout in P2
+* CBH is refreshed on the S3 command, one dead time after S4 has taken cb to ground,
+* because a refresh that opened with cb still at vout would empty CBH into vout.
+XBOOT_CB0 cbh cb gnd halver_core_mim8
+XBOOT_CB1 cbh cb gnd halver_core_mim8
+XS2_SHIFT s2on vout gnd cb cbh s2_on s2_onb halver_core_shifter
+XS2_DRIVE s2_on g2 cb cbh halver_core_driver
+XREFRESH_CB_SHIFT s3on vout gnd cb cbh cb_refresh_on cb_refresh_onb halver_core_shifter
+XREFRESH_CB_GATE cb_refresh_on cb_refresh cb cbh halver_core_refresh_gate
+XREFRESH_CB vout cb_refresh cbh cbh sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+
+* S3b, domain vout..vouth
+XS3B_SHIFT s3on vout gnd vout vouth s3b_on s3b_onb halver_core_shifter
+XS3B_DRIVE s3b_on g3b vout vouth halver_core_driver
+
+* S3a, domain m3..m3h, refreshed from vouth in P2
+XBOOT_M3_0 m3h m3 gnd halver_core_mim8
+XBOOT_M3_1 m3h m3 gnd halver_core_mim8
+XBOOT_M3_2 m3h m3 gnd halver_core_mim8
+XBOOT_M3_3 m3h m3 gnd halver_core_mim8
+XS3A_SHIFT s3on vout gnd m3 m3h s3a_on s3a_onb halver_core_shifter
+XS3A_DRIVE s3a_on g3a m3 m3h halver_core_driver
+XREFRESH_M3_GATE s3a_on m3_refresh m3 m3h halver_core_refresh_gate
+XREFRESH_M3 vouth m3_refresh m3h m3h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+
+* S1b, domain ct..cth, refreshed from vouth through m3h in P2
+* CTH also refills M1H, so it holds 20 pF.
+XBOOT_CT0 cth ct gnd halver_core_mim8
+XBOOT_CT1 cth ct gnd halver_core_mim8
+XBOOT_CT2 cth ct gnd halver_core_mim8
+XBOOT_CT3 cth ct gnd halver_core_mim8
+XS1B_SHIFT s1on vout gnd ct cth s1b_on s1b_onb halver_core_shifter
+XS1B_DRIVE s1b_on g1b ct cth halver_core_driver
+XREFRESH_CT_SHIFT s3on vout gnd ct cth ct_refresh_on ct_refresh_onb halver_core_shifter
+XREFRESH_CT_GATE ct_refresh_on ct_refresh ct cth halver_core_refresh_gate
+XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+
+* S1a, domain m1..m1h, refreshed from cth in P1 while S1b conducts
+XBOOT_M1_0 m1h m1 gnd halver_core_mim8
+XBOOT_M1_1 m1h m1 gnd halver_core_mim8
+XS1A_SHIFT s1on vout gnd m1 m1h s1a_on s1a_onb halver_core_shifter
+XS1A_DRIVE s1a_on g1a m1 m1h halver_core_driver
+XREFRESH_M1_GATE s1a_on m1_refresh m1 m1h halver_core_refresh_gate
+XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=18 ad=17.4 as=19.33 pd=125.2 ps=139.1
+
+* VOUTH doublers
+* The clocked doubler runs on clk once ready is high and fills the reservoir before the
+* first event. It is kept small because it runs on every clock. The event doubler is
+* clocked by s1on, so it costs nothing between events and carries the 3 pC that each event
+* takes from vouth. Its plates must stay complementary, since with both low both PMOS would
+* open and lift both flying nodes to vouth. Both have their NMOS in a
+* p-well tied to vout.
+
+* clock gating
+XPUMP_GATEN1 pump_clkb clk xpump_gate_stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_GATEN2 xpump_gate_stack ready gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_GATEP1 pump_clkb clk vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_GATEP2 pump_clkb ready vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_CLKN pump_clk pump_clkb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_CLKP pump_clk pump_clkb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* plate drivers, complementary with one inverter of skew
+XPUMP_CLOCK_A0N pump_clock_a0 pump_clk gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_CLOCK_A0P pump_clock_a0 pump_clk vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPUMP_CLOCK_B0N pump_clock_b0 pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_CLOCK_B0P pump_clock_b0 pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPUMP_CLOCK_A1N pump_clock_plate_a pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_CLOCK_A1P pump_clock_plate_a pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_CLOCK_B1N pump_clock_plate_b pump_clock_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* clocked doubler, 10 pF a side
+XPUMP_CLOCK_FLY_A pump_clock_a pump_clock_plate_a gnd halver_core_mim8
+XPUMP_CLOCK_FLY_B pump_clock_b pump_clock_plate_b gnd halver_core_mim8
+XPUMP_CLOCK_NA pump_clock_a pump_clock_b vout vout sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_CLOCK_NB pump_clock_b pump_clock_a vout vout sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=4 ad=3.625 as=5.438 pd=26.16 ps=39.24
+XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=4 ad=3.625 as=5.438 pd=26.16 ps=39.24
+
+* event plate drivers, plate A high while s1on
+XPUMP_EVENT_A0N pump_event_a0 s1on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_A0P pump_event_a0 s1on vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPUMP_EVENT_B0N pump_event_b0 pump_event_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_B0P pump_event_b0 pump_event_a0 vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPUMP_EVENT_A1N pump_event_a1 pump_event_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_EVENT_A1P pump_event_a1 pump_event_a0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_EVENT_A2N pump_event_a2 pump_event_a1 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XPUMP_EVENT_A2P pump_event_a2 pump_event_a1 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPUMP_EVENT_A3N pump_event_plate_a pump_event_a2 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_A3P pump_event_plate_a pump_event_a2 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
+XPUMP_EVENT_B1N pump_event_b1 pump_event_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_EVENT_B1P pump_event_b1 pump_event_b0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_EVENT_B2N pump_event_b2 pump_event_b1 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XPUMP_EVENT_B2P pump_event_b2 pump_event_b1 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPUMP_EVENT_B3N pump_event_plate_b pump_event_b2 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_B3P pump_event_plate_b pump_event_b2 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
+
+* event doubler, 40 pF a side
+XPUMP_EVENT_FLY_A0 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A1 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A2 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A3 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_B0 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_FLY_B1 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_FLY_B2 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_FLY_B3 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_NA pump_event_a pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_NB pump_event_b pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+
+* reservoir, 100 pF from vouth to vout
+XPUMP_RESERVOIR0 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR1 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR2 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR3 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR4 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR5 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR6 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR7 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR8 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR9 vouth vout gnd halver_core_mim8
+
+* VIN decoupling, 200 pF
+XDECAP_VIN0 vin gnd gnd halver_core_mim8
+XDECAP_VIN1 vin gnd gnd halver_core_mim8
+XDECAP_VIN2 vin gnd gnd halver_core_mim8
+XDECAP_VIN3 vin gnd gnd halver_core_mim8
+XDECAP_VIN4 vin gnd gnd halver_core_mim8
+XDECAP_VIN5 vin gnd gnd halver_core_mim8
+XDECAP_VIN6 vin gnd gnd halver_core_mim8
+XDECAP_VIN7 vin gnd gnd halver_core_mim8
+XDECAP_VIN8 vin gnd gnd halver_core_mim8
+XDECAP_VIN9 vin gnd gnd halver_core_mim8
+XDECAP_VIN10 vin gnd gnd halver_core_mim8
+XDECAP_VIN11 vin gnd gnd halver_core_mim8
+XDECAP_VIN12 vin gnd gnd halver_core_mim8
+XDECAP_VIN13 vin gnd gnd halver_core_mim8
+XDECAP_VIN14 vin gnd gnd halver_core_mim8
+XDECAP_VIN15 vin gnd gnd halver_core_mim8
+XDECAP_VIN16 vin gnd gnd halver_core_mim8
+XDECAP_VIN17 vin gnd gnd halver_core_mim8
+XDECAP_VIN18 vin gnd gnd halver_core_mim8
+XDECAP_VIN19 vin gnd gnd halver_core_mim8
+
+* VOUT decoupling, MOS under MIM, about 1.5 nF
+* Ten gates of 14000 um2 give about 1.2 nF, the MIM over them 0.29 nF.
+XDECAP_VOUT_MOS0 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS1 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS2 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS3 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS4 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS5 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS6 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS7 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS8 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT_MOS9 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
+XDECAP_VOUT0 vout gnd gnd halver_core_mim8
+XDECAP_VOUT1 vout gnd gnd halver_core_mim8
+XDECAP_VOUT2 vout gnd gnd halver_core_mim8
+XDECAP_VOUT3 vout gnd gnd halver_core_mim8
+XDECAP_VOUT4 vout gnd gnd halver_core_mim8
+XDECAP_VOUT5 vout gnd gnd halver_core_mim8
+XDECAP_VOUT6 vout gnd gnd halver_core_mim8
+XDECAP_VOUT7 vout gnd gnd halver_core_mim8
+XDECAP_VOUT8 vout gnd gnd halver_core_mim8
+XDECAP_VOUT9 vout gnd gnd halver_core_mim8
+XDECAP_VOUT10 vout gnd gnd halver_core_mim8
+XDECAP_VOUT11 vout gnd gnd halver_core_mim8
+XDECAP_VOUT12 vout gnd gnd halver_core_mim8
+XDECAP_VOUT13 vout gnd gnd halver_core_mim8
+XDECAP_VOUT14 vout gnd gnd halver_core_mim8
+XDECAP_VOUT15 vout gnd gnd halver_core_mim8
+XDECAP_VOUT16 vout gnd gnd halver_core_mim8
+XDECAP_VOUT17 vout gnd gnd halver_core_mim8
+XDECAP_VOUT18 vout gnd gnd halver_core_mim8
+XDECAP_VOUT19 vout gnd gnd halver_core_mim8
+XDECAP_VOUT20 vout gnd gnd halver_core_mim8
+XDECAP_VOUT21 vout gnd gnd halver_core_mim8
+XDECAP_VOUT22 vout gnd gnd halver_core_mim8
+XDECAP_VOUT23 vout gnd gnd halver_core_mim8
+.ends halver_core
