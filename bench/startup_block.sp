@@ -26,6 +26,24 @@ SHOLD hold_source vout hold_on 0 hold_switch
 BHOLDON hold_on 0 V = v(latch_held) * (time < {t_release})
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* Power stage stand-in: 20 back-to-back events from 1.3 us once done is high
+* S2 makes before S1 and S4 before S3, 0.3 ns apart; both switches of a phase break together.
+VP1 p1_clock 0 pulse(0 1 1.3u 0.1n 0.1n 4.7n 10n 20)
+VP1L p1_late 0 pulse(0 1 1.3003u 0.1n 0.1n 4.4n 10n 20)
+VP2 p2_clock 0 pulse(0 1 1.3053u 0.1n 0.1n 4.7n 10n 20)
+VP2L p2_late 0 pulse(0 1 1.3056u 0.1n 0.1n 4.4n 10n 20)
+BP1 p1 0 V = v(p1_clock) * v(latch_held)
+BP1L p1l 0 V = v(p1_late) * v(latch_held)
+BP2 p2 0 V = v(p2_clock) * v(latch_held)
+BP2L p2l 0 V = v(p2_late) * v(latch_held)
+SS1A vin m1 p1l 0 power_switch
+SS1B m1 ct p1l 0 power_switch
+SS2 cb vout p1 0 power_switch
+SS3A ct m3 p2l 0 power_switch
+SS3B m3 vout p2l 0 power_switch
+SS4 cb 0 p2 0 power_switch
+.model power_switch sw vt=0.5 vh=0.1 ron=5 roff=1e12
+
 * Power stage loads, estimates
 CCT ct 0 5p
 CCB cb 0 1p
@@ -66,7 +84,7 @@ let precharge_ma_1v0 = precharge_ma_1v0 * 1e3
 let precharge_ma_1v3 = precharge_ma_1v3 * 1e3
 
 * READY thresholds
-let ready_half = v(ready) - 0.5 * v(vout)
+let ready_half = v(ready) - 0.5 * v(vout) - 0.05
 meas tran t_ready_rise when ready_half=0 rise=1
 meas tran t_ready_fall when ready_half=0 fall=last
 meas tran v_ready_rise_v find v(vout) when ready_half=0 rise=1
@@ -80,7 +98,7 @@ meas tran vout_at_ready find v(vout) at=t_ready_rise
 * regulation: en high, done high, VOUT held
 meas tran vmid_v avg v(xdut.vmid) from=1.7u to=1.95u
 meas tran clamp_v avg v(xdut.clamp) from=1.7u to=1.95u
-meas tran bias_mid_v avg v(xdut.bias_mid) from=1.7u to=1.95u
+meas tran cascode_v avg v(xdut.cascode) from=1.7u to=1.95u
 meas tran pgate_v avg v(xdut.pgate) from=1.7u to=1.95u
 meas tran ramp_gate_v avg v(xdut.ramp_gate) from=1.7u to=1.95u
 meas tran ct_v avg v(ct) from=1.7u to=1.95u
@@ -97,7 +115,7 @@ define mn(p, q) (p + q - abs(p - q)) / 2
 define spread(p, q, r, u) vecmax(mx(mx(p, q), mx(r, u)) - mn(mn(p, q), mn(r, u)))
 let stress_v = 0
 set worst = none
-let s = spread(v(xdut.clamp), v(xdut.clamp), v(m1), v(m1))
+let s = spread(v(xdut.clamp), v(xdut.clamp), v(m1), v(xdut.clamp))
 if s > stress_v
   let stress_v = s
   set worst = xclamp
@@ -107,7 +125,12 @@ if s > stress_v
   let stress_v = s
   set worst = xnr
 end
-let s = spread(v(xdut.ref_mid), v(xdut.bias_mid), v(xdut.ref_low), v(xdut.ref_low))
+let s = spread(v(xdut.ref_low), 0, 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnleak
+end
+let s = spread(v(xdut.ref_mid), v(xdut.bias_ref), v(xdut.ref_low), v(xdut.ref_low))
 if s > stress_v
   let stress_v = s
   set worst = xnc2
@@ -117,7 +140,7 @@ if s > stress_v
   let stress_v = s
   set worst = xnc1
 end
-let s = spread(v(xdut.pgate), v(xdut.bias_mid), v(xdut.ref_top), v(xdut.ref_top))
+let s = spread(v(xdut.pgate), v(xdut.cascode), v(xdut.ref_top), v(xdut.ref_top))
 if s > stress_v
   let stress_v = s
   set worst = xpr2
@@ -132,7 +155,7 @@ if s > stress_v
   let stress_v = s
   set worst = xptop
 end
-let s = spread(v(xdut.pre_bottom), v(xdut.bias_mid), v(xdut.pre_top), v(xdut.pre_top))
+let s = spread(v(xdut.pre_bottom), v(xdut.cascode), v(xdut.pre_top), v(xdut.pre_top))
 if s > stress_v
   let stress_v = s
   set worst = xpcas
@@ -197,7 +220,32 @@ if s > stress_v
   let stress_v = s
   set worst = xni2
 end
-let s = spread(v(xdut.ramp_gate), v(xdut.above), v(en), v(en))
+let s = spread(v(xdut.ramp_on), v(xdut.ramp_done), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xpl1
+end
+let s = spread(v(xdut.ramp_on), v(xdut.ramp_done), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnl1
+end
+let s = spread(v(xdut.ramp_done), v(xdut.ramp_on), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xpl2
+end
+let s = spread(v(xdut.ramp_done), v(xdut.ramp_on), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnl2
+end
+let s = spread(v(xdut.ramp_on), v(xdut.above), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnset
+end
+let s = spread(v(xdut.ramp_gate), v(xdut.ramp_done), v(en), v(en))
 if s > stress_v
   let stress_v = s
   set worst = xprg
@@ -217,7 +265,7 @@ if s > stress_v
   let stress_v = s
   set worst = xnm3
 end
-let s = spread(v(cb), v(xdut.below), 0, 0)
+let s = spread(v(cb), v(xdut.ramp_on), 0, 0)
 if s > stress_v
   let stress_v = s
   set worst = xncb

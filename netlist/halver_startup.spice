@@ -21,35 +21,44 @@ XRPB cb gnd gnd sky130_fd_pr__res_high_po_0p35 l=1000
 XRCL vmid clamp gnd sky130_fd_pr__res_high_po_0p35 l=200
 XCC1 vin clamp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, bottom plate on vin
 XCC2 vout clamp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, 2 pC costs 0.12 V
-XCLAMP clamp clamp m1 m1 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Its p-well is tied to the clamp node, not to M1: S1 lifts M1 to VIN in every P1, and a
+* well on M1 would then forward-bias into the clamp node.
+XCLAMP clamp clamp m1 clamp sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Bias divider from VIN to ground, taps at 0.7, 0.5 and 0.1 of VIN
+* Bias divider from VIN to ground, taps at 0.7, 0.53, 0.45 and 0.2 of VIN
 XRD1 vin bias_high gnd sky130_fd_pr__res_high_po_0p35 l=900
-XRD2 bias_high bias_mid gnd sky130_fd_pr__res_high_po_0p35 l=600
-XRD3 bias_mid bias_low gnd sky130_fd_pr__res_high_po_0p35 l=1200
-XRD4 bias_low gnd gnd sky130_fd_pr__res_high_po_0p35 l=300
+XRD2 bias_high cascode gnd sky130_fd_pr__res_high_po_0p35 l=510
+XRD3 cascode bias_ref gnd sky130_fd_pr__res_high_po_0p35 l=240
+XRD4 bias_ref bias_low gnd sky130_fd_pr__res_high_po_0p35 l=750
+XRD5 bias_low gnd gnd sky130_fd_pr__res_high_po_0p35 l=600
 XCD1 vin bias_high sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 ; 1.4 pF
 XCD2 gnd bias_high sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; 0.6 pF
-XCD3 vin bias_mid sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
-XCD4 gnd bias_mid sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCD5 vin bias_low sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
-XCD6 gnd bias_low sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
+XCD3 vin cascode sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5 ; 1.86 pF
+XCD4 gnd cascode sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.14 pF
+XCD5 vin bias_ref sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF
+XCD6 gnd bias_ref sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; 0.6 pF
+XCD7 vin bias_low sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 ; 0.4 pF
+XCD8 gnd bias_low sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 ; 1.6 pF
 
-* Precharge reference
-XNR ref_low pre gnd gnd sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; 240 uA at VGS = vio
-XNC2 ref_mid bias_mid ref_low ref_low sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNC1 pgate bias_high ref_mid ref_mid sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPR2 pgate bias_mid ref_top ref_top sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR1 ref_top pgate vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Precharge mirror reference
+* The leakers hold the cascode sources below their gates while the reference is off.
+XNR ref_low pre gnd gnd sky130_fd_pr__nfet_01v8 w=1.18 l=0.5 ad=0.34 as=0.34 pd=2.94 ps=2.94 ; 250 uA at VGS = vio
+XNLEAK ref_low gnd gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNC2 ref_mid bias_ref ref_low ref_low sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNC1 pgate bias_high ref_mid ref_mid sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPR2 pgate cascode ref_top ref_top sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPR1 ref_top pgate vin vin sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRPU vin pgate gnd sky130_fd_pr__res_high_po_0p35 l=1000
 
 * Precharge stack, 20 times the reference
-XPTOP pre_top pgate vin vin sky130_fd_pr__pfet_01v8 w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58
-XPCAS pre_bottom bias_mid pre_top pre_top sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=116 as=116 pd=800.58 ps=800.58
+* The cascode gate sits at 0.53 VIN, so while off each device holds about a third of VIN - VOUT.
+XPTOP pre_top pgate vin vin sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+XPCAS pre_bottom cascode pre_top pre_top sky130_fd_pr__pfet_01v8 w=800 l=0.15 ad=232 as=232 pd=1600.58 ps=1600.58
 XPOUT vout bias_low pre_bottom pre_bottom sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 
 * Precharge enable, en and not done
-XPPRE pre done en en sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPRE pre done en en sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCPRE gnd pre sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, keeps the done edge off pre
 XNPRE pre done gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * READY reference from en, 0.602 en rising and 0.575 en falling
@@ -71,16 +80,27 @@ XCSENSE en sense sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XPI1 above sense en en sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI1 above sense gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPI2 below above en en sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNI2 below above gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI2 below above gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Ramp switches, on while en is high and READY low
+* Ramp latch, set by the first READY of each enable and cleared with en
+* The ramp switches engage once, so a later dip of VOUT under the threshold
+* never closes them onto a running power stage. The skewed pair powers up
+* with ramp_on high.
+XPL1 ramp_on ramp_done en en sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNL1 ramp_on ramp_done gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL2 ramp_done ramp_on en en sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNL2 ramp_done ramp_on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSET ramp_on above gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCRAMPDONE gnd ramp_done sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* Ramp switches
 * CT and M3 follow VOUT and CB stays at ground, so CF charges to VOUT before the first event.
-XPRG ramp_gate above en en sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRG ramp_gate ramp_done en en sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRRG ramp_gate vout gnd sky130_fd_pr__res_high_po_0p35 l=500
 XNCTA ct vmid ct_mid ct_mid sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNCTB ct_mid ramp_gate vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNM3 m3 ramp_gate vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNCB cb below gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNCB cb ramp_on gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * READY output on VOUT, low while en is low
 XPEN en_b en vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
