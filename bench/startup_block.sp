@@ -1,4 +1,4 @@
-* halver_startup block bench: precharge, READY, presets and stress
+* halver_startup block bench: precharge, READY, ramp switches, clamp and stress
 .include ../netlist/halver_startup.spice
 
 .param iload=1m
@@ -28,6 +28,7 @@ BHOLDON hold_on 0 V = v(latch_held) * (time < {t_release})
 
 * Power stage stand-in: 20 back-to-back events from 1.3 us once done is high
 * S2 makes before S1 and S4 before S3, 0.3 ns apart; both switches of a phase break together.
+* The first event runs without S1a, as when the M1 domain first fills, so the M1 clamp acts.
 VP1 p1_clock 0 pulse(0 1 1.3u 0.1n 0.1n 4.7n 10n 20)
 VP1L p1_late 0 pulse(0 1 1.3003u 0.1n 0.1n 4.4n 10n 20)
 VP2 p2_clock 0 pulse(0 1 1.3053u 0.1n 0.1n 4.7n 10n 20)
@@ -36,7 +37,8 @@ BP1 p1 0 V = v(p1_clock) * v(latch_held)
 BP1L p1l 0 V = v(p1_late) * v(latch_held)
 BP2 p2 0 V = v(p2_clock) * v(latch_held)
 BP2L p2l 0 V = v(p2_late) * v(latch_held)
-SS1A vin m1 p1l 0 power_switch
+BP1A p1a 0 V = v(p1l) * (time > 1.31u)
+SS1A vin m1 p1a 0 power_switch
 SS1B m1 ct p1l 0 power_switch
 SS2 cb vout p1 0 power_switch
 SS3A ct m3 p2l 0 power_switch
@@ -63,53 +65,50 @@ XDUT vin vout 0 en done ct cb m1 m3 ready halver_startup
 
 .control
 set num_threads=1
-save vin vout en done ct cb m1 m3 ready i(VVIN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id] all
+save all i(VVIN) i(VEN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 6u
 
-* precharge current through the output device
+* Precharge current through the output device
 let ipre = abs(@m.xdut.xpout.msky130_fd_pr__pfet_01v8[id])
-meas tran t_0 when v(vout)=0.02 rise=1
-meas tran precharge_ma_0v0 find ipre when v(vout)=0.02 rise=1
-meas tran precharge_ma_0v6 find ipre when v(vout)=0.6 rise=1
-meas tran precharge_ma_1v0 find ipre when v(vout)=1.0 rise=1
-meas tran precharge_ma_1v3 find ipre when v(vout)=1.29 rise=1
+meas tran ipre_0v0 find ipre when v(vout)=0.02 rise=1
+meas tran ipre_0v6 find ipre when v(vout)=0.6 rise=1
+meas tran ipre_1v0 find ipre when v(vout)=1.0 rise=1
+meas tran ipre_1v3 find ipre when v(vout)=1.29 rise=1
+let precharge_ma_0v0 = ipre_0v0 * 1e3
+let precharge_ma_0v6 = ipre_0v6 * 1e3
+let precharge_ma_1v0 = ipre_1v0 * 1e3
+let precharge_ma_1v3 = ipre_1v3 * 1e3
+
+* Delays from en
 meas tran t_en when v(en)=0.9 rise=1
+meas tran t_on when ipre=1m rise=1
 meas tran t_1v3 when v(vout)=1.3 rise=1
-meas tran t_precharge_on when ipre=1m rise=1
-let precharge_delay_ns = (t_precharge_on - t_en) * 1e9
+let precharge_delay_ns = (t_on - t_en) * 1e9
 let vout_1v3_us = (t_1v3 - t_en) * 1e6
-let precharge_ma_0v0 = precharge_ma_0v0 * 1e3
-let precharge_ma_0v6 = precharge_ma_0v6 * 1e3
-let precharge_ma_1v0 = precharge_ma_1v0 * 1e3
-let precharge_ma_1v3 = precharge_ma_1v3 * 1e3
 
 * READY thresholds
-let ready_half = v(ready) - 0.5 * v(vout) - 0.05
-meas tran t_ready_rise when ready_half=0 rise=1
-meas tran t_ready_fall when ready_half=0 fall=last
-meas tran v_ready_rise_v find v(vout) when ready_half=0 rise=1
-meas tran v_ready_fall_v find v(vout) when ready_half=0 fall=last
-meas tran ct_at_ready find v(ct) at=t_ready_rise
-meas tran m3_at_ready find v(m3) at=t_ready_rise
-meas tran m1_at_ready find v(m1) at=t_ready_rise
-meas tran cb_at_ready find v(cb) at=t_ready_rise
-meas tran vout_at_ready find v(vout) at=t_ready_rise
+* READY counts as high above half of VOUT; the 50 mV offset keeps the crossing away from VOUT near 0.
+let ready_margin = v(ready) - 0.5 * v(vout) - 0.05
+meas tran t_ready_rise when ready_margin=0 rise=1
+meas tran t_ready_fall when ready_margin=0 fall=last
+meas tran vout_ready_rise find v(vout) at=t_ready_rise
+meas tran vout_ready_fall find v(vout) at=t_ready_fall
+meas tran ct_ready find v(ct) at=t_ready_rise
+meas tran cb_ready find v(cb) at=t_ready_rise
 
-* regulation: en high, done high, VOUT held
-meas tran vmid_v avg v(xdut.vmid) from=1.7u to=1.95u
-meas tran clamp_v avg v(xdut.clamp) from=1.7u to=1.95u
-meas tran cascode_v avg v(xdut.cascode) from=1.7u to=1.95u
-meas tran pgate_v avg v(xdut.pgate) from=1.7u to=1.95u
-meas tran ramp_gate_v avg v(xdut.ramp_gate) from=1.7u to=1.95u
-meas tran ct_v avg v(ct) from=1.7u to=1.95u
-meas tran m1_v avg v(m1) from=1.7u to=1.95u
-meas tran m3_v avg v(m3) from=1.7u to=1.95u
+* M1 after the first P2 edge of the burst, held up by the clamp
+meas tran m1_first find v(m1) at=1.3098u
+let s1a = v(vin) - v(m1)
+meas tran s1a_worst max s1a from=1.3u to=1.5u
+
+* Regulation: en high, done high, VOUT held at 1.3 V
+meas tran vmid_reg avg v(xdut.vmid) from=1.7u to=1.95u
 meas tran iq avg i(VVIN) from=1.7u to=1.95u
-let quiescent_ua = -iq * 1e6
 meas tran ien avg i(VEN) from=1.7u to=1.95u
+let quiescent_ua = -iq * 1e6
 let en_current_ua = -ien * 1e6
 
-* largest voltage across two terminals of any MOS
+* Largest voltage across two terminals of any MOS
 define mx(p, q) (p + q + abs(p - q)) / 2
 define mn(p, q) (p + q - abs(p - q)) / 2
 define spread(p, q, r, u) vecmax(mx(mx(p, q), mx(r, u)) - mn(mn(p, q), mn(r, u)))
@@ -307,9 +306,13 @@ echo "precharge_ma_1v0 = $&precharge_ma_1v0"
 echo "precharge_ma_1v3 = $&precharge_ma_1v3"
 echo "precharge_delay_ns = $&precharge_delay_ns"
 echo "vout_1v3_us = $&vout_1v3_us"
-echo "v_ready_rise_v = $&v_ready_rise_v"
-echo "v_ready_fall_v = $&v_ready_fall_v"
-echo "vmid_v = $&vmid_v"
+echo "v_ready_rise_v = $&vout_ready_rise"
+echo "v_ready_fall_v = $&vout_ready_fall"
+echo "ct_at_ready_v = $&ct_ready"
+echo "cb_at_ready_v = $&cb_ready"
+echo "m1_first_p2_v = $&m1_first"
+echo "s1a_max_v = $&s1a_worst"
+echo "vmid_v = $&vmid_reg"
 echo "quiescent_ua = $&quiescent_ua"
 echo "en_current_ua = $&en_current_ua"
 echo "stress_v = $&stress_v"

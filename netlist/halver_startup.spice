@@ -4,13 +4,13 @@
 * VMID ladder
 * Compensated by equal MIMs, so VMID follows (VIN + VOUT)/2 at once while the
 * precharge lifts VOUT; the resistors only set its DC level.
-XRM1 vin vmid gnd sky130_fd_pr__res_high_po_0p35 l=500 ; 0.5 MOhm, 2.3 uA through the pair in regulation
+XRM1 vin vmid gnd sky130_fd_pr__res_high_po_0p35 l=500 ; 0.5 MOhm, 2 uA through the pair in regulation
 XRM2 vmid vout gnd sky130_fd_pr__res_high_po_0p35 l=500
 XCM1 vin vmid sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, bottom plate on vin
 XCM2 vout vmid sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, bottom plate on vout
 
 * Keepers
-XRK1 m1 vmid gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; 2 MOhm, its P1 current shifts VMID by under 40 mV
+XRK1 m1 vmid gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; 2 MOhm, so its P1 current moves VMID by under 40 mV
 XRK3 m3 vout gnd sky130_fd_pr__res_high_po_0p35 l=1000 ; 1 MOhm
 
 * Presets
@@ -23,22 +23,22 @@ XCC1 vin clamp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, bottom plate on vin
 XCC2 vout clamp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, 2 pC costs 0.12 V
 * Its p-well is tied to the clamp node, not to M1: S1 lifts M1 to VIN in every P1, and a
 * well on M1 would then forward-bias into the clamp node.
-XCLAMP clamp clamp m1 clamp sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCLAMP clamp clamp m1 clamp sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* Bias divider from VIN to ground, taps at 0.7, 0.53, 0.45 and 0.2 of VIN
+* Bias divider from VIN to ground, taps at 0.7, 0.53, 0.45 and 0.15 of VIN
 XRD1 vin bias_high gnd sky130_fd_pr__res_high_po_0p35 l=900
 XRD2 bias_high cascode gnd sky130_fd_pr__res_high_po_0p35 l=510
 XRD3 cascode bias_ref gnd sky130_fd_pr__res_high_po_0p35 l=240
-XRD4 bias_ref bias_low gnd sky130_fd_pr__res_high_po_0p35 l=750
-XRD5 bias_low gnd gnd sky130_fd_pr__res_high_po_0p35 l=600
+XRD4 bias_ref bias_low gnd sky130_fd_pr__res_high_po_0p35 l=900
+XRD5 bias_low gnd gnd sky130_fd_pr__res_high_po_0p35 l=450
 XCD1 vin bias_high sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 ; 1.4 pF
 XCD2 gnd bias_high sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; 0.6 pF
 XCD3 vin cascode sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5 ; 1.86 pF
 XCD4 gnd cascode sky130_fd_pr__cap_mim_m3_1 w=33 l=33 ; 2.14 pF
 XCD5 vin bias_ref sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF
 XCD6 gnd bias_ref sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 ; 0.6 pF
-XCD7 vin bias_low sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 ; 0.4 pF
-XCD8 gnd bias_low sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 ; 1.6 pF
+XCD7 vin bias_low sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
+XCD8 gnd bias_low sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2 ; 1.7 pF
 
 * Precharge mirror reference
 * The leakers hold the cascode sources below their gates while the reference is off.
@@ -58,10 +58,10 @@ XPOUT vout bias_low pre_bottom pre_bottom sky130_fd_pr__pfet_01v8 w=300 l=0.15 a
 
 * Precharge enable, en and not done
 XPPRE pre done en en sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCPRE gnd pre sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, keeps the done edge off pre
+XCPRE gnd pre sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, keeps the done edge off pre
 XNPRE pre done gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* READY reference from en, 0.602 en rising and 0.575 en falling
+* READY reference from en, 0.583 en rising and 0.556 en falling
 XRR1 en ready_ref gnd sky130_fd_pr__res_high_po_0p35 l=800
 XRR2 ready_ref ready_hyst gnd sky130_fd_pr__res_high_po_0p35 l=120
 XRR3 ready_hyst gnd gnd sky130_fd_pr__res_high_po_0p35 l=1000
