@@ -48,6 +48,9 @@ XCORE vin vout 0 ct cb m1 m3 clk ready s1on s2on s3on s4on halver_core
 .ic v(xcore.xs1b_shift.p)={vout_level} v(xcore.xs1b_shift.n)={2*vout_level}
 .ic v(xcore.xrefresh_ct_shift.p)={vout_level} v(xcore.xrefresh_ct_shift.n)={2*vout_level}
 .ic v(xcore.xs1a_shift.p)={vmid} v(xcore.xs1a_shift.n)={vmid + vout_level}
+.ic v(xcore.xpump_event_shift.p)={vout_level} v(xcore.xpump_event_shift.n)={2*vout_level}
+.ic v(xcore.pump_event_q)=0 v(xcore.pump_event_qb)={vout_level}
+.ic v(xcore.pump_seen)={vout_level} v(xcore.pump_seenb)=0
 
 .tran 50p {stop_time}
 
@@ -55,7 +58,7 @@ XCORE vin vout 0 ct cb m1 m3 clk ready s1on s2on s3on s4on halver_core
 set num_threads=1
 save vin vout ct cb m1 m3 s1on s2on s3on s4on i(vvout) i(vvin)
 save xcore.vouth xcore.cbh xcore.m3h xcore.cth xcore.m1h
-save xcore.g1a xcore.g1b xcore.g2 xcore.g3a xcore.g3b xcore.g4
+save xcore.g1a xcore.g1b xcore.g2 xcore.g3a xcore.g3b xcore.g4 xcore.pump_event_a xcore.pump_event_b xcore.pump_event_plate_a xcore.pump_event_plate_b xcore.pump_event_na_gate xcore.pump_event_nb_gate
 run
 write core_ladder.raw
 rusage totcputime

@@ -147,7 +147,33 @@ XBOOT_CT2 cth ct gnd halver_core_mim8
 XBOOT_CT3 cth ct gnd halver_core_mim8
 XS1B_SHIFT s1on vout gnd ct cth s1b_on s1b_onb halver_core_shifter
 XS1B_DRIVE s1b_on g1b ct cth halver_core_driver
-XREFRESH_CT_SHIFT s3on vout gnd ct cth ct_refresh_on ct_refresh_onb halver_core_shifter
+* CT refresh command, s3on with its rise delayed by about 1 ns
+* CT decays towards vout through the P2 loop, and until it is within a few tens of mV
+* of M3 the refresh would run backwards and empty CTH into M3H. The delay is built in
+* the vout domain, where the supply is stiff.
+XREFRESH_CT_D1N ct_refresh_d1 s3on gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D1P ct_refresh_d1 s3on vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D2N ct_refresh_d2 ct_refresh_d1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D2P ct_refresh_d2 ct_refresh_d1 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D3N ct_refresh_d3 ct_refresh_d2 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D3P ct_refresh_d3 ct_refresh_d2 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D4N ct_refresh_d4 ct_refresh_d3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D4P ct_refresh_d4 ct_refresh_d3 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D5N ct_refresh_d5 ct_refresh_d4 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D5P ct_refresh_d5 ct_refresh_d4 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D6N ct_refresh_d6 ct_refresh_d5 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D6P ct_refresh_d6 ct_refresh_d5 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D7N ct_refresh_d7 ct_refresh_d6 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D7P ct_refresh_d7 ct_refresh_d6 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D8N ct_refresh_late ct_refresh_d7 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D8P ct_refresh_late ct_refresh_d7 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_ANDN1 ct_refresh_cmdb s3on xrefresh_ct_and_stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_ANDN2 xrefresh_ct_and_stack ct_refresh_late gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_ANDP1 ct_refresh_cmdb s3on vout vout sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XREFRESH_CT_ANDP2 ct_refresh_cmdb ct_refresh_late vout vout sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XREFRESH_CT_CMDN ct_refresh_cmd ct_refresh_cmdb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_CMDP ct_refresh_cmd ct_refresh_cmdb vout vout sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XREFRESH_CT_SHIFT ct_refresh_cmd vout gnd ct cth ct_refresh_on ct_refresh_onb halver_core_shifter
 XREFRESH_CT_GATE ct_refresh_on ct_refresh ct cth halver_core_refresh_gate
 XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
 
@@ -160,72 +186,141 @@ XREFRESH_M1_GATE s1a_on m1_refresh m1 m1h halver_core_refresh_gate
 XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=18 ad=17.4 as=19.33 pd=125.2 ps=139.1
 
 * VOUTH doublers
-* The clocked doubler runs on clk once ready is high and fills the reservoir before the
-* first event. It is kept small because it runs on every clock. The event doubler is
-* clocked by s1on, so it costs nothing between events and carries the 3 pC that each event
-* takes from vouth. Its plates must stay complementary, since with both low both PMOS would
-* open and lift both flying nodes to vouth. Both have their NMOS in a
-* p-well tied to vout.
+* The clocked doubler runs on clk from ready until the first event and fills the reservoir.
+* It then stops, because its plates cross with both PMOS half on, which holds vouth about
+* 30 mV under 2 vout at no load, and it would pull the rail down between events. The event doubler carries the
+* 3 to 4 pC that each event takes from vouth and costs nothing between events. Its plates
+* follow a latch set by s1on and reset by s3on, and its NMOS are gated from the vouth
+* domain (S3b's latch and a latch of its own on s1on), so each NMOS is off before its
+* plate rises. Cross-coupled NMOS would conduct while the plates cross and lose about
+* 4% of the swing. Every doubler NMOS sits in a p-well tied to vout.
 
-* clock gating
-XPUMP_GATEN1 pump_clkb clk xpump_gate_stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_GATEN2 xpump_gate_stack ready gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clock gating, from ready until the first event
+XPUMP_READYN pump_readyb ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_READYP pump_readyb ready vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_SEEN_SETN1 pump_seen pump_readyb gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_SEEN_SETN2 pump_seen pump_seenb gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_SEEN_SETP1 pump_seen pump_readyb xpump_seen_set_stack vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_SEEN_SETP2 xpump_seen_set_stack pump_seenb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_SEEN_RESETN1 pump_seenb s1on gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_SEEN_RESETN2 pump_seenb pump_seen gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_SEEN_RESETP1 pump_seenb s1on xpump_seen_reset_stack vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_SEEN_RESETP2 xpump_seen_reset_stack pump_seen vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_GATEN1 pump_clkb clk pump_gate_stack1 gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPUMP_GATEN2 pump_gate_stack1 ready pump_gate_stack2 gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPUMP_GATEN3 pump_gate_stack2 pump_seenb gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPUMP_GATEP1 pump_clkb clk vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_GATEP2 pump_clkb ready vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_GATEP3 pump_clkb pump_seenb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_CLKN pump_clk pump_clkb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_CLKP pump_clk pump_clkb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* plate drivers, complementary with one inverter of skew
+* clocked plates, complementary with one inverter of skew
 XPUMP_CLOCK_A0N pump_clock_a0 pump_clk gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_CLOCK_A0P pump_clock_a0 pump_clk vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPUMP_CLOCK_B0N pump_clock_b0 pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_CLOCK_B0P pump_clock_b0 pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XPUMP_CLOCK_A1N pump_clock_plate_a pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPUMP_CLOCK_A1P pump_clock_plate_a pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPUMP_CLOCK_B1N pump_clock_plate_b pump_clock_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_CLOCK_A1N pump_clock_plate_a pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPUMP_CLOCK_A1P pump_clock_plate_a pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPUMP_CLOCK_B1N pump_clock_plate_b pump_clock_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* clocked doubler, 10 pF a side
-XPUMP_CLOCK_FLY_A pump_clock_a pump_clock_plate_a gnd halver_core_mim8
-XPUMP_CLOCK_FLY_B pump_clock_b pump_clock_plate_b gnd halver_core_mim8
-XPUMP_CLOCK_NA pump_clock_a pump_clock_b vout vout sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPUMP_CLOCK_NB pump_clock_b pump_clock_a vout vout sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=4 ad=3.625 as=5.438 pd=26.16 ps=39.24
-XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=4 ad=3.625 as=5.438 pd=26.16 ps=39.24
+* clocked doubler, 5 pF a side
+XPUMP_CLOCK_FLY_A0 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XPUMP_CLOCK_FLY_A1 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XPUMP_CLOCK_FLY_A2 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XPUMP_CLOCK_FLY_A3 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+CPUMP_CLOCK_PLATE_A pump_clock_plate_a gnd 30f ; estimate, bottom plate
+XPUMP_CLOCK_FLY_B0 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XPUMP_CLOCK_FLY_B1 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XPUMP_CLOCK_FLY_B2 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XPUMP_CLOCK_FLY_B3 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+CPUMP_CLOCK_PLATE_B pump_clock_plate_b gnd 30f ; estimate, bottom plate
+XPUMP_CLOCK_NA pump_clock_a pump_clock_b vout vout sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPUMP_CLOCK_NB pump_clock_b pump_clock_a vout vout sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* event plate drivers, plate A high while s1on
-XPUMP_EVENT_A0N pump_event_a0 s1on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_EVENT_A0P pump_event_a0 s1on vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XPUMP_EVENT_B0N pump_event_b0 pump_event_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_EVENT_B0P pump_event_b0 pump_event_a0 vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XPUMP_EVENT_A1N pump_event_a1 pump_event_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPUMP_EVENT_A1P pump_event_a1 pump_event_a0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPUMP_EVENT_A2N pump_event_a2 pump_event_a1 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XPUMP_EVENT_A2P pump_event_a2 pump_event_a1 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPUMP_EVENT_A3N pump_event_plate_a pump_event_a2 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XPUMP_EVENT_A3P pump_event_plate_a pump_event_a2 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
-XPUMP_EVENT_B1N pump_event_b1 pump_event_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPUMP_EVENT_B1P pump_event_b1 pump_event_b0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPUMP_EVENT_B2N pump_event_b2 pump_event_b1 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XPUMP_EVENT_B2P pump_event_b2 pump_event_b1 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPUMP_EVENT_B3N pump_event_plate_b pump_event_b2 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XPUMP_EVENT_B3P pump_event_plate_b pump_event_b2 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
+* event plate latch, set by s1on and reset by s3on
+XPUMP_EVENT_SETN1 pump_event_q s3on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_SETN2 pump_event_q pump_event_qb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_SETP1 pump_event_q s3on xpump_event_set_stack vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_SETP2 xpump_event_set_stack pump_event_qb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_RESETN1 pump_event_qb s1on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_RESETN2 pump_event_qb pump_event_q gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_RESETP1 pump_event_qb s1on xpump_event_reset_stack vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_RESETP2 xpump_event_reset_stack pump_event_q vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* event doubler, 40 pF a side
+* event plates, each rising at once and falling about 0.3 ns late, so that the rising plate
+* leads and turns the other side's PMOS off before that node comes down
+XPUMP_EVENT_AD1N pump_event_a_d1 pump_event_q gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_AD1P pump_event_a_d1 pump_event_q vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_AD2N pump_event_a_d2 pump_event_a_d1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_AD2P pump_event_a_d2 pump_event_a_d1 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_AD3N pump_event_a_d3 pump_event_a_d2 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_AD3P pump_event_a_d3 pump_event_a_d2 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_AD4N pump_event_a_late pump_event_a_d3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_AD4P pump_event_a_late pump_event_a_d3 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_A1N1 pump_event_a1 pump_event_q gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_A1N2 pump_event_a1 pump_event_a_late gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_A1P1 pump_event_a1 pump_event_q xpump_event_a1_stack vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUMP_EVENT_A1P2 xpump_event_a1_stack pump_event_a_late vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUMP_EVENT_A2N pump_event_a2 pump_event_a1 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_EVENT_A2P pump_event_a2 pump_event_a1 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_EVENT_A3N pump_event_a3 pump_event_a2 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XPUMP_EVENT_A3P pump_event_a3 pump_event_a2 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPUMP_EVENT_A4N pump_event_plate_a pump_event_a3 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_A4P pump_event_plate_a pump_event_a3 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
+XPUMP_EVENT_BD1N pump_event_b_d1 pump_event_qb gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_BD1P pump_event_b_d1 pump_event_qb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_BD2N pump_event_b_d2 pump_event_b_d1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_BD2P pump_event_b_d2 pump_event_b_d1 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_BD3N pump_event_b_d3 pump_event_b_d2 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_BD3P pump_event_b_d3 pump_event_b_d2 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_BD4N pump_event_b_late pump_event_b_d3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPUMP_EVENT_BD4P pump_event_b_late pump_event_b_d3 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUMP_EVENT_B1N1 pump_event_b1 pump_event_qb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_B1N2 pump_event_b1 pump_event_b_late gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_B1P1 pump_event_b1 pump_event_qb xpump_event_b1_stack vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUMP_EVENT_B1P2 xpump_event_b1_stack pump_event_b_late vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPUMP_EVENT_B2N pump_event_b2 pump_event_b1 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_EVENT_B2P pump_event_b2 pump_event_b1 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XPUMP_EVENT_B3N pump_event_b3 pump_event_b2 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XPUMP_EVENT_B3P pump_event_b3 pump_event_b2 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPUMP_EVENT_B4N pump_event_plate_b pump_event_b3 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_B4P pump_event_plate_b pump_event_b3 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
+
+* NMOS gates in the vouth domain, NB in P1 and NA in P2, each held off until its own
+* flying node has come down, so that it never opens against a rising plate
+XPUMP_EVENT_NB_GATEN1 pump_event_nb_gate pump_event_x_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NB_GATEN2 pump_event_nb_gate pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NB_GATEP1 pump_event_nb_gate pump_event_x_onb xpump_event_nb_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_EVENT_NB_GATEP2 xpump_event_nb_gate_stack pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_EVENT_NA_GATEN1 pump_event_na_gate s3b_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NA_GATEN2 pump_event_na_gate pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NA_GATEP1 pump_event_na_gate s3b_onb xpump_event_na_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_EVENT_NA_GATEP2 xpump_event_na_gate_stack pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_EVENT_SHIFT s1on vout gnd vout vouth pump_event_x_on pump_event_x_onb halver_core_shifter
+
+* event doubler, 60 pF a side
 XPUMP_EVENT_FLY_A0 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A1 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A2 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A3 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A4 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A5 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_B0 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B1 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B2 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B3 pump_event_b pump_event_plate_b gnd halver_core_mim8
-XPUMP_EVENT_NA pump_event_a pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XPUMP_EVENT_NB pump_event_b pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_FLY_B4 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_FLY_B5 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_NA pump_event_a pump_event_na_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XPUMP_EVENT_NB pump_event_b pump_event_nb_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
 XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
 
-* reservoir, 100 pF from vouth to vout
+* reservoir, 130 pF from vouth to vout, about 50 times the 3.4 pC an event takes
 XPUMP_RESERVOIR0 vouth vout gnd halver_core_mim8
 XPUMP_RESERVOIR1 vouth vout gnd halver_core_mim8
 XPUMP_RESERVOIR2 vouth vout gnd halver_core_mim8
@@ -236,6 +331,9 @@ XPUMP_RESERVOIR6 vouth vout gnd halver_core_mim8
 XPUMP_RESERVOIR7 vouth vout gnd halver_core_mim8
 XPUMP_RESERVOIR8 vouth vout gnd halver_core_mim8
 XPUMP_RESERVOIR9 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR10 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR11 vouth vout gnd halver_core_mim8
+XPUMP_RESERVOIR12 vouth vout gnd halver_core_mim8
 
 * VIN decoupling, 200 pF
 XDECAP_VIN0 vin gnd gnd halver_core_mim8
