@@ -65,6 +65,16 @@ XDUT vin vout 0 en done ct cb m1 m3 ready halver_startup
 
 .control
 set num_threads=1
+define mx(p, q) (p + q + abs(p - q)) / 2
+define mn(p, q) (p + q - abs(p - q)) / 2
+define spread(p, q, r, u) vecmax(mx(mx(p, q), mx(r, u)) - mn(mn(p, q), mn(r, u)))
+
+* The same run at 1 mA and at 3 mA of load
+foreach load 1 3
+if $load = 3
+  alterparam iload=3m
+  reset
+end
 save all i(VVIN) i(VEN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 6u
 
@@ -109,9 +119,6 @@ let quiescent_ua = -iq * 1e6
 let en_current_ua = -ien * 1e6
 
 * Largest voltage across two terminals of any MOS
-define mx(p, q) (p + q + abs(p - q)) / 2
-define mn(p, q) (p + q - abs(p - q)) / 2
-define spread(p, q, r, u) vecmax(mx(mx(p, q), mx(r, u)) - mn(mn(p, q), mn(r, u)))
 let stress_v = 0
 set worst = none
 let s = spread(v(xdut.clamp), v(xdut.clamp), v(m1), v(xdut.clamp))
@@ -300,22 +307,30 @@ if s > stress_v
   set worst = xnrd2
 end
 
-echo "precharge_ma_0v0 = $&precharge_ma_0v0"
-echo "precharge_ma_0v6 = $&precharge_ma_0v6"
-echo "precharge_ma_1v0 = $&precharge_ma_1v0"
-echo "precharge_ma_1v3 = $&precharge_ma_1v3"
-echo "precharge_delay_ns = $&precharge_delay_ns"
-echo "vout_1v3_us = $&vout_1v3_us"
-echo "v_ready_rise_v = $&vout_ready_rise"
-echo "v_ready_fall_v = $&vout_ready_fall"
-echo "ct_at_ready_v = $&ct_ready"
-echo "cb_at_ready_v = $&cb_ready"
-echo "m1_first_p2_v = $&m1_first"
-echo "s1a_max_v = $&s1a_worst"
-echo "vmid_v = $&vmid_reg"
-echo "quiescent_ua = $&quiescent_ua"
-echo "en_current_ua = $&en_current_ua"
-echo "stress_v = $&stress_v"
-echo "stress_device = $worst"
+if $load = 1
+  echo "precharge_ma_0v0 = $&precharge_ma_0v0"
+  echo "precharge_ma_0v6 = $&precharge_ma_0v6"
+  echo "precharge_ma_1v0 = $&precharge_ma_1v0"
+  echo "precharge_ma_1v3 = $&precharge_ma_1v3"
+  echo "precharge_delay_ns = $&precharge_delay_ns"
+  echo "vout_1v3_us = $&vout_1v3_us"
+  echo "v_ready_rise_v = $&vout_ready_rise"
+  echo "v_ready_fall_v = $&vout_ready_fall"
+  echo "ct_at_ready_v = $&ct_ready"
+  echo "cb_at_ready_v = $&cb_ready"
+  echo "m1_first_p2_v = $&m1_first"
+  echo "s1a_max_v = $&s1a_worst"
+  echo "vmid_v = $&vmid_reg"
+  echo "quiescent_ua = $&quiescent_ua"
+  echo "en_current_ua = $&en_current_ua"
+  echo "stress_v = $&stress_v"
+  echo "stress_device = $worst"
+else
+  echo "vout_1v3_3ma_us = $&vout_1v3_us"
+  echo "precharge_3ma_ma_1v0 = $&precharge_ma_1v0"
+  echo "stress_3ma_v = $&stress_v"
+  echo "stress_3ma_device = $worst"
+end
+end
 .endc
 .end

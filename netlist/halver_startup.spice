@@ -23,7 +23,7 @@ XCC1 vin clamp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, bottom plate on vin
 XCC2 vout clamp sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF, 2 pC costs 0.12 V
 * Its p-well is tied to the clamp node, not to M1: S1 lifts M1 to VIN in every P1, and a
 * well on M1 would then forward-bias into the clamp node.
-XCLAMP clamp clamp m1 clamp sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XCLAMP clamp clamp m1 clamp sky130_fd_pr__nfet_01v8 w=150 l=0.25 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * Bias divider from VIN to ground, taps at 0.7, 0.53, 0.45 and 0.15 of VIN
 XRD1 vin bias_high gnd sky130_fd_pr__res_high_po_0p35 l=900
