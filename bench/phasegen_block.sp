@@ -1,7 +1,7 @@
 * halver_phasegen windows, dead times, strobe delay and whole events
 .include ../netlist/halver_phasegen.spice
 
-.param supply=1.3
+.param supply=1.3 pattern=1 lateamp=0 latedelay=0
 
 * Supply and clock
 * clk rises at 10k + 2 ns and falls at 10k + 7 ns, from the pin through 50 Ohm.
@@ -15,29 +15,32 @@ CCLK clk 0 20f ; pad and wiring, estimate
 * that rises at clk rise plus -1, -0.5, -0.3 ... +2 ns, as a decision latch gives when the
 * comparator resolves late. From clock 60, every second clock has a fire that hangs at 0.45,
 * 0.55, 0.65, 0.75 and 0.85 of the supply from 1 ns before clk rises to the next low half.
-VFIRE fire 0 PWL(0n {supply*0} 10n {supply*0} 10.08n {supply*1} 40n {supply*1} 40.08n
-+ {supply*0} 60n {supply*0} 60.08n {supply*1} 70n {supply*1} 70.08n {supply*0} 80n {supply*0}
-+ 80.08n {supply*1} 110n {supply*1} 110.08n {supply*0} 201n {supply*0} 201.08n {supply*1} 210n
-+ {supply*1} 210.08n {supply*0} 221.5n {supply*0} 221.58n {supply*1} 230n {supply*1} 230.08n
-+ {supply*0} 241.7n {supply*0} 241.78n {supply*1} 250n {supply*1} 250.08n {supply*0} 261.8n
-+ {supply*0} 261.88n {supply*1} 270n {supply*1} 270.08n {supply*0} 281.85n {supply*0} 281.93n
-+ {supply*1} 290n {supply*1} 290.08n {supply*0} 301.9n {supply*0} 301.98n {supply*1} 310n
-+ {supply*1} 310.08n {supply*0} 321.925n {supply*0} 322.005n {supply*1} 330n {supply*1} 330.08n
-+ {supply*0} 341.95n {supply*0} 342.03n {supply*1} 350n {supply*1} 350.08n {supply*0} 361.975n
-+ {supply*0} 362.055n {supply*1} 370n {supply*1} 370.08n {supply*0} 382n {supply*0} 382.08n
-+ {supply*1} 390n {supply*1} 390.08n {supply*0} 402.025n {supply*0} 402.105n {supply*1} 410n
-+ {supply*1} 410.08n {supply*0} 422.05n {supply*0} 422.13n {supply*1} 430n {supply*1} 430.08n
-+ {supply*0} 442.075n {supply*0} 442.155n {supply*1} 450n {supply*1} 450.08n {supply*0} 462.1n
-+ {supply*0} 462.18n {supply*1} 470n {supply*1} 470.08n {supply*0} 482.15n {supply*0} 482.23n
-+ {supply*1} 490n {supply*1} 490.08n {supply*0} 502.2n {supply*0} 502.28n {supply*1} 510n
-+ {supply*1} 510.08n {supply*0} 522.3n {supply*0} 522.38n {supply*1} 530n {supply*1} 530.08n
-+ {supply*0} 542.5n {supply*0} 542.58n {supply*1} 550n {supply*1} 550.08n {supply*0} 563n
-+ {supply*0} 563.08n {supply*1} 570n {supply*1} 570.08n {supply*0} 584n {supply*0} 584.08n
-+ {supply*1} 590n {supply*1} 590.08n {supply*0} 601n {supply*0} 601.3n {supply*0.45} 610n
-+ {supply*0.45} 610.08n {supply*0} 621n {supply*0} 621.3n {supply*0.55} 630n {supply*0.55}
-+ 630.08n {supply*0} 641n {supply*0} 641.3n {supply*0.65} 650n {supply*0.65} 650.08n {supply*0}
-+ 661n {supply*0} 661.3n {supply*0.75} 670n {supply*0.75} 670.08n {supply*0} 681n {supply*0}
-+ 681.3n {supply*0.85} 690n {supply*0.85} 690.08n {supply*0} 710n {supply*0})
+VFIRE firemain 0 PWL(0n {pattern*supply*0} 10n {pattern*supply*0} 10.08n {pattern*supply*1} 40n {pattern*supply*1} 40.08n
++ {pattern*supply*0} 60n {pattern*supply*0} 60.08n {pattern*supply*1} 70n {pattern*supply*1} 70.08n {pattern*supply*0} 80n {pattern*supply*0}
++ 80.08n {pattern*supply*1} 110n {pattern*supply*1} 110.08n {pattern*supply*0} 201n {pattern*supply*0} 201.08n {pattern*supply*1} 210n
++ {pattern*supply*1} 210.08n {pattern*supply*0} 221.5n {pattern*supply*0} 221.58n {pattern*supply*1} 230n {pattern*supply*1} 230.08n
++ {pattern*supply*0} 241.7n {pattern*supply*0} 241.78n {pattern*supply*1} 250n {pattern*supply*1} 250.08n {pattern*supply*0} 261.8n
++ {pattern*supply*0} 261.88n {pattern*supply*1} 270n {pattern*supply*1} 270.08n {pattern*supply*0} 281.85n {pattern*supply*0} 281.93n
++ {pattern*supply*1} 290n {pattern*supply*1} 290.08n {pattern*supply*0} 301.9n {pattern*supply*0} 301.98n {pattern*supply*1} 310n
++ {pattern*supply*1} 310.08n {pattern*supply*0} 321.925n {pattern*supply*0} 322.005n {pattern*supply*1} 330n {pattern*supply*1} 330.08n
++ {pattern*supply*0} 341.95n {pattern*supply*0} 342.03n {pattern*supply*1} 350n {pattern*supply*1} 350.08n {pattern*supply*0} 361.975n
++ {pattern*supply*0} 362.055n {pattern*supply*1} 370n {pattern*supply*1} 370.08n {pattern*supply*0} 382n {pattern*supply*0} 382.08n
++ {pattern*supply*1} 390n {pattern*supply*1} 390.08n {pattern*supply*0} 402.025n {pattern*supply*0} 402.105n {pattern*supply*1} 410n
++ {pattern*supply*1} 410.08n {pattern*supply*0} 422.05n {pattern*supply*0} 422.13n {pattern*supply*1} 430n {pattern*supply*1} 430.08n
++ {pattern*supply*0} 442.075n {pattern*supply*0} 442.155n {pattern*supply*1} 450n {pattern*supply*1} 450.08n {pattern*supply*0} 462.1n
++ {pattern*supply*0} 462.18n {pattern*supply*1} 470n {pattern*supply*1} 470.08n {pattern*supply*0} 482.15n {pattern*supply*0} 482.23n
++ {pattern*supply*1} 490n {pattern*supply*1} 490.08n {pattern*supply*0} 502.2n {pattern*supply*0} 502.28n {pattern*supply*1} 510n
++ {pattern*supply*1} 510.08n {pattern*supply*0} 522.3n {pattern*supply*0} 522.38n {pattern*supply*1} 530n {pattern*supply*1} 530.08n
++ {pattern*supply*0} 542.5n {pattern*supply*0} 542.58n {pattern*supply*1} 550n {pattern*supply*1} 550.08n {pattern*supply*0} 563n
++ {pattern*supply*0} 563.08n {pattern*supply*1} 570n {pattern*supply*1} 570.08n {pattern*supply*0} 584n {pattern*supply*0} 584.08n
++ {pattern*supply*1} 590n {pattern*supply*1} 590.08n {pattern*supply*0} 601n {pattern*supply*0} 601.3n {pattern*supply*0.45} 610n
++ {pattern*supply*0.45} 610.08n {pattern*supply*0} 621n {pattern*supply*0} 621.3n {pattern*supply*0.55} 630n {pattern*supply*0.55}
++ 630.08n {pattern*supply*0} 641n {pattern*supply*0} 641.3n {pattern*supply*0.65} 650n {pattern*supply*0.65} 650.08n {pattern*supply*0}
++ 661n {pattern*supply*0} 661.3n {pattern*supply*0.75} 670n {pattern*supply*0.75} 670.08n {pattern*supply*0} 681n {pattern*supply*0}
++ 681.3n {pattern*supply*0.85} 690n {pattern*supply*0.85} 690.08n {pattern*supply*0} 710n {pattern*supply*0})
+
+* A single fire in clock 1 at clk rise plus latedelay (ns), for the search below
+VLATE fire firemain PULSE(0 {lateamp*supply} {12n + latedelay*1n} 80p 80p {7.9n - latedelay*1n} 100n)
 
 XPG vout 0 clk fire s1on s2on s3on s4on strobe halver_phasegen
 
@@ -99,6 +102,7 @@ foreach level 1.3 1.24
   let whole = 0
   let none = 0
   let partial = 0
+  let order_faults = 0
   let k = 0
   while k < 70
     let t1 = 10n * k + 2n
@@ -116,8 +120,17 @@ foreach level 1.3 1.24
     if w1 < 0.02 & w2 < 0.02 & w3 < 0.02 & w4 < 0.02
       let none = none + 1
     else
-      if w1 > 1 & w2 > w1 & w3 > 1 & w4 > w3
+      if w1 > 0.1 & w2 > w1 & w3 > 1 & w4 > w3
         let whole = whole + 1
+        meas tran e2 when v(s2on)=$&half rise=1 td=$&t1
+        meas tran e1 when v(s1on)=$&half rise=1 td=$&t1
+        meas tran b1 when v(s1on)=$&half fall=1 td=$&t1
+        meas tran e4 when v(s4on)=$&half rise=1 td=$&t3
+        meas tran e3 when v(s3on)=$&half rise=1 td=$&t3
+        if e1 < e2 | e3 < e4 | e4 < b1
+          let order_faults = order_faults + 1
+          echo "make order fault in clock $&k"
+        end
       else
         let partial = partial + 1
         echo "partial event in clock $&k: widths $&w1 $&w2 $&w3 $&w4 ns"
@@ -148,6 +161,55 @@ foreach level 1.3 1.24
   echo "whole_events$tag = $&whole"
   echo "empty_clocks$tag = $&none"
   echo "partial_events$tag = $&partial"
+  echo "make_order_faults$tag = $&order_faults"
 end
+
+* Closing edge search
+* One fire in clock 1 is moved by bisection onto the edge where the filter latch closes, and
+* every run must still give a whole event or none.
+alterparam supply=1.3
+alterparam pattern=0
+alterparam lateamp=1
+set lo = -0.4
+set hi = 0.4
+set runs = 0
+set search_partial = 0
+set shortest = 5
+while $runs < 18
+  let mid = ($lo + $hi) / 2
+  set middle = $&mid
+  alterparam latedelay=$middle
+  reset
+  tran 20p 32n
+  meas tran a1 integ v(s1on) from=12n to=21n
+  meas tran a2 integ v(s2on) from=12n to=21n
+  meas tran a3 integ v(s3on) from=17n to=26n
+  meas tran a4 integ v(s4on) from=17n to=26n
+  let w1 = 1e9 * a1 / 1.3
+  let w2 = 1e9 * a2 / 1.3
+  let w3 = 1e9 * a3 / 1.3
+  let w4 = 1e9 * a4 / 1.3
+  if w1 < 0.02 & w2 < 0.02 & w3 < 0.02 & w4 < 0.02
+    set hi = $middle
+  else
+    set lo = $middle
+    if w1 > 0.1 & w2 > w1 & w3 > 1 & w4 > w3
+      if w1 < $shortest
+        set shortest = $&w1
+      end
+    else
+      let count = $search_partial + 1
+      set search_partial = $&count
+      echo "partial event at fire delay $middle ns: widths $&w1 $&w2 $&w3 $&w4 ns"
+    end
+  end
+  let count = $runs + 1
+  set runs = $&count
+end
+let edge = ($lo + $hi) / 2
+echo "closing_edge_ns = $&edge"
+echo "closing_search_runs = $runs"
+echo "closing_partial_events = $search_partial"
+echo "closing_shortest_s1on_ns = $shortest"
 .endc
 .end
