@@ -56,8 +56,8 @@ XLP2 out2 out1 vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * At ss and -40 C the pfet threshold is near 0.9 V, so the cross-coupled pair only helps once
 * the winner is below 0.4 V. These always-on loads lift the losing side back to the rail and
 * cut the 1 mV decision there from 2.8 to 1.4 ns; they draw a few uA only while strobe is high.
-XLD1 out1 gnd vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLD2 out2 gnd vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLD1 out1 set vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLD2 out2 clear vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reset
 XRO1 out1 strobe vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
