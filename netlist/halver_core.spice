@@ -1,7 +1,7 @@
 * halver_core: 2:1 power stage, floating drivers, shifters, VOUTH pump and decoupling
 
 * MIM tile, eight 25 x 25 um units of cap_mim_m3_1 (1.25 pF each)
-* c1 is the met3 bottom plate; its substrate parasitic is 0.012 fF/um2 of plate.
+* c1 is the met3 bottom plate, with 0.012 fF/um2 of plate to substrate.
 .subckt halver_core_mim8 top bottom sub
 XU0 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XU1 top bottom sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -89,8 +89,8 @@ XCF7 ct cb gnd halver_core_mim8
 * Midpoint balance
 * Each midpoint has about 0.65 pF to ac ground (well, wiring, shifter pair, S1a or S3b
 * junctions), so an equal MIM from ct sets a division near 0.5.
-XBALANCE_M1 m1 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XBALANCE_M3 m3 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XBALANCE_M1 m1 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF
+XBALANCE_M3 m3 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF
 CBALANCE_M1 ct gnd 4f ; estimate, bottom plate
 CBALANCE_M3 ct gnd 4f ; estimate, bottom plate
 
@@ -117,30 +117,30 @@ XS4_DRIVE s4_on g4 gnd vout halver_core_driver
 * S2, domain cb..cbh, refreshed from vout in P2
 * CBH is refreshed on the S3 command, one dead time after S4 has taken cb to ground,
 * because a refresh that opened with cb still at vout would empty CBH into vout.
-XBOOT_CB0 cbh cb gnd halver_core_mim8
+XBOOT_CB0 cbh cb gnd halver_core_mim8 ; 20 pF: S2 drive 0.6 pC plus 0.7 pC of well and shifter lift at the P1 jump
 XBOOT_CB1 cbh cb gnd halver_core_mim8
 XS2_SHIFT s2on vout gnd cb cbh s2_on s2_onb halver_core_shifter
 XS2_DRIVE s2_on g2 cb cbh halver_core_driver
 XREFRESH_CB_SHIFT s3on vout gnd cb cbh cb_refresh_on cb_refresh_onb halver_core_shifter
 XREFRESH_CB_GATE cb_refresh_on cb_refresh cb cbh halver_core_refresh_gate
-XREFRESH_CB vout cb_refresh cbh cbh sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XREFRESH_CB vout cb_refresh cbh cbh sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 ; 100 Ohm, from a stiff rail
 
 * S3b, domain vout..vouth
 XS3B_SHIFT s3on vout gnd vout vouth s3b_on s3b_onb halver_core_shifter
 XS3B_DRIVE s3b_on g3b vout vouth halver_core_driver
 
 * S3a, domain m3..m3h, refreshed from vouth in P2
-XBOOT_M3_0 m3h m3 gnd halver_core_mim8
+XBOOT_M3_0 m3h m3 gnd halver_core_mim8 ; 40 pF: M3H passes the CT domain's 1.5 pC as well as its own 1 pC
 XBOOT_M3_1 m3h m3 gnd halver_core_mim8
 XBOOT_M3_2 m3h m3 gnd halver_core_mim8
 XBOOT_M3_3 m3h m3 gnd halver_core_mim8
 XS3A_SHIFT s3on vout gnd m3 m3h s3a_on s3a_onb halver_core_shifter
 XS3A_DRIVE s3a_on g3a m3 m3h halver_core_driver
 XREFRESH_M3_GATE s3a_on m3_refresh m3 m3h halver_core_refresh_gate
-XREFRESH_M3 vouth m3_refresh m3h m3h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+XREFRESH_M3 vouth m3_refresh m3h m3h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4 ; pfet_01v8 at 1.3 V is 5.9 kOhm um at tt, 8.1 at ss -40 C, so 25 to 34 Ohm
 
 * S1b, domain ct..cth, refreshed from vouth through m3h in P2
-* CTH also refills M1H, so it holds 20 pF.
+* CTH also refills M1H in P1, so it holds 40 pF, twice the M1H plate.
 XBOOT_CT0 cth ct gnd halver_core_mim8
 XBOOT_CT1 cth ct gnd halver_core_mim8
 XBOOT_CT2 cth ct gnd halver_core_mim8
@@ -175,25 +175,25 @@ XREFRESH_CT_CMDN ct_refresh_cmd ct_refresh_cmdb gnd gnd sky130_fd_pr__nfet_01v8 
 XREFRESH_CT_CMDP ct_refresh_cmd ct_refresh_cmdb vout vout sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XREFRESH_CT_SHIFT ct_refresh_cmd vout gnd ct cth ct_refresh_on ct_refresh_onb halver_core_shifter
 XREFRESH_CT_GATE ct_refresh_on ct_refresh ct cth halver_core_refresh_gate
-XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4 ; 25 Ohm at tt, in series with XREFRESH_M3
 
 * S1a, domain m1..m1h, refreshed from cth in P1 while S1b conducts
-XBOOT_M1_0 m1h m1 gnd halver_core_mim8
+XBOOT_M1_0 m1h m1 gnd halver_core_mim8 ; 20 pF, 30 times the 0.65 pC of S1a and its driver
 XBOOT_M1_1 m1h m1 gnd halver_core_mim8
 XS1A_SHIFT s1on vout gnd m1 m1h s1a_on s1a_onb halver_core_shifter
 XS1A_DRIVE s1a_on g1a m1 m1h halver_core_driver
 XREFRESH_M1_GATE s1a_on m1_refresh m1 m1h halver_core_refresh_gate
-XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=18 ad=17.4 as=19.33 pd=125.2 ps=139.1
+XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=18 ad=17.4 as=19.33 pd=125.2 ps=139.1 ; 50 Ohm, the whole of P1 to settle
 
 * VOUTH doublers
 * The clocked doubler runs on clk from ready until the first event and fills the reservoir.
 * It then stops, because its plates cross with both PMOS half on, which holds vouth about
-* 30 mV under 2 vout at no load, and it would pull the rail down between events. The event doubler carries the
-* 3 to 4 pC that each event takes from vouth and costs nothing between events. Its plates
-* follow a latch set by s1on and reset by s3on, and its NMOS are gated from the vouth
-* domain (S3b's latch and a latch of its own on s1on), so each NMOS is off before its
-* plate rises. Cross-coupled NMOS would conduct while the plates cross and lose about
-* 4% of the swing. Every doubler NMOS sits in a p-well tied to vout.
+* 30 mV under 2 vout at no load and would pull the rail down between events.
+* The event doubler carries the 3.4 pC that each event takes from vouth and costs nothing
+* between events. Its plates follow a latch set by s1on and reset by s3on, and its NMOS are
+* gated from the vouth domain (S3b's latch and a latch of its own on s1on), so each NMOS is
+* off before its plate rises. Cross-coupled NMOS would conduct while the plates cross and
+* lose about 4% of the swing. Every doubler NMOS sits in a p-well tied to vout.
 
 * clock gating, from ready until the first event
 XPUMP_READYN pump_readyb ready gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -317,7 +317,7 @@ XPUMP_EVENT_FLY_B4 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B5 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_NA pump_event_a pump_event_na_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XPUMP_EVENT_NB pump_event_b pump_event_nb_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4 ; 25 Ohm, 1.5 ns with 60 pF
 XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
 
 * reservoir, 130 pF from vouth to vout, about 50 times the 3.4 pC an event takes
@@ -358,7 +358,7 @@ XDECAP_VIN18 vin gnd gnd halver_core_mim8
 XDECAP_VIN19 vin gnd gnd halver_core_mim8
 
 * VOUT decoupling, MOS under MIM, about 1.5 nF
-* Ten gates of 14000 um2 give about 1.2 nF, the MIM over them 0.29 nF.
+* Ten gates of 14000 um2 give about 1.2 nF, the MIM over them 0.24 nF.
 XDECAP_VOUT_MOS0 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
 XDECAP_VOUT_MOS1 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
 XDECAP_VOUT_MOS2 gnd vout gnd gnd sky130_fd_pr__nfet_01v8 w=1750 l=8 nf=250 ad=253.7 as=255.8 pd=1822 ps=1837
