@@ -18,6 +18,17 @@ XC x gnd sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, with about 5 fF of gates and
 CBP x gnd 0.05f ; plate to substrate, estimate
 .ends halver_phasegen_slow
 
+* NOR for the second command of a phase
+* Its rise comes after the first command's tap and through two series PMOS and a short
+* resistor, which sets the make delay; its fall matches the first command's inverter.
+.subckt halver_phasegen_slow2 an bn x vout gnd rl=2
+XPA pa an vout vout sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPB nd bn pa vout sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XR nd x gnd sky130_fd_pr__res_high_po_0p35 l={rl}
+XNA x an gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB x bn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends halver_phasegen_slow2
+
 * NAND
 .subckt halver_phasegen_nand a b y vout gnd
 XPA y a vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,9 +37,21 @@ XNA y a na gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.5
 XNB na b gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends halver_phasegen_nand
 
+* Four-input NAND, for a command that also waits for the other phase to release
+.subckt halver_phasegen_nand4 a b c d y vout gnd
+XPA y a vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPB y b vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPC y c vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPD y d vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA y a na gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNB na b nb gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNC nb c nc gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XND nc d gnd gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends halver_phasegen_nand4
+
 * Output driver for a 50 fF shifter input
 .subckt halver_phasegen_drive x out vout gnd
-XI1 x d1 vout gnd halver_phasegen_inv wn=1 wp=1
+XI1 x d1 vout gnd halver_phasegen_inv wn=1 wp=2
 XI2 d1 d2 vout gnd halver_phasegen_inv wn=1 wp=3
 XI3 d2 d3 vout gnd halver_phasegen_inv wn=2 wp=6
 XI4 d3 out vout gnd halver_phasegen_inv wn=4 wp=12 ; 50 fF rises in about 0.1 ns at ss
@@ -108,20 +131,26 @@ XH3P hq held hp1 vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XH4P hp1 winp vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * P1 commands
-* s2on comes through a plain inverter, s1on through the slow one, so both break together
-* and s1on makes one dead time after s2on.
-XP1G winp fireon p1n vout gnd halver_phasegen_nand
-XS2G p1n s2x vout gnd halver_phasegen_inv wn=1 wp=6
+* Break before make and the make order are interlocked, so they hold at any supply and
+* corner: P1 waits until both P2 gates have released (r3, r4), and s1on's gate waits for
+* s2on's (r2). Both commands are one gate and four driver stages from p1n, so they break
+* together; the interlock taps have their own inverters to keep the driver loads equal.
+XP1G winp fireon r3 r4 p1n vout gnd halver_phasegen_nand4
+XS2G p1n s2x vout gnd halver_phasegen_inv wn=2 wp=8
 XS2D s2x s2on vout gnd halver_phasegen_drive
-XS1G p1n s1x vout gnd halver_phasegen_slow rl=11 ; make delay
+XS1G p1n r2 s1x vout gnd halver_phasegen_slow2 rl=2
 XS1D s1x s1on vout gnd halver_phasegen_drive
+XR1 s1x r1 vout gnd halver_phasegen_inv wn=2 wp=4
+XR2 s2x r2 vout gnd halver_phasegen_inv wn=2 wp=4
 
 * P2 commands
-XP2G winn held p2n vout gnd halver_phasegen_nand
-XS4G p2n s4x vout gnd halver_phasegen_inv wn=1 wp=6
+XP2G winn held r1 r2 p2n vout gnd halver_phasegen_nand4
+XS4G p2n s4x vout gnd halver_phasegen_inv wn=2 wp=8
 XS4D s4x s4on vout gnd halver_phasegen_drive
-XS3G p2n s3x vout gnd halver_phasegen_slow rl=11 ; make delay
+XS3G p2n r4 s3x vout gnd halver_phasegen_slow2 rl=2
 XS3D s3x s3on vout gnd halver_phasegen_drive
+XR3 s3x r3 vout gnd halver_phasegen_inv wn=2 wp=4
+XR4 s4x r4 vout gnd halver_phasegen_inv wn=2 wp=4
 
 * Strobe
 * stx is precharged while clk is high and discharges through the resistor once clk falls.
