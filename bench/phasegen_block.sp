@@ -15,29 +15,19 @@ CCLK clk 0 20f ; pad and wiring, estimate
 * that rises at clk rise plus -1, -0.5, -0.3 ... +2 ns, as a decision latch gives when the
 * comparator resolves late. From clock 60, every second clock has a fire that hangs at 0.45,
 * 0.55, 0.65, 0.75 and 0.85 of the supply from 1 ns before clk rises to the next low half.
-VFIRE firemain 0 PWL(0n {pattern*supply*0} 10n {pattern*supply*0} 10.08n {pattern*supply*1} 40n {pattern*supply*1} 40.08n
-+ {pattern*supply*0} 60n {pattern*supply*0} 60.08n {pattern*supply*1} 70n {pattern*supply*1} 70.08n {pattern*supply*0} 80n {pattern*supply*0}
-+ 80.08n {pattern*supply*1} 110n {pattern*supply*1} 110.08n {pattern*supply*0} 201n {pattern*supply*0} 201.08n {pattern*supply*1} 210n
-+ {pattern*supply*1} 210.08n {pattern*supply*0} 221.5n {pattern*supply*0} 221.58n {pattern*supply*1} 230n {pattern*supply*1} 230.08n
-+ {pattern*supply*0} 241.7n {pattern*supply*0} 241.78n {pattern*supply*1} 250n {pattern*supply*1} 250.08n {pattern*supply*0} 261.8n
-+ {pattern*supply*0} 261.88n {pattern*supply*1} 270n {pattern*supply*1} 270.08n {pattern*supply*0} 281.85n {pattern*supply*0} 281.93n
-+ {pattern*supply*1} 290n {pattern*supply*1} 290.08n {pattern*supply*0} 301.9n {pattern*supply*0} 301.98n {pattern*supply*1} 310n
-+ {pattern*supply*1} 310.08n {pattern*supply*0} 321.925n {pattern*supply*0} 322.005n {pattern*supply*1} 330n {pattern*supply*1} 330.08n
-+ {pattern*supply*0} 341.95n {pattern*supply*0} 342.03n {pattern*supply*1} 350n {pattern*supply*1} 350.08n {pattern*supply*0} 361.975n
-+ {pattern*supply*0} 362.055n {pattern*supply*1} 370n {pattern*supply*1} 370.08n {pattern*supply*0} 382n {pattern*supply*0} 382.08n
-+ {pattern*supply*1} 390n {pattern*supply*1} 390.08n {pattern*supply*0} 402.025n {pattern*supply*0} 402.105n {pattern*supply*1} 410n
-+ {pattern*supply*1} 410.08n {pattern*supply*0} 422.05n {pattern*supply*0} 422.13n {pattern*supply*1} 430n {pattern*supply*1} 430.08n
-+ {pattern*supply*0} 442.075n {pattern*supply*0} 442.155n {pattern*supply*1} 450n {pattern*supply*1} 450.08n {pattern*supply*0} 462.1n
-+ {pattern*supply*0} 462.18n {pattern*supply*1} 470n {pattern*supply*1} 470.08n {pattern*supply*0} 482.15n {pattern*supply*0} 482.23n
-+ {pattern*supply*1} 490n {pattern*supply*1} 490.08n {pattern*supply*0} 502.2n {pattern*supply*0} 502.28n {pattern*supply*1} 510n
-+ {pattern*supply*1} 510.08n {pattern*supply*0} 522.3n {pattern*supply*0} 522.38n {pattern*supply*1} 530n {pattern*supply*1} 530.08n
-+ {pattern*supply*0} 542.5n {pattern*supply*0} 542.58n {pattern*supply*1} 550n {pattern*supply*1} 550.08n {pattern*supply*0} 563n
-+ {pattern*supply*0} 563.08n {pattern*supply*1} 570n {pattern*supply*1} 570.08n {pattern*supply*0} 584n {pattern*supply*0} 584.08n
-+ {pattern*supply*1} 590n {pattern*supply*1} 590.08n {pattern*supply*0} 601n {pattern*supply*0} 601.3n {pattern*supply*0.45} 610n
-+ {pattern*supply*0.45} 610.08n {pattern*supply*0} 621n {pattern*supply*0} 621.3n {pattern*supply*0.55} 630n {pattern*supply*0.55}
-+ 630.08n {pattern*supply*0} 641n {pattern*supply*0} 641.3n {pattern*supply*0.65} 650n {pattern*supply*0.65} 650.08n {pattern*supply*0}
-+ 661n {pattern*supply*0} 661.3n {pattern*supply*0.75} 670n {pattern*supply*0.75} 670.08n {pattern*supply*0} 681n {pattern*supply*0}
-+ 681.3n {pattern*supply*0.85} 690n {pattern*supply*0.85} 690.08n {pattern*supply*0} 710n {pattern*supply*0})
+VFIRE unit 0 PWL(0n 0 10n 0 10.08n 1 40n 1 40.08n 0 60n 0 60.08n 1 70n 1 70.08n 0 80n 0 80.08n 1
++ 110n 1 110.08n 0 201n 0 201.08n 1 210n 1 210.08n 0 221.5n 0 221.58n 1 230n 1 230.08n 0 241.7n 0
++ 241.78n 1 250n 1 250.08n 0 261.8n 0 261.88n 1 270n 1 270.08n 0 281.85n 0 281.93n 1 290n 1
++ 290.08n 0 301.9n 0 301.98n 1 310n 1 310.08n 0 321.925n 0 322.005n 1 330n 1 330.08n 0 341.95n 0
++ 342.03n 1 350n 1 350.08n 0 361.975n 0 362.055n 1 370n 1 370.08n 0 382n 0 382.08n 1 390n 1
++ 390.08n 0 402.025n 0 402.105n 1 410n 1 410.08n 0 422.05n 0 422.13n 1 430n 1 430.08n 0 442.075n 0
++ 442.155n 1 450n 1 450.08n 0 462.1n 0 462.18n 1 470n 1 470.08n 0 482.15n 0 482.23n 1 490n 1
++ 490.08n 0 502.2n 0 502.28n 1 510n 1 510.08n 0 522.3n 0 522.38n 1 530n 1 530.08n 0 542.5n 0
++ 542.58n 1 550n 1 550.08n 0 563n 0 563.08n 1 570n 1 570.08n 0 584n 0 584.08n 1 590n 1 590.08n 0
++ 601n 0 601.3n 0.45 610n 0.45 610.08n 0 621n 0 621.3n 0.55 630n 0.55 630.08n 0 641n 0 641.3n 0.65
++ 650n 0.65 650.08n 0 661n 0 661.3n 0.75 670n 0.75 670.08n 0 681n 0 681.3n 0.85 690n 0.85 690.08n
++ 0 710n 0)
+EFIRE firemain 0 unit 0 {pattern*supply}
 
 * A single fire in clock 1 at clk rise plus latedelay (ns), for the search below
 VLATE fire firemain PULSE(0 {lateamp*supply} {12n + latedelay*1n} 80p 80p {7.9n - latedelay*1n} 100n)
@@ -99,6 +89,8 @@ foreach level 1.3 1.24
   let supply_idle = -1e6 * iidle
 
   * every clock: whole event, nothing, or a partial one
+  * A whole event has s2on longer than s1on, s1on at least 0.1 ns, and a P2 of at least 1 ns
+  * with s4on longer than s3on. P1 may be short when a decision resolves late.
   let whole = 0
   let none = 0
   let partial = 0
