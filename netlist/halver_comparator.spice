@@ -2,7 +2,7 @@
 .subckt halver_comparator vout gnd vfb vref strobe low
 
 * Bias
-* About 2 uA from the resistor, mirrored twice over into the preamplifier tail.
+* About 1.8 uA from 375 kOhm of resistor, mirrored twice over into the preamplifier tail.
 XRB0 vout rb1 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XRB1 rb1 rb2 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XRB2 rb2 rb3 gnd sky130_fd_pr__res_high_po_0p35 l=20
@@ -28,7 +28,8 @@ XNT ptail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * The divider reaches vfb through about 40 kOhm of tap tree, so a StrongARM pair on vfb
 * would kick it by over 100 mV at the strobe. A static pair keeps its channel charge
 * constant, and the cascodes hold its drains still while the latch kicks the loads.
-* WL = 6 um2 gives 2.0 mV per device at AVT 5 mV um, 2.9 mV across the pair.
+* WL = 6 um2 gives 2.0 mV per device at AVT 5 mV um, 2.9 mV across the pair. The 72 kOhm
+* loads drop about 0.15 V and give a gain of 2.3 to 2.9 at 1.24 V over the corners.
 XP1 pd1 vfb ptail gnd sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP2 pd2 vref ptail gnd sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XC1 pa1 vout pd1 gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,7 +46,7 @@ XRL2D rr3 pa2 gnd sky130_fd_pr__res_high_po_0p35 l=17
 * StrongARM
 * vfb below vref leaves pa1 above pa2, so out1 falls first.
 XTAIL tail strobe gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN1 mid1 pa1 tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIN1 mid1 pa1 tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 6.5 mV pair, over a gain of 2.3 to 2.9
 XIN2 mid2 pa2 tail gnd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLN1 out1 out2 mid1 gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLN2 out2 out1 mid2 gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,8 +55,9 @@ XLP2 out2 out1 vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * Loser restore
 * At ss and -40 C the pfet threshold is near 0.9 V, so the cross-coupled pair only helps once
-* the winner is below 0.4 V. These always-on loads lift the losing side back to the rail and
-* cut the 1 mV decision there from 2.8 to 1.4 ns; they draw a few uA only while strobe is high.
+* the winner is below 0.4 V. These loads lift the losing side back to the rail, which cuts a
+* 1 mV decision at 1.24 V there from 2.8 to 1.4 ns. Each one is turned off by its own side's
+* buffer once that side has won, so it draws no current after the decision.
 XLD1 out1 set vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLD2 out2 clear vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
