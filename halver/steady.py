@@ -17,8 +17,8 @@ import numpy as np
 from . import raw
 from .spice import number
 
-# Kit-internal nodes of resistor and cell models are left free
-SKIPPED = re.compile(r"#|\.x[rc]\w*\.|\.m\w*\.|^xdut\.xctrl\.")
+# Nodes inside the kit's device models are left free
+SKIPPED = re.compile(r"#")
 
 
 def initial_conditions(plot, when, prefix="xdut."):
@@ -43,7 +43,7 @@ def initial_conditions(plot, when, prefix="xdut."):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m halver.steady", description=__doc__.splitlines()[0])
     parser.add_argument("raw", type=Path)
-    parser.add_argument("time", type=number, help="an instant between events, s")
+    parser.add_argument("time", type=number, help="an instant 2 ns before a clock edge that fires no event, s")
     parser.add_argument("output", type=Path)
     parser.add_argument("--source", default="", help="the run that made the raw file, for the header")
     options = parser.parse_args(argv)
