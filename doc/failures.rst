@@ -19,6 +19,117 @@ DONE stuck high from power-up
   precharge before VOUT could supply the controller, and nothing would clear it. DONE is now
   cleared on every clock in which the controller is not armed.
 
+Power stage
+-----------
+
+Bootstrap charge lost to the wells
+  The well and shifter charge lifted with each domain jump took about 0.1 V from CBH in every P1.
+  The deep n-well estimate was raised to 0.2 pF and the bootstraps were enlarged.
+
+A clocked doubler too weak for VOUTH
+  The cross-coupled doubler behaved like a 250 to 400 Ohm source, because of the losses while its
+  plates crossed. A second doubler clocked by the events, with NMOS switched from the VOUTH domain,
+  now supplies what the events take; the clocked one only fills VOUTH between READY and the first
+  event. VOUTH still sits near 0.94 VOUT at back-to-back events.
+
+Both pump plates low at idle
+  Both flying nodes then rose to VOUTH, and the next plate swing would have put 3.9 V on them. The
+  plates are now driven complementary from a latch.
+
+Pump plates crossing in the wrong order
+  The non-overlap let VOUTH empty in -10 mA spikes. The rising plate now leads by 0.3 ns, and each
+  NMOS is held off until its own node has come down.
+
+CT refresh opening too early
+  The CT refresh opened while CT was still 0.3 to 0.7 V above M3 and emptied CTH into M3H. Its
+  command is now s3on with the rising edge delayed by about 1 ns in the VOUT domain.
+
+A delay chain inside a floating domain
+  At 0.9 V of VB it stalled and never turned the M1 refresh on. Delays now sit in the VOUT domain.
+
+S1a breaking late at low VB
+  M1 stayed near VIN into P2 and S1b saw 1.93 V. A stronger VB chain fixed the typical corner. At
+  ss and -40 C the M1 domain still fails (signoff/pending).
+
+Start-up block
+--------------
+
+A plain diode mirror with a fixed cascode gate
+  At ss the output device had 0.3 V across it against 1.1 V on the diode, and the precharge gave
+  2.3 to 2.6 mA. The reference is now cascoded by a device that shares the output cascode's gate.
+
+Mixed lengths in the precharge stack
+  A 0.25 um top device under a leakier 0.15 um cascode let the node between them fall, and the top
+  device saw 2.36 V at ff with EN low. All three devices are now 0.15 um.
+
+A floating reference cascode
+  A leaky cascode over a long reference device put 1.98 V on the reference. A grounded-gate leaker
+  was added and the cascode gate moved to 0.45 VIN.
+
+A diode-biased cascode branch
+  At ff its diodes conducted in the off state, and at turn-on the branch lagged the mirror and put
+  2.14 V on the cascode. It was dropped.
+
+The M1 clamp's well on M1
+  S1 takes M1 to VIN in every P1, which forward-biased the clamp's well into its node (2.45 V rising
+  to 2.98 V in 20 events). The well is tied to the clamp's own anode.
+
+CT preset by a resistor alone
+  CF ties CT to CB, so CT could not follow the 1 us ramp of VOUT and S1b would exceed 1.98 V.
+  Ramp switches now hold CT and M3 at VOUT and CB at ground from enable until READY.
+
+Ramp switches closing again when READY fell
+  They pulled CB 0.11 V below ground and would close onto a running power stage. They now close
+  once per enable.
+
+DONE kicking the precharge gate
+  DONE's rising edge lifted the gate node to 1.97 V. It has 0.2 pF of MIM now.
+
+Comparator and phase generator
+------------------------------
+
+A StrongARM directly on VFB
+  Its kickback moved VFB by 130 to 170 mV through the 40 kOhm tap tree and gave wrong decisions.
+  A static cascoded preamp now sits in front, and the kickback is under 1.3 mV.
+
+An SR stage with state-dependent load
+  The two latch outputs were loaded unequally, which gave an offset that depended on the last
+  decision. Equal buffer inverters now drive a NOR SR stage.
+
+Preamp memory
+  With 100 kOhm loads (1.5 ns) about 2 mV of the previous decision carried into the next. The
+  loads are 72 kOhm and the pair is wider.
+
+Weak regeneration at ss and -40 C
+  The PMOS threshold of 0.87 to 1.1 V left the latch regenerating in weak inversion, taking 2.8 ns
+  at 1.24 V. Restore loads that switch off once their side has won brought it to 1.45 ns.
+
+Mirror-biased starved inverters
+  Their delay spread 2.7 to 2.9 times between ss and ff, so the make delay fell to 0.14 ns at ff.
+  The rising edges are now timed by a res_high_po resistor into a MIM plate (spread 1.4 to 1.8).
+
+A resistor below the switch
+  It made the delay cell a current source that depended on VGS. The resistor now sits above a
+  switch in triode.
+
+Unequal P1 and P2 windows
+  A weak input PMOS made the windows differ by 0.35 ns at ss (s3on 4.15 ns). The PMOS was widened
+  and the two clock phases aligned through a pass gate.
+
+A slow strobe sense
+  A plain inverter gave a strobe 3 to 5.6 ns after the falling edge at ss. The strobe is now a
+  precharged node discharged through a resistor and sensed by a ratioed stage.
+
+A runt P1 from the FIRE filter
+  At ss the CMOS filter latch sat near 0.45 V for more than 4 ns and produced a runt on s2on
+  alone, which the closing-edge bisection found. FIRE now passes only once the latch has resolved,
+  and P2 takes the filtered output.
+
+Filter latch current and overlap at low VOUT
+  The strong latch loads drew 25 uA at ff and are now switched off once P1's window opens. At 1.1 V
+  and ss the break path was slower than the make path and P1 and P2 overlapped by 0.3 ns; each
+  phase now waits until the other's gates have released.
+
 Measurements
 ------------
 
