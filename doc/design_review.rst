@@ -53,8 +53,9 @@ First round
      - Three dead times in series and a flip-flop's clock-to-output at 1.28 V left P1 1.7 to 3.2 ns at ss.
      - Risks loadstep
      - One dead time per transition, make order kept, P1 = CLK and FIRE from a transparent-low latch.
-     - phasegen_block bench at ss_m40c_3v0, conduction windows of at least 4.2 ns
-     - open
+     - phasegen_block bench at every corner, conduction windows of at least 4.2 ns
+     - met at VOUT 1.3 V (windows 4.30 to 4.80 ns, dead times 0.20 to 0.37 ns, schematic, signoff sim);
+       at 1.24 V and ss the dead times reach 0.45 ns (open)
    * - 6
      - The precharge stopped at READY with empty domains, VOUT sagged to 0.45 V at ff, and a partial event put
        more than 1.98 V across S1a.
@@ -74,8 +75,9 @@ First round
      - Sixteen 10 mV steps from code 8 reached -80 and +70 mV.
      - Minor
      - Taps at -75 to +75 mV, code 8 at +5 mV.
-     - divider bench over all 16 codes at ss and ff
-     - met at tt_27c_3v3 and ss_m40c_3v0 (schematic, signoff sim, 1.2248 to 1.3757 V); ff to run
+     - divider bench over all 16 codes, signoff/blocks.toml rows divider_code0, 8 and 15
+     - met at all three corners (schematic, signoff run of signoff/blocks.toml: code 0 at 1.2248 to
+       1.2251 V, code 15 at 1.3745 to 1.3757 V, 10 mV steps)
    * - 9
      - The controller's slack was to be judged at 1.6 V and above, while it runs from VOUT.
      - Risks the meaning of the slack rows
@@ -116,8 +118,10 @@ Second round
        reset.
      - Breaks the main function at full load
      - Precharge 3.5 to 7 mA at every corner.
-     - startup_block bench at 3 mA at every corner
-     - open
+     - startup_block bench at 3 mA at every corner (signoff/blocks.toml rows precharge_empty,
+       precharge_full, precharge_3ma, startup_3ma); the whole converter's run is review_startup_3ma
+     - precharge 4.10 to 6.14 mA, VOUT reaches 1.3 V with 3 mA in 1.06 to 2.52 us on the block bench
+       (schematic, signoff run of signoff/blocks.toml); the whole-converter run is open
    * - 13
      - At 2.9 V in, a 36 pF event carries 22 pC against 33 pC a clock, the loop saturates and passes the tone
        at about -10 dB.
@@ -129,8 +133,10 @@ Second round
      - A decision resolving as the decision latch closes gives a runt P1 that the shifters need not agree on.
      - Breaks the stress limit, rarely
      - A metastability filter after the held decision feeds every channel.
-     - phasegen_block bench with FIRE moving at the closing edge, counting events that are not whole
-     - open
+     - phasegen_block bench with FIRE moving at the closing edge and bisected onto it, counting
+       events that are not whole
+     - 0 partial events at every corner at 1.3 and 1.24 V (schematic, signoff sim of phasegen_block);
+       the sweep of the comparator input through zero on the whole converter is open
    * - 15
      - M3's division was set for a rest level above VOUT, but P2 leaves M3 at VOUT; S3a reaches 2.08 V at the
        low capacitor corner.
