@@ -47,5 +47,10 @@ while event <= 10
   let event = event + 1
 end
 echo "s1a_first_events_v = $&s1a_worst"
+
+* READY at a fixed 0.6 V, since both READY and VOUT start near 0
+meas tran vout_lowest min v(vout) from=$&ready_time
+echo "ready_us = $&ready_time"
+echo "vout_lowest_after_ready_v = $&vout_lowest"
 .endc
 .end
