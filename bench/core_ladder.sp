@@ -2,16 +2,19 @@
 .include ../netlist/halver_core.spice
 
 * spacing 1 gives back-to-back events, 4 gives one event every four clocks
+* vin_drop 0.1 puts VIN at the trough of the 100 mV tone
 .param vout_level=1.3
+.param vin_drop=0
 .param spacing=1
-.param events=20
+.param events=40
 .param first=10n
 .param period={10n*spacing}
 .param stop_time={first + events*period}
-.param vmid={(vdd + vout_level)/2}
+.param vin_level={vdd - vin_drop}
+.param vmid={(vin_level + vout_level)/2}
 
 * supplies
-VVIN vin_source 0 {vdd}
+VVIN vin_source 0 {vin_level}
 RVIN vin_source vin_wire 1
 LVIN vin_wire vin 0.5n
 VVOUT vout_source 0 {vout_level}
@@ -465,11 +468,16 @@ set window_from = $&tw
 set window_to = $&tend
 set event_count = $&rises
 set vout_mean = $&vout_avg
+set charge_net = $&charge_pc
 alter vvin dc = 2.6
 alter vvmid dc = 1.95
 run
 meas tran q_drive integ i(vvout) from=$window_from to=$window_to
 let drive_pj = -q_drive / $event_count * $vout_mean * 1e12
 echo "drive_pj_per_event = $&drive_pj"
+
+* charge that CF hands to VOUT, before the drive takes its share
+let gross_pc = $charge_net - q_drive / $event_count * 1e12
+echo "charge_gross_per_event_pc = $&gross_pc"
 .endc
 .end

@@ -1,5 +1,9 @@
 * halver_core: 2:1 power stage, floating drivers, shifters, VOUTH pump and decoupling
 
+* PMOS are drawn with fingers near 1 um wide. At ss -40 C the narrow-width effect gives
+* them 1.3 times the current of 7 um fingers at 1.1 V of gate drive and twice at 1.0 V
+* (width sweep at ss_m40c_3v0), which keeps the floating domains working at low VB.
+
 * MIM tile, eight 25 x 25 um units of cap_mim_m3_1 (1.25 pF each)
 * c1 is the met3 bottom plate, with 0.012 fF/um2 of plate to substrate.
 .subckt halver_core_mim8 top bottom sub
@@ -21,11 +25,11 @@ CBOTTOM bottom sub 60f ; estimate, 5000 um2 of plate
 
 * input drive, 0..vout
 XINN sb s gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINP sb s vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINP sb s vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XSETN set sb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSETP set sb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSETP set sb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XRESETN reset s gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRESETP reset s vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRESETP reset s vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * coupling pair, 80 fF each, bottom plates on the driven side
 XCSET p set sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
@@ -33,34 +37,34 @@ XCRESET n reset sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 
 * latch
 XLATCHPN p n x x sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLATCHPP p n xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLATCHPP p n xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=6 ad=0.725 as=0.9667 pd=6.74 ps=8.987
 XLATCHNN n p x x sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLATCHNP n p xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLATCHNP n p xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=6 ad=0.725 as=0.9667 pd=6.74 ps=8.987
 
 * outputs, one equal load on each latch node
 XONN on n x x sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XONP on n xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XONP on n xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 XONBN onb p x x sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XONBP onb p xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XONBP onb p xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 .ends halver_core_shifter
 
 * Gate driver of one power switch, fan-out about 4 a stage
 * The last stage drives 280 um of gate (about 0.32 pF).
 .subckt halver_core_driver on gate x xh
 XD1N d1 on x x sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD1P d1 on xh xh sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XD1P d1 on xh xh sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 XD2N gate d1 x x sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9
+XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34
 .ends halver_core_driver
 
 * Gate driver of a refresh PMOS, low while the channel is set
-.subckt halver_core_refresh_gate on gate x xh
-XR0N onb on x x sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XR0P onb on xh xh sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* It takes the shifter's onb, one stage ahead of on, so that the refresh closes before the
+* switch that joins its two references opens.
+.subckt halver_core_refresh_gate onb gate x xh
 XR1N r1 onb x x sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1P r1 onb xh xh sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XR1P r1 onb xh xh sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XR2N gate r1 x x sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XR2P gate r1 xh xh sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XR2P gate r1 xh xh sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 .ends halver_core_refresh_gate
 
 .subckt halver_core vin vout gnd ct cb m1 m3 clk ready s1on s2on s3on s4on
@@ -122,32 +126,41 @@ XBOOT_CB1 cbh cb gnd halver_core_mim8
 XS2_SHIFT s2on vout gnd cb cbh s2_on s2_onb halver_core_shifter
 XS2_DRIVE s2_on g2 cb cbh halver_core_driver
 XREFRESH_CB_SHIFT s3on vout gnd cb cbh cb_refresh_on cb_refresh_onb halver_core_shifter
-XREFRESH_CB_GATE cb_refresh_on cb_refresh cb cbh halver_core_refresh_gate
-XREFRESH_CB vout cb_refresh cbh cbh sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 ; 100 Ohm, from a stiff rail
+XREFRESH_CB_GATE cb_refresh_onb cb_refresh cb cbh halver_core_refresh_gate
+XREFRESH_CB vout cb_refresh cbh cbh sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=60 ad=8.7 as=8.99 pd=77.4 ps=79.98 ; 100 Ohm, from a stiff rail
 
 * S3b, domain vout..vouth
 XS3B_SHIFT s3on vout gnd vout vouth s3b_on s3b_onb halver_core_shifter
 XS3B_DRIVE s3b_on g3b vout vouth halver_core_driver
 
 * S3a, domain m3..m3h, refreshed from vouth in P2
-XBOOT_M3_0 m3h m3 gnd halver_core_mim8 ; 40 pF: M3H passes the CT domain's 1.5 pC as well as its own 1 pC
+XBOOT_M3_0 m3h m3 gnd halver_core_mim8 ; 60 pF: M3H passes the CT domain's 2 pC as well as its own 1 pC
 XBOOT_M3_1 m3h m3 gnd halver_core_mim8
 XBOOT_M3_2 m3h m3 gnd halver_core_mim8
 XBOOT_M3_3 m3h m3 gnd halver_core_mim8
+XBOOT_M3_4 m3h m3 gnd halver_core_mim8
+XBOOT_M3_5 m3h m3 gnd halver_core_mim8
 XS3A_SHIFT s3on vout gnd m3 m3h s3a_on s3a_onb halver_core_shifter
 XS3A_DRIVE s3a_on g3a m3 m3h halver_core_driver
-XREFRESH_M3_GATE s3a_on m3_refresh m3 m3h halver_core_refresh_gate
-XREFRESH_M3 vouth m3_refresh m3h m3h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4 ; pfet_01v8 at 1.3 V is 5.9 kOhm um at tt, 8.1 at ss -40 C, so 25 to 34 Ohm
+XREFRESH_M3_GATE s3a_onb m3_refresh m3 m3h halver_core_refresh_gate
+XREFRESH_M3 vouth m3_refresh m3h m3h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; pfet_01v8 at 1.3 V is 5.9 kOhm um at tt, 8.1 at ss -40 C, so 25 to 34 Ohm
 
 * S1b, domain ct..cth, refreshed from vouth through m3h in P2
-* CTH also refills M1H in P1, so it holds 40 pF, twice the M1H plate.
+* CTH also refills M1H in P1, so it holds 80 pF, four times the M1H plate, which keeps its
+* droop in P1 near 25 mV.
 XBOOT_CT0 cth ct gnd halver_core_mim8
 XBOOT_CT1 cth ct gnd halver_core_mim8
 XBOOT_CT2 cth ct gnd halver_core_mim8
 XBOOT_CT3 cth ct gnd halver_core_mim8
+XBOOT_CT4 cth ct gnd halver_core_mim8
+XBOOT_CT5 cth ct gnd halver_core_mim8
+XBOOT_CT6 cth ct gnd halver_core_mim8
+XBOOT_CT7 cth ct gnd halver_core_mim8
 XS1B_SHIFT s1on vout gnd ct cth s1b_on s1b_onb halver_core_shifter
 XS1B_DRIVE s1b_on g1b ct cth halver_core_driver
-* CT refresh command, s3on with its rise delayed by about 1 ns
+* CT refresh command, s3on with its rise delayed by four inverters
+* The set edge must reach the latch after CT has fallen. A set that lands during the jump
+* of CT is lost (two inverters were too few at ss -40 C).
 * CT decays towards vout through the P2 loop, and until it is within a few tens of mV
 * of M3 the refresh would run backwards and empty CTH into M3H. The delay is built in
 * the vout domain, where the supply is stiff.
@@ -157,39 +170,31 @@ XREFRESH_CT_D2N ct_refresh_d2 ct_refresh_d1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.
 XREFRESH_CT_D2P ct_refresh_d2 ct_refresh_d1 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREFRESH_CT_D3N ct_refresh_d3 ct_refresh_d2 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XREFRESH_CT_D3P ct_refresh_d3 ct_refresh_d2 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFRESH_CT_D4N ct_refresh_d4 ct_refresh_d3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XREFRESH_CT_D4P ct_refresh_d4 ct_refresh_d3 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFRESH_CT_D5N ct_refresh_d5 ct_refresh_d4 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XREFRESH_CT_D5P ct_refresh_d5 ct_refresh_d4 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFRESH_CT_D6N ct_refresh_d6 ct_refresh_d5 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XREFRESH_CT_D6P ct_refresh_d6 ct_refresh_d5 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFRESH_CT_D7N ct_refresh_d7 ct_refresh_d6 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XREFRESH_CT_D7P ct_refresh_d7 ct_refresh_d6 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFRESH_CT_D8N ct_refresh_late ct_refresh_d7 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XREFRESH_CT_D8P ct_refresh_late ct_refresh_d7 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFRESH_CT_D4N ct_refresh_late ct_refresh_d3 gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XREFRESH_CT_D4P ct_refresh_late ct_refresh_d3 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREFRESH_CT_ANDN1 ct_refresh_cmdb s3on xrefresh_ct_and_stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREFRESH_CT_ANDN2 xrefresh_ct_and_stack ct_refresh_late gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFRESH_CT_ANDP1 ct_refresh_cmdb s3on vout vout sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XREFRESH_CT_ANDP2 ct_refresh_cmdb ct_refresh_late vout vout sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XREFRESH_CT_ANDP1 ct_refresh_cmdb s3on vout vout sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
+XREFRESH_CT_ANDP2 ct_refresh_cmdb ct_refresh_late vout vout sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 XREFRESH_CT_CMDN ct_refresh_cmd ct_refresh_cmdb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XREFRESH_CT_CMDP ct_refresh_cmd ct_refresh_cmdb vout vout sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XREFRESH_CT_CMDP ct_refresh_cmd ct_refresh_cmdb vout vout sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 XREFRESH_CT_SHIFT ct_refresh_cmd vout gnd ct cth ct_refresh_on ct_refresh_onb halver_core_shifter
-XREFRESH_CT_GATE ct_refresh_on ct_refresh ct cth halver_core_refresh_gate
-XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4 ; 25 Ohm at tt, in series with XREFRESH_M3
+XREFRESH_CT_GATE ct_refresh_onb ct_refresh ct cth halver_core_refresh_gate
+XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; 25 Ohm at tt, in series with XREFRESH_M3
 
 * S1a, domain m1..m1h, refreshed from cth in P1 while S1b conducts
-XBOOT_M1_0 m1h m1 gnd halver_core_mim8 ; 20 pF, 30 times the 0.65 pC of S1a and its driver
+XBOOT_M1_0 m1h m1 gnd halver_core_mim8
 XBOOT_M1_1 m1h m1 gnd halver_core_mim8
 XS1A_SHIFT s1on vout gnd m1 m1h s1a_on s1a_onb halver_core_shifter
 XS1A_DRIVE s1a_on g1a m1 m1h halver_core_driver
-XREFRESH_M1_GATE s1a_on m1_refresh m1 m1h halver_core_refresh_gate
-XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=18 ad=17.4 as=19.33 pd=125.2 ps=139.1 ; 50 Ohm, the whole of P1 to settle
+XREFRESH_M1_GATE s1a_onb m1_refresh m1 m1h halver_core_refresh_gate
+XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; 120 um left M1H 40 mV behind CTH at the end of P1 at ss -40 C
 
 * VOUTH doublers
 * The clocked doubler runs on clk from ready until the first event and fills the reservoir.
 * It then stops, because its plates cross with both PMOS half on, which holds vouth about
 * 30 mV under 2 vout at no load and would pull the rail down between events.
-* The event doubler carries the 3.4 pC that each event takes from vouth and costs nothing
+* The event doubler carries the 3.6 pC that each event takes from vouth and costs nothing
 * between events. Its plates follow a latch set by s1on and reset by s3on, and its NMOS are
 * gated from the vouth domain (S3b's latch and a latch of its own on s1on), so each NMOS is
 * off before its plate rises. Cross-coupled NMOS would conduct while the plates cross and
@@ -213,17 +218,17 @@ XPUMP_GATEP1 pump_clkb clk vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 XPUMP_GATEP2 pump_clkb ready vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_GATEP3 pump_clkb pump_seenb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_CLKN pump_clk pump_clkb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_CLKP pump_clk pump_clkb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_CLKP pump_clk pump_clkb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * clocked plates, complementary with one inverter of skew
 XPUMP_CLOCK_A0N pump_clock_a0 pump_clk gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_CLOCK_A0P pump_clock_a0 pump_clk vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPUMP_CLOCK_A0P pump_clock_a0 pump_clk vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 XPUMP_CLOCK_B0N pump_clock_b0 pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_CLOCK_B0P pump_clock_b0 pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPUMP_CLOCK_B0P pump_clock_b0 pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
 XPUMP_CLOCK_A1N pump_clock_plate_a pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPUMP_CLOCK_A1P pump_clock_plate_a pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPUMP_CLOCK_A1P pump_clock_plate_a pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 XPUMP_CLOCK_B1N pump_clock_plate_b pump_clock_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 
 * clocked doubler, 5 pF a side
 XPUMP_CLOCK_FLY_A0 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -238,18 +243,18 @@ XPUMP_CLOCK_FLY_B3 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=
 CPUMP_CLOCK_PLATE_B pump_clock_plate_b gnd 30f ; estimate, bottom plate
 XPUMP_CLOCK_NA pump_clock_a pump_clock_b vout vout sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPUMP_CLOCK_NB pump_clock_b pump_clock_a vout vout sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 
 * event plate latch, set by s1on and reset by s3on
 XPUMP_EVENT_SETN1 pump_event_q s3on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_EVENT_SETN2 pump_event_q pump_event_qb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_EVENT_SETP1 pump_event_q s3on xpump_event_set_stack vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_SETP2 xpump_event_set_stack pump_event_qb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_SETP1 pump_event_q s3on xpump_event_set_stack vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XPUMP_EVENT_SETP2 xpump_event_set_stack pump_event_qb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XPUMP_EVENT_RESETN1 pump_event_qb s1on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_EVENT_RESETN2 pump_event_qb pump_event_q gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_EVENT_RESETP1 pump_event_qb s1on xpump_event_reset_stack vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_RESETP2 xpump_event_reset_stack pump_event_q vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_RESETP1 pump_event_qb s1on xpump_event_reset_stack vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XPUMP_EVENT_RESETP2 xpump_event_reset_stack pump_event_q vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * event plates, each rising at once and falling about 0.3 ns late, so that the rising plate
 * leads and turns the other side's PMOS off before that node comes down
@@ -263,14 +268,14 @@ XPUMP_EVENT_AD4N pump_event_a_late pump_event_a_d3 gnd gnd sky130_fd_pr__nfet_01
 XPUMP_EVENT_AD4P pump_event_a_late pump_event_a_d3 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_EVENT_A1N1 pump_event_a1 pump_event_q gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUMP_EVENT_A1N2 pump_event_a1 pump_event_a_late gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_A1P1 pump_event_a1 pump_event_q xpump_event_a1_stack vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPUMP_EVENT_A1P2 xpump_event_a1_stack pump_event_a_late vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPUMP_EVENT_A2N pump_event_a2 pump_event_a1 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPUMP_EVENT_A2P pump_event_a2 pump_event_a1 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPUMP_EVENT_A3N pump_event_a3 pump_event_a2 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XPUMP_EVENT_A3P pump_event_a3 pump_event_a2 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPUMP_EVENT_A4N pump_event_plate_a pump_event_a3 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XPUMP_EVENT_A4P pump_event_plate_a pump_event_a3 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
+XPUMP_EVENT_A1P1 pump_event_a1 pump_event_q xpump_event_a1_stack vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XPUMP_EVENT_A1P2 xpump_event_a1_stack pump_event_a_late vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XPUMP_EVENT_A2N pump_event_a2 pump_event_a1 gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPUMP_EVENT_A2P pump_event_a2 pump_event_a1 vout vout sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+XPUMP_EVENT_A3N pump_event_a3 pump_event_a2 gnd gnd sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XPUMP_EVENT_A3P pump_event_a3 pump_event_a2 vout vout sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=80 ad=11.6 as=11.89 pd=103.2 ps=105.8
+XPUMP_EVENT_A4N pump_event_plate_a pump_event_a3 gnd gnd sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
+XPUMP_EVENT_A4P pump_event_plate_a pump_event_a3 vout vout sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=320 ad=46.4 as=46.69 pd=412.8 ps=415.4
 XPUMP_EVENT_BD1N pump_event_b_d1 pump_event_qb gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPUMP_EVENT_BD1P pump_event_b_d1 pump_event_qb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_EVENT_BD2N pump_event_b_d2 pump_event_b_d1 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -281,46 +286,54 @@ XPUMP_EVENT_BD4N pump_event_b_late pump_event_b_d3 gnd gnd sky130_fd_pr__nfet_01
 XPUMP_EVENT_BD4P pump_event_b_late pump_event_b_d3 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_EVENT_B1N1 pump_event_b1 pump_event_qb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUMP_EVENT_B1N2 pump_event_b1 pump_event_b_late gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_B1P1 pump_event_b1 pump_event_qb xpump_event_b1_stack vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPUMP_EVENT_B1P2 xpump_event_b1_stack pump_event_b_late vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPUMP_EVENT_B2N pump_event_b2 pump_event_b1 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPUMP_EVENT_B2P pump_event_b2 pump_event_b1 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XPUMP_EVENT_B3N pump_event_b3 pump_event_b2 gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XPUMP_EVENT_B3P pump_event_b3 pump_event_b2 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPUMP_EVENT_B4N pump_event_plate_b pump_event_b3 gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-XPUMP_EVENT_B4P pump_event_plate_b pump_event_b3 vout vout sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=24 ad=23.2 as=25.13 pd=167 ps=180.9
+XPUMP_EVENT_B1P1 pump_event_b1 pump_event_qb xpump_event_b1_stack vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XPUMP_EVENT_B1P2 xpump_event_b1_stack pump_event_b_late vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XPUMP_EVENT_B2N pump_event_b2 pump_event_b1 gnd gnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPUMP_EVENT_B2P pump_event_b2 pump_event_b1 vout vout sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+XPUMP_EVENT_B3N pump_event_b3 pump_event_b2 gnd gnd sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XPUMP_EVENT_B3P pump_event_b3 pump_event_b2 vout vout sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=80 ad=11.6 as=11.89 pd=103.2 ps=105.8
+XPUMP_EVENT_B4N pump_event_plate_b pump_event_b3 gnd gnd sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
+XPUMP_EVENT_B4P pump_event_plate_b pump_event_b3 vout vout sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=320 ad=46.4 as=46.69 pd=412.8 ps=415.4
 
 * NMOS gates in the vouth domain, NB in P1 and NA in P2, each held off until its own
 * flying node has come down, so that it never opens against a rising plate
 XPUMP_EVENT_NB_GATEN1 pump_event_nb_gate pump_event_x_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUMP_EVENT_NB_GATEN2 pump_event_nb_gate pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NB_GATEP1 pump_event_nb_gate pump_event_x_onb xpump_event_nb_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XPUMP_EVENT_NB_GATEP2 xpump_event_nb_gate_stack pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_EVENT_NB_GATEP1 pump_event_nb_gate pump_event_x_onb xpump_event_nb_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NB_GATEP2 xpump_event_nb_gate_stack pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 XPUMP_EVENT_NA_GATEN1 pump_event_na_gate s3b_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPUMP_EVENT_NA_GATEN2 pump_event_na_gate pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NA_GATEP1 pump_event_na_gate s3b_onb xpump_event_na_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XPUMP_EVENT_NA_GATEP2 xpump_event_na_gate_stack pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XPUMP_EVENT_NA_GATEP1 pump_event_na_gate s3b_onb xpump_event_na_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NA_GATEP2 xpump_event_na_gate_stack pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 XPUMP_EVENT_SHIFT s1on vout gnd vout vouth pump_event_x_on pump_event_x_onb halver_core_shifter
 
-* event doubler, 60 pF a side
+* event doubler, 100 pF a side
 XPUMP_EVENT_FLY_A0 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A1 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A2 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A3 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A4 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_A5 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A6 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A7 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A8 pump_event_a pump_event_plate_a gnd halver_core_mim8
+XPUMP_EVENT_FLY_A9 pump_event_a pump_event_plate_a gnd halver_core_mim8
 XPUMP_EVENT_FLY_B0 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B1 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B2 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B3 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B4 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B5 pump_event_b pump_event_plate_b gnd halver_core_mim8
-XPUMP_EVENT_NA pump_event_a pump_event_na_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPUMP_EVENT_NB pump_event_b pump_event_nb_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4 ; 25 Ohm, 1.5 ns with 60 pF
-XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=36 ad=34.8 as=36.73 pd=250.4 ps=264.4
+XPUMP_EVENT_FLY_B6 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_FLY_B7 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_FLY_B8 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_FLY_B9 pump_event_b pump_event_plate_b gnd halver_core_mim8
+XPUMP_EVENT_NA pump_event_a pump_event_na_gate vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_NB pump_event_b pump_event_nb_gate vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=360 ad=52.2 as=52.49 pd=464.4 ps=467 ; about 30 Ohm at ss -40 C
+XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=360 ad=52.2 as=52.49 pd=464.4 ps=467
 
-* reservoir, 130 pF from vouth to vout, about 50 times the 3.4 pC an event takes
+* reservoir, 130 pF from vouth to vout, about 36 times the 3.6 pC an event takes
 XPUMP_RESERVOIR0 vouth vout gnd halver_core_mim8
 XPUMP_RESERVOIR1 vouth vout gnd halver_core_mim8
 XPUMP_RESERVOIR2 vouth vout gnd halver_core_mim8
