@@ -211,7 +211,8 @@ def startup(time, enable, vout, final_window, ready=None):
 
     ready_time, lowest = math.nan, math.nan
     if ready is not None:
-        ready_edges = crossings(time, ready, vout / 2, rising=True)
+        # Against half the final VOUT, so that READY's millivolts while VOUT is still near zero do not count
+        ready_edges = crossings(time, ready, final / 2, rising=True)
         ready_edges = ready_edges[ready_edges >= enabled]
         if len(ready_edges) == 0:
             raise MeasureError("ready never rises after enable")

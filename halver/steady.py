@@ -18,7 +18,7 @@ from . import raw
 from .spice import number
 
 # Nodes inside the kit's device models are left free
-SKIPPED = re.compile(r"#")
+SKIPPED = re.compile(r"#\w")
 
 
 def initial_conditions(plot, when, prefix="xdut."):

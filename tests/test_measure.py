@@ -158,6 +158,18 @@ def test_startup_time_to_95_percent():
     assert result.startup_s == pytest.approx(0.3e-6 * math.log(20), rel=1e-2)
 
 
+def test_startup_ready_ignores_millivolts_before_vout_rises():
+    time = np.linspace(0, 4e-6, 40001)
+    enable = np.where(time > 0.5e-6, 1.8, 0.0)
+    vout = np.where(time > 0.5e-6, 1.3 * (1 - np.exp(-(time - 0.5e-6) / 0.3e-6)), 0.0)
+    ready = np.where(vout > 1.1, vout, 0.02 * (time > 0.5e-6))   # follows VOUT by a few mV at first
+    dip = vout - 0.2 * np.exp(-((time - 1.5e-6) / 50e-9) ** 2)
+    result = measure.startup(time, enable, dip, 200e-9, ready)
+    assert result.ready_time == pytest.approx(0.5e-6 + 0.3e-6 * math.log(1.3 / 0.2), rel=2e-2)
+    assert result.minimum_after_ready_v == pytest.approx(dip[time > result.ready_time].min(), abs=1e-9)
+    assert result.minimum_after_ready_v < 1.2
+
+
 def test_startup_that_never_starts_fails():
     time = np.linspace(0, 4e-6, 401)
     with pytest.raises(measure.MeasureError, match="never started"):
