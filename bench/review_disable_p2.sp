@@ -6,12 +6,16 @@
 * Load of 3 mA that turns resistive below 0.1 V, so it never pulls VOUT under ground
 BLOAD load 0 I = 3m * min(1, max(v(load), 0) / 0.1)
 
-* EN falls about 1.5 ns after S3's command of the first event after 50 ns. The
-* bench latch finds the event at every corner, where a fixed time would not.
-BSEEN seen 0 V = ((time > 50n) * (v(xdut.s3on) > 0.65) + (v(seen_held) > 0.5)) > 0.5
+* EN falls about 1.5 ns after S3's command rises, in the first event that starts
+* after 50 ns. The bench latches find the event at every corner, where a fixed time
+* would not.
+BARMED armed 0 V = ((time > 50n) * (v(xdut.s3on) < 0.3) + (v(armed_held) > 0.5)) > 0.5
+RARMED armed armed_held 1k
+CARMED armed_held 0 0.1p
+BSEEN seen 0 V = ((v(armed_held) > 0.5) * (v(xdut.s3on) > 0.65) + (v(seen_held) > 0.5)) > 0.5
 RSEEN seen seen_held 1k
 CSEEN seen_held 0 1p
-.ic v(seen)=0 v(seen_held)=0
+.ic v(armed)=0 v(armed_held)=0 v(seen)=0 v(seen_held)=0
 BEN en_source 0 V = {vio} * 0.5 * (1 - tanh(40 * (v(seen_held) - 0.75)))
 REN en_source en 1k
 

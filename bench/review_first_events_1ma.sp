@@ -7,7 +7,7 @@ VEN en_source 0 pwl(0 0 50n 0 50.1n {vio})
 REN en_source en 1k
 RLOAD load 0 1.3k
 
-.tran 100p 5u
+.tran 100p 3u
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ REN en_source en 1k
 * The sink turns on as VOUT passes 0.5 V, as a load with its own power-on reset would.
 BLOAD load 0 I = 3m * min(1, max(0, (v(load) - 0.45) / 0.1))
 
-.tran 100p 5u
+.tran 100p 3u
 
 .control
 set num_threads=1
