@@ -5,9 +5,9 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out signoff/halver.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all ctrl tables test signoff clean
+.PHONY: all ctrl steady tables test signoff clean
 
-all: ctrl
+all: ctrl steady
 
 # controller: RTL to kit cells, written as SPICE by pin name
 ctrl: netlist/halver_ctrl.spice
@@ -18,6 +18,10 @@ build/ctrl/halver_ctrl.json: rtl/halver_ctrl.sv rtl/synth.tcl
 
 netlist/halver_ctrl.spice: build/ctrl/halver_ctrl.json halver/logic_spice.py
 	$(PYTHON) -m halver.logic_spice $< $(CELLS_SPICE) $@ --top halver_ctrl --ports "vout gnd clk en ready low fire done"
+
+# bench starting state, from a warm-up run at typical (committed, generated)
+steady: ctrl
+	$(PYTHON) -m halver.steady --warm-up bench/steady.inc
 
 # device tables and the switch-width sweep (committed, generated)
 tables:

@@ -2,20 +2,28 @@
 
 Writes an .ic card for every node of the macro at one instant between events, so that
 the benches start where the converter settles and reach their windows within a
-microsecond.
+microsecond. With --warm-up it first runs bench/warmup.sp at typical and picks the
+instant itself: 2 ns before a clock edge, with no event in that clock or the one before.
 
     python3 -m halver.steady RAW TIME OUTPUT
+    python3 -m halver.steady --warm-up OUTPUT
 """
 
 import argparse
+import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import measure, raw, spice
 from .spice import number
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_START_S, CLOCK_PERIOD_S = 2e-9, 10e-9
+TYPICAL = {"process": "tt", "temp": 27, "vdd": 3.3, "vio": 1.8, "vref": 0.9}
 
 # Nodes inside the kit's device models are left free
 SKIPPED = re.compile(r"#\w")
@@ -40,20 +48,73 @@ def initial_conditions(plot, when, prefix="xdut."):
     return lines
 
 
+def quiet_instant(plot, settle=0.8e-6):
+    """2 ns before the latest clock edge whose clock, and the one before, fire no event."""
+    time = plot.time
+    vout = plot.column("vout")
+    events = measure.event_starts(time, plot.column("xdut.s1on"), vout)
+    if len(events) < 2:
+        raise raw.RawError(f"the warm-up fired {len(events)} events; the converter is not regulating")
+    edges = CLOCK_START_S + CLOCK_PERIOD_S * np.arange(int((time[-1] - CLOCK_START_S) / CLOCK_PERIOD_S) + 1)
+    for edge in edges[::-1]:
+        if edge - 2e-9 < settle:
+            break
+        if not np.any((events > edge - CLOCK_PERIOD_S) & (events < edge + CLOCK_PERIOD_S)):
+            return float(edge - 2e-9)
+    raise raw.RawError("no clock without events after the settling time")
+
+
+def warm_up(folder):
+    """Run the warm-up deck at typical in plain ngspice with the kit's combined models."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+    kit = pdk / "libs.tech/combined/sky130.lib.spice"
+    cells = pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    for needed in (kit, cells):
+        if not needed.exists():
+            raise spice.SpiceError(f"no {needed}")
+    blocks = sorted((ROOT / "netlist").glob("halver_*.spice"))
+    if not any(block.name == "halver_ctrl.spice" for block in blocks):
+        raise spice.SpiceError("netlist/halver_ctrl.spice is not built; run make ctrl")
+    deck = (ROOT / "bench" / "warmup.sp").read_text()
+    deck = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {(ROOT / 'bench' / match[1]).resolve()}", deck)
+    title, _, rest = deck.partition("\n")
+    lines = [title, f".lib {kit} {TYPICAL['process']}", f".temp {TYPICAL['temp']}",
+             *(f".param {name}={TYPICAL[name]}" for name in ("vdd", "vio", "vref")),
+             f".include {cells}", *(f".include {block}" for block in blocks), rest]
+    path = Path(folder, "warmup.sp")
+    path.write_text("\n".join(lines))
+    spice.ngspice(path, folder, minutes=60)
+    return raw.read(Path(folder, "warmup.raw"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m halver.steady", description=__doc__.splitlines()[0])
-    parser.add_argument("raw", type=Path)
-    parser.add_argument("time", type=number, help="an instant 2 ns before a clock edge that fires no event, s")
-    parser.add_argument("output", type=Path)
+    parser.add_argument("inputs", nargs="+", help="RAW TIME OUTPUT, or OUTPUT with --warm-up")
+    parser.add_argument("--warm-up", action="store_true", help="run bench/warmup.sp at typical and pick the instant")
     parser.add_argument("--source", default="", help="the run that made the raw file, for the header")
     options = parser.parse_args(argv)
     try:
-        lines = initial_conditions(raw.read(options.raw), options.time)
-    except (raw.RawError, ValueError, OSError) as error:
+        if options.warm_up:
+            if len(options.inputs) != 1:
+                raise ValueError("--warm-up takes only the output file")
+            options.output = Path(options.inputs[0])
+            with tempfile.TemporaryDirectory() as folder:
+                plot = warm_up(folder)
+                options.time = quiet_instant(plot)
+                lines = initial_conditions(plot, options.time)
+                del plot
+            options.source = "bench/warmup.sp at tt, 27 C, 3.3 V (schematic, plain ngspice)"
+        else:
+            if len(options.inputs) != 3:
+                raise ValueError("give RAW TIME OUTPUT")
+            options.raw, options.output = Path(options.inputs[0]), Path(options.inputs[2])
+            options.time = number(options.inputs[1])
+            lines = initial_conditions(raw.read(options.raw), options.time)
+    except (raw.RawError, measure.MeasureError, spice.SpiceError, ValueError, OSError) as error:
         print(f"halver.steady: {error}", file=sys.stderr)
         return 1
     header = [f"* Initial state near steady regulation, generated by halver/steady.py; do not edit",
-              f"* taken at {options.time * 1e9:.1f} ns of {options.source or options.raw.name}"]
+              f"* taken at {options.time * 1e9:.1f} ns of {options.source or options.raw}"]
     options.output.write_text("\n".join(header + lines) + "\n")
     print(f"{len(lines)} nodes written to {options.output}")
     return 0
