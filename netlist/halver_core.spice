@@ -49,12 +49,13 @@ XONBP onb p xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd
 .ends halver_core_shifter
 
 * Gate driver of one power switch, fan-out about 4 a stage
-* The last stage drives 280 um of gate (about 0.32 pF).
+* The last stage drives 300 um of gate (about 0.35 pF). Its PMOS is wide for the
+* turn-on at ss -40 C, where VB of the upper domains sits near 1.1 V.
 .subckt halver_core_driver on gate x xh
 XD1N d1 on x x sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XD1P d1 on xh xh sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 XD2N gate d1 x x sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=44 ad=6.38 as=6.67 pd=56.76 ps=59.34
+XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=66 ad=9.57 as=9.86 pd=85.14 ps=87.72
 .ends halver_core_driver
 
 * Gate driver of a refresh PMOS, low while the channel is set
@@ -71,14 +72,15 @@ XR2P gate r1 xh xh sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=5
 
 * Power switches
 * nfet_01v8 at L 0.15 and 1.3 V drive is about 1.15 kOhm um at tt and 1.26 at ff 85 C,
-* so 280 um gives 4.1 to 4.5 Ohm, three in series 13.5 Ohm at most, and 0.42 pC of gate
-* charge at 1.5 fC/um. Each floating switch sits in its own p-well tied to its source.
-XS1A vin g1a m1 m1 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
-XS1B m1 g1b ct ct sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
-XS2 vout g2 cb cb sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
-XS3A ct g3a m3 m3 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
-XS3B m3 g3b vout vout sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
-XS4 cb g4 gnd gnd sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2
+* so 300 um gives 3.9 to 4.2 Ohm, three in series 12.7 Ohm at most (1.01 ns with CF at
+* ff 85 C, switch-width table), and 0.45 pC of gate charge at 1.5 fC/um.
+* Each floating switch sits in its own p-well tied to its source.
+XS1A vin g1a m1 m1 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2
+XS1B m1 g1b ct ct sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2
+XS2 vout g2 cb cb sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2
+XS3A ct g3a m3 m3 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2
+XS3B m3 g3b vout vout sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2
+XS4 cb g4 gnd gnd sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40 ad=43.5 as=45.67 pd=311.6 ps=327.2
 
 * Flying capacitor, 80 pF in 64 units, bottom plate on cb (0.48 pF to substrate)
 XCF0 ct cb gnd halver_core_mim8
