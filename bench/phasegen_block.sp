@@ -4,6 +4,7 @@
 .param supply=1.3 pattern=1 lateamp=0 latedelay=0
 
 * Supply and clock
+* The block runs from VOUT, which the bench sets, so the corner's VIN ({vdd}) does not reach it.
 * clk rises at 10k + 2 ns and falls at 10k + 7 ns, from the pin through 50 Ohm.
 VSUP vout 0 {supply}
 VCLK clk_pin 0 PULSE(0 {vio} 1.95n 100p 100p 4.9n 10n)
@@ -39,7 +40,7 @@ C1 s1on 0 50f ; level-shifter input and wiring, estimate
 C2 s2on 0 50f ; level-shifter input and wiring, estimate
 C3 s3on 0 50f ; level-shifter input and wiring, estimate
 C4 s4on 0 50f ; level-shifter input and wiring, estimate
-CSTB strobe 0 30f ; comparator strobe input, estimate
+CSTB strobe 0 15f ; comparator strobe input (tail and reset gates, about 9 fF) and wiring, estimate
 
 .tran 50p 710n
 
@@ -47,24 +48,57 @@ CSTB strobe 0 30f ; comparator strobe input, estimate
 set num_threads=1
 save v(clk) v(fire) v(s1on) v(s2on) v(s3on) v(s4on) v(strobe) i(VSUP)
 
-foreach level 1.3 1.24
+let dead_min = 1
+let dead_max = 0
+let window_min = 5
+let partial_all = 0
+let faults_all = 0
+
+* Sweep
+* A whole event has s2on wider than s1on, s1on at least 0.1 ns, and a P2 at least p2min wide
+* with s4on wider than s3on. P1 may be short when a decision resolves late. At 0.95 V only
+* the order and positive windows are asked for, so P2 may be short there.
+foreach level 1.3 1.24 0.95
   alterparam supply=$level
   reset
   run
   let half = $level / 2
+  let third = 0.3 * $level
   meas tran vio_level max v(clk) from=0 to=10n
   let clkhalf = vio_level / 2
+  if $level = 0.95
+    set tag = "_low"
+    let p2min = 0.1
+  else
+    if $level = 1.24
+      set tag = "_1v24"
+    else
+      set tag = ""
+    end
+    let p2min = 1
+  end
+
+  * latency of the first make, which grows at low supply
+  let first = 0
+  meas tran first when v(s2on)=$&half rise=1 td=10n
+  let lag = first - 12.6n
+  if lag < 0
+    let lag = 0
+  end
 
   * regular events, clock 2 after clock 1
-  meas tran r2 when v(s2on)=$&half rise=1 td=22n
-  meas tran r1 when v(s1on)=$&half rise=1 td=22n
-  meas tran f2 when v(s2on)=$&half fall=1 td=22n
-  meas tran f1 when v(s1on)=$&half fall=1 td=22n
-  meas tran r4 when v(s4on)=$&half rise=1 td=22n
-  meas tran r3 when v(s3on)=$&half rise=1 td=22n
-  meas tran f4 when v(s4on)=$&half fall=1 td=28n
-  meas tran f3 when v(s3on)=$&half fall=1 td=28n
-  meas tran rnext when v(s2on)=$&half rise=1 td=30n
+  let t0 = 22n + lag
+  let t5 = 27n + lag
+  let t8 = 30n + lag
+  meas tran r2 when v(s2on)=$&half rise=1 td=$&t0
+  meas tran r1 when v(s1on)=$&half rise=1 td=$&t0
+  meas tran f2 when v(s2on)=$&half fall=1 td=$&t0
+  meas tran f1 when v(s1on)=$&half fall=1 td=$&t0
+  meas tran r4 when v(s4on)=$&half rise=1 td=$&t0
+  meas tran r3 when v(s3on)=$&half rise=1 td=$&t0
+  meas tran f4 when v(s4on)=$&half fall=1 td=$&t5
+  meas tran f3 when v(s3on)=$&half fall=1 td=$&t5
+  meas tran rnext when v(s2on)=$&half rise=1 td=$&t8
   meas tran clkfall when v(clk)=$&clkhalf fall=1 td=25n
   meas tran clkrise when v(clk)=$&clkhalf rise=1 td=30n
   meas tran strise when v(strobe)=$&half rise=1 td=25n
@@ -81,6 +115,9 @@ foreach level 1.3 1.24
   let win4 = 1e9 * (f4 - r4)
   let strobe_delay = 1e9 * (strise - clkfall)
   let strobe_release = 1e9 * (stfall - clkrise)
+  let dmin = min(min(make_p1, make_p2), min(dead_p1p2, dead_p2p1))
+  let dmax = max(max(make_p1, make_p2), max(dead_p1p2, dead_p2p1))
+  let wmin = min(min(win1, win2), min(win3, win4))
 
   * supply current, events every clock (8 to 10) and none (12 to 18)
   meas tran ievents avg i(VSUP) from=82n to=112n
@@ -88,16 +125,21 @@ foreach level 1.3 1.24
   let supply_events = -1e6 * ievents
   let supply_idle = -1e6 * iidle
 
+  * time with a P1 and a P2 command both above 30% of the supply
+  let p1up = (v(s1on) gt third) | (v(s2on) gt third)
+  let p2up = (v(s3on) gt third) | (v(s4on) gt third)
+  let both = p1up & p2up
+  meas tran overlap integ both from=5n to=705n
+  let overlap_ns = 1e9 * overlap
+
   * every clock: whole event, nothing, or a partial one
-  * A whole event has s2on longer than s1on, s1on at least 0.1 ns, and a P2 of at least 1 ns
-  * with s4on longer than s3on. P1 may be short when a decision resolves late.
   let whole = 0
   let none = 0
   let partial = 0
   let order_faults = 0
   let k = 0
   while k < 70
-    let t1 = 10n * k + 2n
+    let t1 = 10n * k + 2n + lag
     let t2 = t1 + 9n
     let t3 = t1 + 5n
     let t4 = t1 + 14n
@@ -112,14 +154,15 @@ foreach level 1.3 1.24
     if w1 < 0.02 & w2 < 0.02 & w3 < 0.02 & w4 < 0.02
       let none = none + 1
     else
-      if w1 > 0.1 & w2 > w1 & w3 > 1 & w4 > w3
+      if w1 > 0.1 & w2 > w1 & w3 > p2min & w4 > w3
         let whole = whole + 1
         meas tran e2 when v(s2on)=$&half rise=1 td=$&t1
         meas tran e1 when v(s1on)=$&half rise=1 td=$&t1
         meas tran b1 when v(s1on)=$&half fall=1 td=$&t1
+        meas tran b2 when v(s2on)=$&half fall=1 td=$&t1
         meas tran e4 when v(s4on)=$&half rise=1 td=$&t3
         meas tran e3 when v(s3on)=$&half rise=1 td=$&t3
-        if e1 < e2 | e3 < e4 | e4 < b1
+        if e1 < e2 | e3 < e4 | e4 < b1 | e4 < b2
           let order_faults = order_faults + 1
           echo "make order fault in clock $&k"
         end
@@ -131,77 +174,105 @@ foreach level 1.3 1.24
     let k = k + 1
   end
 
+  if $level = 0.95
+    echo "make_p1_ns_low = $&make_p1"
+    echo "make_p2_ns_low = $&make_p2"
+    echo "dead_p1p2_ns_low = $&dead_p1p2"
+    echo "dead_p2p1_ns_low = $&dead_p2p1"
+    echo "window_min_low_ns = $&wmin"
+    echo "overlap_low_ns = $&overlap_ns"
+    echo "strobe_delay_low_ns = $&strobe_delay"
+    echo "whole_events_low = $&whole"
+    echo "partial_events_low = $&partial"
+    echo "order_faults_low = $&order_faults"
+  else
+    let dead_min = min(dead_min, dmin)
+    let dead_max = max(dead_max, dmax)
+    let window_min = min(window_min, wmin)
+    let partial_all = partial_all + partial
+    let faults_all = faults_all + order_faults
+    echo "make_p1_ns$tag = $&make_p1"
+    echo "make_p2_ns$tag = $&make_p2"
+    echo "break_skew_p1_ns$tag = $&break_p1"
+    echo "break_skew_p2_ns$tag = $&break_p2"
+    echo "dead_p1p2_ns$tag = $&dead_p1p2"
+    echo "dead_p2p1_ns$tag = $&dead_p2p1"
+    echo "window_s1on_ns$tag = $&win1"
+    echo "window_s2on_ns$tag = $&win2"
+    echo "window_s3on_ns$tag = $&win3"
+    echo "window_s4on_ns$tag = $&win4"
+    echo "overlap_ns$tag = $&overlap_ns"
+    echo "strobe_delay_ns$tag = $&strobe_delay"
+    echo "strobe_release_ns$tag = $&strobe_release"
+    echo "supply_events_ua$tag = $&supply_events"
+    echo "supply_idle_ua$tag = $&supply_idle"
+    echo "whole_events$tag = $&whole"
+    echo "empty_clocks$tag = $&none"
+    echo "partial_events_sweep$tag = $&partial"
+    echo "order_faults_sweep$tag = $&order_faults"
+  end
+end
+
+* Closing edge search
+* One fire in clock 1 is moved by bisection onto the edge where the filter latch closes, at
+* 1.3 V and at 1.24 V, and every run must still give a whole event or none.
+alterparam pattern=0
+alterparam lateamp=1
+foreach level 1.3 1.24
+  alterparam supply=$level
+  set lo = -0.4
+  set hi = 0.4
+  set runs = 0
+  set search_partial = 0
+  set shortest = 5
+  while $runs < 18
+    let mid = ($lo + $hi) / 2
+    set middle = $&mid
+    alterparam latedelay=$middle
+    reset
+    tran 20p 32n
+    meas tran a1 integ v(s1on) from=12n to=21n
+    meas tran a2 integ v(s2on) from=12n to=21n
+    meas tran a3 integ v(s3on) from=17n to=26n
+    meas tran a4 integ v(s4on) from=17n to=26n
+    let w1 = 1e9 * a1 / $level
+    let w2 = 1e9 * a2 / $level
+    let w3 = 1e9 * a3 / $level
+    let w4 = 1e9 * a4 / $level
+    if w1 < 0.02 & w2 < 0.02 & w3 < 0.02 & w4 < 0.02
+      set hi = $middle
+    else
+      set lo = $middle
+      if w1 > 0.1 & w2 > w1 & w3 > 1 & w4 > w3
+        if w1 < $shortest
+          set shortest = $&w1
+        end
+      else
+        let count = $search_partial + 1
+        set search_partial = $&count
+        echo "partial event at $level V, fire delay $middle ns: widths $&w1 $&w2 $&w3 $&w4 ns"
+      end
+    end
+    let count = $runs + 1
+    set runs = $&count
+  end
+  let edge = ($lo + $hi) / 2
+  let partial_all = partial_all + $search_partial
   if $level = 1.24
     set tag = "_1v24"
   else
     set tag = ""
   end
-  echo "make_p1_ns$tag = $&make_p1"
-  echo "make_p2_ns$tag = $&make_p2"
-  echo "break_skew_p1_ns$tag = $&break_p1"
-  echo "break_skew_p2_ns$tag = $&break_p2"
-  echo "dead_p1p2_ns$tag = $&dead_p1p2"
-  echo "dead_p2p1_ns$tag = $&dead_p2p1"
-  echo "window_s1on_ns$tag = $&win1"
-  echo "window_s2on_ns$tag = $&win2"
-  echo "window_s3on_ns$tag = $&win3"
-  echo "window_s4on_ns$tag = $&win4"
-  echo "strobe_delay_ns$tag = $&strobe_delay"
-  echo "strobe_release_ns$tag = $&strobe_release"
-  echo "supply_events_ua$tag = $&supply_events"
-  echo "supply_idle_ua$tag = $&supply_idle"
-  echo "whole_events$tag = $&whole"
-  echo "empty_clocks$tag = $&none"
-  echo "partial_events$tag = $&partial"
-  echo "make_order_faults$tag = $&order_faults"
+  echo "closing_edge_ns$tag = $&edge"
+  echo "closing_partial_events$tag = $search_partial"
+  echo "closing_shortest_s1on_ns$tag = $shortest"
 end
 
-* Closing edge search
-* One fire in clock 1 is moved by bisection onto the edge where the filter latch closes, and
-* every run must still give a whole event or none.
-alterparam supply=1.3
-alterparam pattern=0
-alterparam lateamp=1
-set lo = -0.4
-set hi = 0.4
-set runs = 0
-set search_partial = 0
-set shortest = 5
-while $runs < 18
-  let mid = ($lo + $hi) / 2
-  set middle = $&mid
-  alterparam latedelay=$middle
-  reset
-  tran 20p 32n
-  meas tran a1 integ v(s1on) from=12n to=21n
-  meas tran a2 integ v(s2on) from=12n to=21n
-  meas tran a3 integ v(s3on) from=17n to=26n
-  meas tran a4 integ v(s4on) from=17n to=26n
-  let w1 = 1e9 * a1 / 1.3
-  let w2 = 1e9 * a2 / 1.3
-  let w3 = 1e9 * a3 / 1.3
-  let w4 = 1e9 * a4 / 1.3
-  if w1 < 0.02 & w2 < 0.02 & w3 < 0.02 & w4 < 0.02
-    set hi = $middle
-  else
-    set lo = $middle
-    if w1 > 0.1 & w2 > w1 & w3 > 1 & w4 > w3
-      if w1 < $shortest
-        set shortest = $&w1
-      end
-    else
-      let count = $search_partial + 1
-      set search_partial = $&count
-      echo "partial event at fire delay $middle ns: widths $&w1 $&w2 $&w3 $&w4 ns"
-    end
-  end
-  let count = $runs + 1
-  set runs = $&count
-end
-let edge = ($lo + $hi) / 2
-echo "closing_edge_ns = $&edge"
-echo "closing_search_runs = $runs"
-echo "closing_partial_events = $search_partial"
-echo "closing_shortest_s1on_ns = $shortest"
+* Figures held to limits, over 1.3 V and 1.24 V
+echo "dead_min_ns = $&dead_min"
+echo "dead_max_ns = $&dead_max"
+echo "window_min_ns = $&window_min"
+echo "partial_events = $&partial_all"
+echo "order_faults = $&faults_all"
 .endc
 .end

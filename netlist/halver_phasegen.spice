@@ -1,4 +1,4 @@
-* halver_phasegen: non-overlap phase generator, strobe delay and FIRE filter
+* halver_phasegen: ordered switch commands, strobe delay and FIRE filter
 .subckt halver_phasegen vout gnd clk fire s1on s2on s3on s4on strobe
 
 * Cells
@@ -7,155 +7,134 @@ XN out in gnd gnd sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 XP out in vout vout sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends halver_phasegen_inv
 
-* Inverter whose rising edge is set by a resistor and the plate on x
-* The PMOS works as a switch in triode, so the rise is an RC exponential and follows the
-* res_high_po corner rather than the transistors; the NMOS cuts it short at once.
-.subckt halver_phasegen_slow in x vout gnd rl=20
-XP nd in vout vout sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 5 kOhm at ss, well under the resistor
+* Inverter whose rising edge is an RC ramp
+* The PMOS is a switch in series with the resistor, so the ramp follows the res_high_po and
+* MIM corners more than the transistors. The NMOS resets x at once.
+.subckt halver_phasegen_ramp in x vout gnd rl=20 wp=2 wn=1 cw=2
+XP nd in vout vout sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XR nd x gnd sky130_fd_pr__res_high_po_0p35 l={rl}
-XN x in gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC x gnd sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, with about 5 fF of gates and junctions
-CBP x gnd 0.05f ; plate to substrate, estimate
-.ends halver_phasegen_slow
+XN x in gnd gnd sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XC x gnd sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw} ; bottom plate on gnd
+.ends halver_phasegen_ramp
 
-* NOR for the second command of a phase
-* Its rise comes after the first command's tap and through two series PMOS and a short
-* resistor, which sets the make delay; its fall matches the first command's inverter.
-.subckt halver_phasegen_slow2 an bn x vout gnd rl=2
-XPA pa an vout vout sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPB nd bn pa vout sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XR nd x gnd sky130_fd_pr__res_high_po_0p35 l={rl}
-XNA x an gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB x bn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends halver_phasegen_slow2
+* Three-input NAND
+.subckt halver_phasegen_nand3 a b c y vout gnd
+XPA y a vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB y b vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC y c vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA y a na gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB na b nb gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC nb c gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends halver_phasegen_nand3
 
-* NAND
-.subckt halver_phasegen_nand a b y vout gnd
-XPA y a vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB y b vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA y a na gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNB na b gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends halver_phasegen_nand
-
-* Four-input NAND, for a command that also waits for the other phase to release
+* Four-input NAND
 .subckt halver_phasegen_nand4 a b c d y vout gnd
-XPA y a vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPB y b vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPC y c vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPD y d vout vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNA y a na gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNB na b nb gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNC nb c nc gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XND nc d gnd gnd sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPA y a vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB y b vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC y c vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD y d vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA y a na gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB na b nb gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC nb c nc gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND nc d gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends halver_phasegen_nand4
 
-* Output driver for a 50 fF shifter input
+* Output buffer for a 50 fF shifter input
 .subckt halver_phasegen_drive x out vout gnd
-XI1 x d1 vout gnd halver_phasegen_inv wn=1 wp=2
-XI2 d1 d2 vout gnd halver_phasegen_inv wn=1 wp=3
-XI3 d2 d3 vout gnd halver_phasegen_inv wn=2 wp=6
-XI4 d3 out vout gnd halver_phasegen_inv wn=4 wp=12 ; 50 fF rises in about 0.1 ns at ss
+XI1 x d1 vout gnd halver_phasegen_inv wn=1 wp=3
+XI2 d1 out vout gnd halver_phasegen_inv wn=3 wp=8 ; 50 fF in about 0.1 ns at ss
 .ends halver_phasegen_drive
 
-* Clock input
-* clk swings to vio (up to 1.89 V), which the first gate takes on its gate only.
-XCK0 clk ckb vout gnd halver_phasegen_inv wn=2 wp=12 ; wide pfet keeps both clk edges within 0.1 ns at ss
-XCK1 ckb ck vout gnd halver_phasegen_inv wn=3 wp=8
-XCKN ckbm vout ckb gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCKP ckbm gnd ckb vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Transmission gate
+.subckt halver_phasegen_tg a b on onb vout gnd
+XN a on b gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP a onb b vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends halver_phasegen_tg
 
-* Phase windows
-* winp rises one dead time after clk rises and falls at once when clk falls; winn is the
-* same for the low half. The gap between them is the break-to-make dead time. ckbm is ckb
-* through a pass gate, to line its edges up with ck.
-XWP ckbm wpx vout gnd halver_phasegen_slow rl=26 ; P2 to P1 dead time
-XWPI wpx winpn vout gnd halver_phasegen_inv wn=1 wp=2
-XWPB winpn winp vout gnd halver_phasegen_inv wn=2 wp=4
-XWN ck wnx vout gnd halver_phasegen_slow rl=18 ; P1 to P2 dead time, shorter for the heavier winn load
-XWNI wnx winnn vout gnd halver_phasegen_inv wn=1 wp=2
-XWNB winnn winn vout gnd halver_phasegen_inv wn=2 wp=4
+* Clock
+* clk swings to vio, above VOUT, so it only ever reaches gates here. It drives every gate
+* that needs its own polarity directly, which saves a buffer stage at low VOUT.
+XCK0 clk ckb vout gnd halver_phasegen_inv wn=1 wp=2.5
 
-* FIRE filter
-* A Schmitt trigger turns a fire that hangs mid-rail into a clean level, and the filter latch,
-* open only while winn is high, takes one decision per clock. Every command below comes from
-* its one output.
-XST1 sm1 fire gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST2 firen fire sm1 gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST3 sm1 firen vout gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST4 sp1 fire vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XST5 firen fire sp1 vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XST6 sp1 firen gnd vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTB firen firep vout gnd halver_phasegen_inv wn=1 wp=4
+* Phase ramps
+* xp rises from clk rise and xn from clk fall, and each is reset by the other edge. The gap
+* from one command gate's release to the other's ramp is the break-to-make dead time. xn
+* takes clk on its gates directly, so P2's ramp starts one gate earlier than P1's release.
+XRP ckb xp vout gnd halver_phasegen_ramp rl=7.5 wp=4 wn=1.5 cw=2 ; P2 to P1 dead time
+XRN clk xn vout gnd halver_phasegen_ramp rl=11 wp=4 wn=1.5 cw=2 ; P1 to P2 dead time
 
-* Filter latch
-* At ss and -40 C a CMOS latch held near 0.5 V has both devices under threshold and can take
-* 4 ns to resolve, so the latch regenerates through an NMOS pair against always-on PMOS
-* loads, which keeps its devices above threshold at the balance point. The pair is enabled
-* while the latch is closed, and the strong loads only until winp rises, because they draw
-* up to 25 uA at ff once the latch has resolved. Weak loads stay on through the high half
-* for a latch that is still deep in metastability, and a cross-coupled PMOS pair restores
-* the rail.
-XFT1N firep winn fq1 gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFT1P firep winnn fq1 vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XFT2N firen winn fq0 gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFT2P firen winnn fq0 vout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XFN1 fq1 fq0 ftail gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFN2 fq0 fq1 ftail gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFNT ftail winnn gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFS1 fs1 winn vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFP1 fq1 winp fs1 vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFS2 fs2 winn vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFP2 fq0 winp fs2 vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFW1 fq1 winn vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFW2 fq0 winn vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFC1 fq1 fq0 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFC2 fq0 fq1 vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* FIRE filter latch
+* Open while clk is low and closed from clk rise. A CMOS latch left near mid-rail at ss and
+* -40 C has both pairs under threshold and resolves slowly, so from clk rise until xp has
+* ramped the PMOS loads lift both sides and the NMOS pair regenerates from near the rail.
+XFIN fire firen vout gnd halver_phasegen_inv wn=0.42 wp=1
+XT1 fire fq1 ckb clk vout gnd halver_phasegen_tg
+XT0 firen fq0 ckb clk vout gnd halver_phasegen_tg
+XFN1 fq1 fq0 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFN2 fq0 fq1 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFNT ftail clk gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; under the loads, so the common mode stays high
+XFP1 fq1 fq0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFP2 fq0 fq1 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFLS fls ckb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFLA flc unsure fls vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFL1 fq1 gnd flc vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFL2 fq0 gnd flc vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFU1 unsure y vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFU2 unsure y0 vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFU3 unsure y fu gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFU4 fu y0 fv gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFU5 fv xp gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFU6 unsure xp vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Metastability filter
-* fireok follows fq1 only once fq1 is a pfet threshold above fq0, so a filter latch that is
-* still resolving gives 0, and one that has passed that point never returns.
-XMP fireok fq0 fq1 vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens only past |Vtp|, 0.4 to 0.9 V
-XMN fireok fq0 gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMI fireok fireokn vout gnd halver_phasegen_inv wn=0.5 wp=1
-XMB fireokn fireon vout gnd halver_phasegen_inv wn=1.5 wp=4
+* y falls only once fq1 is an NMOS threshold above fq0, so a latch that is still resolving
+* gives fok = 0 and every command below waits. An NMOS threshold still fits at VOUT 0.95 V.
+* The filter reads the latch through inverters, because the charge that y dumps into its
+* source would otherwise push the latch back. Their strong NMOS put the switching point well
+* under the latch's mid-rail, so a latch that has not resolved reads as both sides high. The mirror half (fno) balances the latch and
+* ends the pull-up on a decision of no fire.
+XMPR y clk vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNE y clk ym gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN ym fq1 fq0 gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP y fq1 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI y fok vout gnd halver_phasegen_inv wn=0.5 wp=2.5
+XMPR0 y0 clk vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNE0 y0 clk ym0 gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN0 ym0 fq0 fq1 gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP0 y0 fq0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI0 y0 fno vout gnd halver_phasegen_inv wn=0.5 wp=2.5
 
 * P2 hold latch
-* Open while winp is high, when the filter latch is closed. It takes fireok, so P2 follows
-* only a P1 that has started.
-XH1N fireokn winp hq gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XH1P fireokn winpn hq vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XH2 hq held vout gnd halver_phasegen_inv wn=1 wp=2
-XH3N hq held hn1 gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XH4N hn1 winpn gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XH3P hq held hp1 vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XH4P hp1 winp vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Open while clk is high, so P2 follows only a P1 that has started.
+XHT fok hq clk ckb vout gnd halver_phasegen_tg
+XHI hq hqn vout gnd halver_phasegen_inv wn=0.42 wp=0.84
+XHF hqn held vout gnd halver_phasegen_inv wn=0.42 wp=0.84
+XHK held hq ckb clk vout gnd halver_phasegen_tg
 
-* P1 commands
-* Break before make and the make order are interlocked, so they hold at any supply and
-* corner: P1 waits until both P2 gates have released (r3, r4), and s1on's gate waits for
-* s2on's (r2). Both commands are one gate and four driver stages from p1n, so they break
-* together; the interlock taps have their own inverters to keep the driver loads equal.
-XP1G winp fireon r3 r4 p1n vout gnd halver_phasegen_nand4
-XS2G p1n s2x vout gnd halver_phasegen_inv wn=2 wp=8
+* Command gates
+* Cross-coupled, so neither phase's gate falls before the other's has released, at any
+* supply. Above 1.2 V the ramps set the timing and the interlock is not reached. P1 also
+* takes clk itself, so it releases one gate after clk falls, as P2 does after clk rises.
+XP1G fok p2n xp clk p1n vout gnd halver_phasegen_nand4
+XP2G xn held p1n p2n vout gnd halver_phasegen_nand3
+
+* Commands
+* The bottom switch of each phase makes first. The top one's make waits for a ramp, which
+* is slower than the bottom one's inverter at every supply, and both break together.
+XS2X p1n s2x vout gnd halver_phasegen_inv wn=1 wp=3
 XS2D s2x s2on vout gnd halver_phasegen_drive
-XS1G p1n r2 s1x vout gnd halver_phasegen_slow2 rl=2
+XS1X p1n s1x vout gnd halver_phasegen_ramp rl=14 wp=3 wn=1.5 cw=1.2 ; make delay
 XS1D s1x s1on vout gnd halver_phasegen_drive
-XR1 s1x r1 vout gnd halver_phasegen_inv wn=2 wp=4
-XR2 s2x r2 vout gnd halver_phasegen_inv wn=2 wp=4
-
-* P2 commands
-XP2G winn held r1 r2 p2n vout gnd halver_phasegen_nand4
-XS4G p2n s4x vout gnd halver_phasegen_inv wn=2 wp=8
+XS4X p2n s4x vout gnd halver_phasegen_inv wn=1 wp=3
 XS4D s4x s4on vout gnd halver_phasegen_drive
-XS3G p2n r4 s3x vout gnd halver_phasegen_slow2 rl=2
+XS3X p2n s3x vout gnd halver_phasegen_ramp rl=14 wp=3 wn=1.5 cw=1.2 ; make delay
 XS3D s3x s3on vout gnd halver_phasegen_drive
-XR3 s3x r3 vout gnd halver_phasegen_inv wn=2 wp=4
-XR4 s4x r4 vout gnd halver_phasegen_inv wn=2 wp=4
 
 * Strobe
 * stx is precharged while clk is high and discharges through the resistor once clk falls.
 * The sense stage is ratioed against a resistor load, so it trips when its NMOS is near
 * threshold: a slow corner trips earlier on the RC curve, and the delay stays near 2 ns.
+* The load is on only while clk is low and stx is above threshold, about 2 ns a clock.
 XSTP stx ckb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSTR0 stx str1 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSTR1 str1 str2 gnd sky130_fd_pr__res_high_po_0p35 l=20
@@ -164,13 +143,13 @@ XSTN stn ckb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XSTC stx gnd sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 ; 26 fF, with 62 kOhm about 2 ns
 CSTBP stx gnd 0.2f ; plate to substrate, estimate
 XSSN sto stx gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; trips near 12 uA of load current
-XSSP sl0 ck vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSSP sl0 clk vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSL0 sl0 sl1 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSL1 sl1 sl2 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSL2 sl2 sl3 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSL3 sl3 sl4 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSL4 sl4 sto gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSB1 sto stb1 vout gnd halver_phasegen_inv wn=1 wp=2
-XSB2 stb1 strobe vout gnd halver_phasegen_inv wn=2 wp=6 ; comparator strobe, about 30 fF
+XSB2 stb1 strobe vout gnd halver_phasegen_inv wn=1 wp=3 ; comparator strobe input
 
 .ends halver_phasegen
