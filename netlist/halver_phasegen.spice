@@ -60,7 +60,7 @@ XCK0 clk ckb vout gnd halver_phasegen_inv wn=1 wp=2.5
 * xp rises from clk rise and xn from clk fall, and each is reset by the other edge. The gap
 * from one command gate's release to the other's ramp is the break-to-make dead time. xn
 * takes clk on its gates directly, so P2's ramp starts one gate earlier than P1's release.
-XRP ckb xp vout gnd halver_phasegen_ramp rl=7.5 wp=4 wn=1.5 cw=2 ; P2 to P1 dead time
+XRP ckb xp vout gnd halver_phasegen_ramp rl=5.5 wp=4 wn=1.5 cw=2 ; P2 to P1 dead time
 XRN clk xn vout gnd halver_phasegen_ramp rl=11 wp=4 wn=1.5 cw=2 ; P1 to P2 dead time
 
 * FIRE filter latch
@@ -72,13 +72,13 @@ XT1 fire fq1 ckb clk vout gnd halver_phasegen_tg
 XT0 firen fq0 ckb clk vout gnd halver_phasegen_tg
 XFN1 fq1 fq0 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFN2 fq0 fq1 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XFNT ftail clk gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; under the loads, so the common mode stays high
+XFNT ftail clk gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFP1 fq1 fq0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFP2 fq0 fq1 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFLS fls ckb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFLA flc unsure fls vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFL1 fq1 gnd flc vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFL2 fq0 gnd flc vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFLS1 fls1 ckb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFL1 fq1 unsure fls1 vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFLS0 fls0 ckb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFL0 fq0 unsure fls0 vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFU1 unsure y vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XFU2 unsure y0 vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XFU3 unsure y fu gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
