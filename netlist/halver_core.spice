@@ -4,6 +4,10 @@
 * them 1.3 times the current of 7 um fingers at 1.1 V of gate drive and twice at 1.0 V
 * (width sweep at ss_m40c_3v0), which keeps the floating domains working at low VB.
 
+* PMOS are drawn with fingers near 1 um wide. At ss -40 C the narrow-width effect gives
+* them 1.3 times the current of 7 um fingers at 1.1 V of gate drive and twice at 1.0 V
+* (width sweep at ss_m40c_3v0), which keeps the floating domains working at low VB.
+
 * MIM tile, eight 25 x 25 um units of cap_mim_m3_1 (1.25 pF each)
 * c1 is the met3 bottom plate, with 0.012 fF/um2 of plate to substrate.
 .subckt halver_core_mim8 top bottom sub
@@ -59,6 +63,8 @@ XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=66 ad=9.57 as=9.86 pd=
 .ends halver_core_driver
 
 * Gate driver of a refresh PMOS, low while the channel is set
+* It takes the shifter's onb, one stage ahead of on, so that the refresh closes before the
+* switch that joins its two references opens.
 * It takes the shifter's onb, one stage ahead of on, so that the refresh closes before the
 * switch that joins its two references opens.
 .subckt halver_core_refresh_gate onb gate x xh
@@ -219,18 +225,18 @@ XPUMP_GATEN3 pump_gate_stack2 pump_seenb gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l
 XPUMP_GATEP1 pump_clkb clk vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_GATEP2 pump_clkb ready vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUMP_GATEP3 pump_clkb pump_seenb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_CLKN pump_clk pump_clkb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_CLKP pump_clk pump_clkb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XPUMP_CLKN pump_clk pump_clkb gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPUMP_CLKP pump_clk pump_clkb vout vout sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
 
 * clocked plates, complementary with one inverter of skew
-XPUMP_CLOCK_A0N pump_clock_a0 pump_clk gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_CLOCK_A0P pump_clock_a0 pump_clk vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-XPUMP_CLOCK_B0N pump_clock_b0 pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUMP_CLOCK_B0P pump_clock_b0 pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
-XPUMP_CLOCK_A1N pump_clock_plate_a pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPUMP_CLOCK_A1P pump_clock_plate_a pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-XPUMP_CLOCK_B1N pump_clock_plate_b pump_clock_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XPUMP_CLOCK_A0N pump_clock_a0 pump_clk gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_CLOCK_A0P pump_clock_a0 pump_clk vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XPUMP_CLOCK_B0N pump_clock_b0 pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUMP_CLOCK_B0P pump_clock_b0 pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XPUMP_CLOCK_A1N pump_clock_plate_a pump_clock_a0 gnd gnd sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.262 pd=16.16 ps=24.24
+XPUMP_CLOCK_A1P pump_clock_plate_a pump_clock_a0 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
+XPUMP_CLOCK_B1N pump_clock_plate_b pump_clock_b0 gnd gnd sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.262 pd=16.16 ps=24.24
+XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 
 * clocked doubler, 5 pF a side
 XPUMP_CLOCK_FLY_A0 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -243,10 +249,10 @@ XPUMP_CLOCK_FLY_B1 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=
 XPUMP_CLOCK_FLY_B2 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XPUMP_CLOCK_FLY_B3 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 CPUMP_CLOCK_PLATE_B pump_clock_plate_b gnd 30f ; estimate, bottom plate
-XPUMP_CLOCK_NA pump_clock_a pump_clock_b vout vout sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPUMP_CLOCK_NB pump_clock_b pump_clock_a vout vout sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_CLOCK_NA pump_clock_a pump_clock_b vout vout sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XPUMP_CLOCK_NB pump_clock_b pump_clock_a vout vout sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=48 ad=6.96 as=7.25 pd=61.92 ps=64.5
+XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=48 ad=6.96 as=7.25 pd=61.92 ps=64.5
 
 * event plate latch, set by s1on and reset by s3on
 XPUMP_EVENT_SETN1 pump_event_q s3on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -332,6 +338,8 @@ XPUMP_EVENT_FLY_B8 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B9 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_NA pump_event_a pump_event_na_gate vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 XPUMP_EVENT_NB pump_event_b pump_event_nb_gate vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XPUMP_EVENT_NA_START pump_event_a pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XPUMP_EVENT_NB_START pump_event_b pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=360 ad=52.2 as=52.49 pd=464.4 ps=467 ; about 30 Ohm at ss -40 C
 XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=360 ad=52.2 as=52.49 pd=464.4 ps=467
 
