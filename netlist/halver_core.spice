@@ -4,10 +4,6 @@
 * them 1.3 times the current of 7 um fingers at 1.1 V of gate drive and twice at 1.0 V
 * (width sweep at ss_m40c_3v0), which keeps the floating domains working at low VB.
 
-* PMOS are drawn with fingers near 1 um wide. At ss -40 C the narrow-width effect gives
-* them 1.3 times the current of 7 um fingers at 1.1 V of gate drive and twice at 1.0 V
-* (width sweep at ss_m40c_3v0), which keeps the floating domains working at low VB.
-
 * MIM tile, eight 25 x 25 um units of cap_mim_m3_1 (1.25 pF each)
 * c1 is the met3 bottom plate, with 0.012 fF/um2 of plate to substrate.
 .subckt halver_core_mim8 top bottom sub
@@ -63,8 +59,6 @@ XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=66 ad=9.57 as=9.86 pd=
 .ends halver_core_driver
 
 * Gate driver of a refresh PMOS, low while the channel is set
-* It takes the shifter's onb, one stage ahead of on, so that the refresh closes before the
-* switch that joins its two references opens.
 * It takes the shifter's onb, one stage ahead of on, so that the refresh closes before the
 * switch that joins its two references opens.
 .subckt halver_core_refresh_gate onb gate x xh
@@ -239,6 +233,8 @@ XPUMP_CLOCK_B1N pump_clock_plate_b pump_clock_b0 gnd gnd sky130_fd_pr__nfet_01v8
 XPUMP_CLOCK_B1P pump_clock_plate_b pump_clock_b0 vout vout sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 
 * clocked doubler, 5 pF a side
+* Plate drivers and switches are sized for ss -40 C, where 8 um plate drivers swung the
+* plates only 0.6 to 0.9 V and the doubler gave nothing.
 XPUMP_CLOCK_FLY_A0 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XPUMP_CLOCK_FLY_A1 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XPUMP_CLOCK_FLY_A2 pump_clock_a pump_clock_plate_a sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -338,6 +334,9 @@ XPUMP_EVENT_FLY_B8 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_FLY_B9 pump_event_b pump_event_plate_b gnd halver_core_mim8
 XPUMP_EVENT_NA pump_event_a pump_event_na_gate vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 XPUMP_EVENT_NB pump_event_b pump_event_nb_gate vout vout sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+* start pair
+* The gated NMOS need a live vouth domain, so from empty domains the event doubler
+* stalled near 0.7 V of VB at ss -40 C. This small cross-coupled pair lets it climb alone.
 XPUMP_EVENT_NA_START pump_event_a pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XPUMP_EVENT_NB_START pump_event_b pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=360 ad=52.2 as=52.49 pd=464.4 ps=467 ; about 30 Ohm at ss -40 C
