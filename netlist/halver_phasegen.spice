@@ -46,15 +46,15 @@ XI2 d1 out vout gnd halver_phasegen_inv wn=3 wp=8 ; 50 fF in about 0.1 ns at ss
 .ends halver_phasegen_drive
 
 * Transmission gate
-.subckt halver_phasegen_tg a b on onb vout gnd
+.subckt halver_phasegen_tg a b on onb vout gnd wp=0.5
 XN a on b gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP a onb b vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP a onb b vout sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends halver_phasegen_tg
 
 * Clock
 * clk swings to vio, above VOUT, so it only ever reaches gates here. It drives every gate
 * that needs its own polarity directly, which saves a buffer stage at low VOUT.
-XCK0 clk ckb vout gnd halver_phasegen_inv wn=1 wp=2.5
+XCK0 clk ckb vout gnd halver_phasegen_inv wn=1 wp=5 ; wide pfet for a usable ckb rise at VOUT 0.95 V and ss
 
 * Phase ramps
 * xp rises from clk rise and xn from clk fall, and each is reset by the other edge. The gap
@@ -67,9 +67,9 @@ XRN clk xn vout gnd halver_phasegen_ramp rl=11 wp=4 wn=1.5 cw=2 ; P1 to P2 dead 
 * Open while clk is low and closed from clk rise. A CMOS latch left near mid-rail at ss and
 * -40 C has both pairs under threshold and resolves slowly, so from clk rise until xp has
 * ramped the PMOS loads lift both sides and the NMOS pair regenerates from near the rail.
-XFIN fire firen vout gnd halver_phasegen_inv wn=0.42 wp=1
-XT1 fire fq1 ckb clk vout gnd halver_phasegen_tg
-XT0 firen fq0 ckb clk vout gnd halver_phasegen_tg
+XFIN fire firen vout gnd halver_phasegen_inv wn=0.42 wp=2
+XT1 fire fq1 ckb clk vout gnd halver_phasegen_tg wp=1.5 ; the pfet passes a high fire at VOUT 0.95 V
+XT0 firen fq0 ckb clk vout gnd halver_phasegen_tg wp=1.5
 XFN1 fq1 fq0 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFN2 fq0 fq1 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFNT ftail clk gnd gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -135,11 +135,11 @@ XS3D s3x s3on vout gnd halver_phasegen_drive
 * The sense stage is ratioed against a resistor load, so it trips when its NMOS is near
 * threshold: a slow corner trips earlier on the RC curve, and the delay stays near 2 ns.
 * The load is on only while clk is low and stx is above threshold, about 2 ns a clock.
-XSTP stx ckb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTP stx ckb vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSTR0 stx str1 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSTR1 str1 str2 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XSTR2 str2 stn gnd sky130_fd_pr__res_high_po_0p35 l=20
-XSTN stn ckb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTN stn ckb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSTC stx gnd sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 ; 26 fF, with 62 kOhm about 2 ns
 CSTBP stx gnd 0.2f ; plate to substrate, estimate
 XSSN sto stx gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; trips near 12 uA of load current
