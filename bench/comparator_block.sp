@@ -68,6 +68,7 @@ foreach level 1.3 1.24
     echo "offset_1v3_mv = $&offset"
     echo "kickback_1v3_mv = $&kickpeak"
     echo "supply_1v3_ua = $&ipos"
+    echo "supply_idle_ua = $&ipos"
   end
 end
 .endc

@@ -2,7 +2,7 @@
 .subckt halver_comparator vout gnd vfb vref strobe low
 
 * Bias
-* About 1.8 uA from 375 kOhm of resistor, mirrored twice over into the preamplifier tail.
+* About 1.8 uA from 375 kOhm of resistor, mirrored up by half into the preamplifier tail.
 XRB0 vout rb1 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XRB1 rb1 rb2 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XRB2 rb2 rb3 gnd sky130_fd_pr__res_high_po_0p35 l=20
@@ -22,14 +22,15 @@ XRB15 rb15 rb16 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XRB16 rb16 rb17 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XRB17 rb17 nbias gnd sky130_fd_pr__res_high_po_0p35 l=20
 XNB nbias nbias gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNT ptail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNT ptail nbias gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Preamplifier
 * The divider reaches vfb through about 40 kOhm of tap tree, so a StrongARM pair on vfb
 * would kick it by over 100 mV at the strobe. A static pair keeps its channel charge
 * constant, and the cascodes hold its drains still while the latch kicks the loads.
-* WL = 6 um2 gives 2.0 mV per device at AVT 5 mV um, 2.9 mV across the pair. The 72 kOhm
-* loads drop about 0.15 V and give a gain of 2.3 to 2.9 at 1.24 V over the corners.
+* WL = 6 um2 gives 2.0 mV per device at AVT 5 mV um, 2.9 mV across the pair. The 108 kOhm
+* loads drop about 0.15 V on three quarters of the first cut's tail current, so the gain
+* stays near 2.5 while the static current falls by a sixth.
 XP1 pd1 vfb ptail gnd sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP2 pd2 vref ptail gnd sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XC1 pa1 vout pd1 gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,11 +38,15 @@ XC2 pa2 vout pd2 gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XRL1A vout rl1 gnd sky130_fd_pr__res_high_po_0p35 l=17
 XRL1B rl1 rl2 gnd sky130_fd_pr__res_high_po_0p35 l=17
 XRL1C rl2 rl3 gnd sky130_fd_pr__res_high_po_0p35 l=17
-XRL1D rl3 pa1 gnd sky130_fd_pr__res_high_po_0p35 l=17
+XRL1D rl3 rl4 gnd sky130_fd_pr__res_high_po_0p35 l=17
+XRL1E rl4 rl5 gnd sky130_fd_pr__res_high_po_0p35 l=17
+XRL1F rl5 pa1 gnd sky130_fd_pr__res_high_po_0p35 l=17
 XRL2A vout rr1 gnd sky130_fd_pr__res_high_po_0p35 l=17
 XRL2B rr1 rr2 gnd sky130_fd_pr__res_high_po_0p35 l=17
 XRL2C rr2 rr3 gnd sky130_fd_pr__res_high_po_0p35 l=17
-XRL2D rr3 pa2 gnd sky130_fd_pr__res_high_po_0p35 l=17
+XRL2D rr3 rr4 gnd sky130_fd_pr__res_high_po_0p35 l=17
+XRL2E rr4 rr5 gnd sky130_fd_pr__res_high_po_0p35 l=17
+XRL2F rr5 pa2 gnd sky130_fd_pr__res_high_po_0p35 l=17
 
 * StrongARM
 * vfb below vref leaves pa1 above pa2, so out1 falls first.
