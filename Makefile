@@ -5,7 +5,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out signoff/halver.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all ctrl steady tables test signoff clean
+.PHONY: all ctrl steady tables test signoff review clean
 
 all: ctrl steady
 
@@ -32,6 +32,10 @@ test:
 
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# the design review's converter runs, too long for CI (about 2 CPU hours); results in doc/design_review.rst
+review: all
+	signoff run review/review.toml
 
 clean:
 	rm -rf build netlist/halver_ctrl.spice
