@@ -4,9 +4,9 @@
 .include supply.inc
 VEN en_source 0 {vio}
 REN en_source en 1k
-ILOAD load 0 pwl(0 0.2m 2u 0.2m 2.01u 3m)
+ILOAD load 0 pwl(0 0.2m 1.6u 0.2m 1.61u 3m)
 .include steady.inc
-.tran 100p 2.6u
+.tran 100p 2.1u
 .control
 set num_threads=1
 run

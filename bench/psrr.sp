@@ -8,7 +8,7 @@ VEN en_source 0 {vio}
 REN en_source en 1k
 ILOAD load 0 3m
 .include steady.inc
-.tran 100p 3u
+.tran 100p 2.5u
 .control
 set num_threads=1
 run

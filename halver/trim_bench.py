@@ -19,7 +19,7 @@ from .spice import SpiceError
 ROOT = Path(__file__).resolve().parent.parent
 READING = (3.3, 27)
 CHECKS = [(vdd, temp) for vdd in (3.0, 3.3, 3.6) for temp in (-40, 85)]
-SETTLE_S, STOP_S = 0.7e-6, 1.5e-6
+SETTLE_S, STOP_S = 0.6e-6, 1.3e-6
 
 
 def point_header(header_text, vdd, temp):
