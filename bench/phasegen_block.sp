@@ -87,6 +87,19 @@ foreach level 1.3 1.24 0.95
   end
 
   * regular events, clock 2 after clock 1
+  * Every crossing starts at zero, so a level where an edge never comes reports zero rather
+  * than the last level's value.
+  let r1 = 0
+  let r2 = 0
+  let r3 = 0
+  let r4 = 0
+  let f1 = 0
+  let f2 = 0
+  let f3 = 0
+  let f4 = 0
+  let rnext = 0
+  let strise = 0
+  let stfall = 0
   let t0 = 22n + lag
   let t5 = 27n + lag
   let t8 = 30n + lag
@@ -115,6 +128,9 @@ foreach level 1.3 1.24 0.95
   let win4 = 1e9 * (f4 - r4)
   let strobe_delay = 1e9 * (strise - clkfall)
   let strobe_release = 1e9 * (stfall - clkrise)
+  if strise = 0
+    let strobe_delay = 0
+  end
   let dmin = min(min(make_p1, make_p2), min(dead_p1p2, dead_p2p1))
   let dmax = max(max(make_p1, make_p2), max(dead_p1p2, dead_p2p1))
   let wmin = min(min(win1, win2), min(win3, win4))
@@ -179,6 +195,9 @@ foreach level 1.3 1.24 0.95
     echo "make_p2_ns_low = $&make_p2"
     echo "dead_p1p2_ns_low = $&dead_p1p2"
     echo "dead_p2p1_ns_low = $&dead_p2p1"
+    if whole = 0
+      let wmin = 0
+    end
     echo "window_min_low_ns = $&wmin"
     echo "overlap_low_ns = $&overlap_ns"
     echo "strobe_delay_low_ns = $&strobe_delay"

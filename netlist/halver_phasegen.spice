@@ -54,7 +54,7 @@ XP a onb b vout sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 * Clock
 * clk swings to vio, above VOUT, so it only ever reaches gates here. It drives every gate
 * that needs its own polarity directly, which saves a buffer stage at low VOUT.
-XCK0 clk ckb vout gnd halver_phasegen_inv wn=1 wp=5 ; wide pfet for a usable ckb rise at VOUT 0.95 V and ss
+XCK0 clk ckb vout gnd halver_phasegen_inv wn=1 wp=5 ; wide pfet, the ckb rise sets the low-VOUT limit at ss
 
 * Phase ramps
 * xp rises from clk rise and xn from clk fall, and each is reset by the other edge. The gap
@@ -65,10 +65,12 @@ XRN clk xn vout gnd halver_phasegen_ramp rl=11 wp=4 wn=1.5 cw=2 ; P1 to P2 dead 
 
 * FIRE filter latch
 * Open while clk is low and closed from clk rise. A CMOS latch left near mid-rail at ss and
-* -40 C has both pairs under threshold and resolves slowly, so from clk rise until xp has
-* ramped the PMOS loads lift both sides and the NMOS pair regenerates from near the rail.
+* -40 C has both pairs under threshold and resolves slowly. While it is closed, xp has ramped
+* and neither filter half has fired, the PMOS loads lift both sides and the NMOS pair
+* regenerates from near the rail. A clean decision fires its filter before xp gets there,
+* so the loads stay off and draw nothing in normal clocks.
 XFIN fire firen vout gnd halver_phasegen_inv wn=0.42 wp=2
-XT1 fire fq1 ckb clk vout gnd halver_phasegen_tg wp=1.5 ; the pfet passes a high fire at VOUT 0.95 V
+XT1 fire fq1 ckb clk vout gnd halver_phasegen_tg wp=1.5 ; the pfet passes a high fire at low VOUT
 XT0 firen fq0 ckb clk vout gnd halver_phasegen_tg wp=1.5
 XFN1 fq1 fq0 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XFN2 fq0 fq1 ftail gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -88,11 +90,10 @@ XFU6 unsure xp vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 
 * Metastability filter
 * y falls only once fq1 is an NMOS threshold above fq0, so a latch that is still resolving
-* gives fok = 0 and every command below waits. An NMOS threshold still fits at VOUT 0.95 V.
-* The filter reads the latch through inverters, because the charge that y dumps into its
-* source would otherwise push the latch back. Their strong NMOS put the switching point well
-* under the latch's mid-rail, so a latch that has not resolved reads as both sides high. The mirror half (fno) balances the latch and
-* ends the pull-up on a decision of no fire.
+* gives fok = 0 and every command below waits. The mirror half (fno) balances the latch and
+* ends the pull-up on a decision of no fire. Both halves are reset high while clk is low and
+* judge only once the latch has closed, so the pull-up engages at every closing edge instead
+* of waiting for a weak PMOS to undo the last clock's decision.
 XMPR y clk vout vout sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNE y clk ym gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN ym fq1 fq0 gnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
