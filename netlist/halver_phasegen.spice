@@ -60,8 +60,8 @@ XCK0 clk ckb vout gnd halver_phasegen_inv wn=1 wp=5 ; wide pfet, the ckb rise se
 * xp rises from clk rise and xn from clk fall, and each is reset by the other edge. The gap
 * from one command gate's release to the other's ramp is the break-to-make dead time. xn
 * takes clk on its gates directly, so P2's ramp starts one gate earlier than P1's release.
-XRP ckb xp vout gnd halver_phasegen_ramp rl=5.5 wp=4 wn=1.5 cw=2 ; P2 to P1 dead time
-XRN clk xn vout gnd halver_phasegen_ramp rl=11 wp=4 wn=1.5 cw=2 ; P1 to P2 dead time
+XRP ckb xp vout gnd halver_phasegen_ramp rl=8.5 wp=4 wn=1.5 cw=1.4 ; P2 to P1 dead time
+XRN clk xn vout gnd halver_phasegen_ramp rl=17 wp=4 wn=1.5 cw=1.4 ; P1 to P2 dead time
 
 * FIRE filter latch
 * Open while clk is low and closed from clk rise. A CMOS latch left near mid-rail at ss and
