@@ -1,0 +1,54 @@
+Attempts at missed limits
+=========================
+
+Each attempt names what was changed and the figure it gave. Figures come from the core's
+ladder bench (bench/core_ladder.sp, schematic, signoff sim), 40 events, VIN 2.9 V at
+ss_m40c_3v0 (the 3.0 V corner less the tone's 100 mV) unless stated. Gross charge is what CF
+hands to VOUT before the drive is taken from it.
+
+Charge per event at ss and -40 C (budget 46 pC)
+-----------------------------------------------
+
+The first cut collapsed at back-to-back events (-11 pC) because the M1 domain lost its state.
+
+1. M1 refresh PMOS from 120 to 240 um alone. Still collapsed at event 9 (-12 pC net).
+2. Narrow PMOS fingers, refresh gates driven from each shifter's complementary output, the
+   event doubler doubled with 100 pF fly capacitors, CTH 80 pF and M3H 60 pF, CT refresh delay
+   of four inverters. No collapse, 44.0 pC gross.
+3. Switches from 280 to 300 um (sizing/tables/switch_width.csv) and a 66 um driver pull-up.
+   47.5 pC gross, M1's VB 1.07 V.
+4. A cross-coupled start pair in the event doubler and the clocked doubler sized for ss.
+   47.7 pC gross back-to-back and 48.3 pC isolated (33.6 and 34.1 pC net), VB of M1 1.083 V.
+
+A diagnostic run with an ideal VOUTH gave 41.5 pC net and VB of M1 1.153 V, so the VOUTH
+source is the largest single loss.
+
+VB at every turn-on (budget 0.95 VOUT, 1.235 V)
+-----------------------------------------------
+
+1. CT refresh delay of two inverters. The CT refresh latch missed its set.
+2. CTH 80 pF with M1H 40 pF. Collapsed again at event 15.
+3. VOUTH reservoir from 130 to 180 pF. No change.
+4. Event-doubler fly capacitors from 60 to 100 pF. VB of M1 up by 18 mV.
+
+At typical the losses along the chain are 43 mV in the doubler (2 VOUT - VOUTH), 84 mV from
+VOUTH to M3H, 43 mV from M3H to CTH and 72 mV from CTH to M1H, 242 mV against the 65 mV that
+would leave M1 at 1.235 V. Each refresh equalises its two rails while its phase current still
+flows, and the upstream rail droops while it supplies. The smallest change found is a VOUTH
+domain of about 1.5 V, so that each upper domain lands at 1.25 V or more with every device
+under 1.5 V. That is a change of the plan's VB = VOUT and needs its own review first.
+
+Gate drive per event (budget 9 pJ)
+----------------------------------
+
+The cut in the tree takes 18.3 pJ at typical. An ammeter run at VIN = 2 VOUT showed 13.4 pC
+a event from VOUT, of which 10.9 pC go to the event doubler's plate drivers.
+
+1. Shifter coupling capacitors from 80 to 40 fF. The M1 domain lost its state at typical and
+   stress reached 2.03 V. Rejected.
+2. Pump at 1.5 times instead of two, 80 pF fly capacitors. 16.6 pJ, but VB of M1 fell to
+   1.01 V at ss and the gross charge to 45.6 pC. Rejected.
+3. As attempt 1 with 60 pF fly capacitors. 15.7 pJ, still broken.
+
+With an ideal doubler the floor is about 7.4 pC from VOUT (9.6 pJ), because the four floating
+switches' gate charge passes through the doubler and costs twice its value.
