@@ -51,8 +51,28 @@ S1a breaking late at low VB
   M1 stayed near VIN into P2 and S1b saw 1.93 V. A stronger VB chain fixed the typical corner. At
   ss and -40 C the M1 domain still fails (signoff/pending).
 
-Start-up block
---------------
+The M3 refresh gated by its own empty domain
+  M3H only reached VOUTH less a diode drop (0.76 V across the domain), so S3a never turned on,
+  and a start-up into 3 mA ended at 1.05 V. The refresh gates are now driven from each shifter's
+  complementary output.
+
+M1 domain collapse at ss and -40 C
+  The PMOS threshold of about 0.95 V there weakened the M1 logic and refresh below about 1.1 V of
+  VB, and the M1 refresh stayed on after S4 made, running backwards. A 240 um refresh with narrow
+  fingers and 300 um switches hold the domain now (47.7 pC gross an event at 2.9 V).
+
+Empty domains that do not fill (open)
+  Each refresh gate powers up off with its latch, and the doubler's gated NMOS need a live VOUTH
+  domain, so an empty M3, CT or M1 domain fills only through body diodes. A cold start therefore
+  hands over to the loop only if the domains were already charged. The fix needs a fill path that
+  does not depend on the receiving latch, for example a refresh forced on while that domain's VB
+  is low. It is not built, and the benches start from a warm-up that begins with full domains.
+
+S1a's gate at rest (open)
+  With EN low the empty M1 domain floats, M1H sits below M1 and S1a's gate near 1.3 V, so S1a sees
+  2.0 V at typical and up to 2.6 V at ff from drain to gate before the first event. The floating
+  domains need a defined rest state, such as a slow leaker from each gate and XH to X.
+
 
 A plain diode mirror with a fixed cascode gate
   At ss the output device had 0.3 V across it against 1.1 V on the diode, and the precharge gave
@@ -132,6 +152,18 @@ Filter latch current and overlap at low VOUT
 
 Measurements
 ------------
+
+A starting state that went stale
+  The benches start from .ic cards for every node of a regulating run. Each change of a netlist
+  renamed some nodes, and ngspice's "IC on non-existent node" voids the run. The state is now made
+  by `make steady` from bench/warmup.sp before every sign-off run. A warm-up that only used
+  .nodeset started with empty M1 and CT domains, so the warm-up sets the plates, rails and shifter
+  latches with .ic.
+
+READY detected at the enable edge
+  The start-up measurement took READY's edge at half of VOUT, which READY's millivolts crossed
+  while VOUT was still near zero, and it reported 0.004 V as the lowest VOUT after READY. The edge
+  is now taken at half the final VOUT.
 
 Yosys's SPICE writer
   write_spice guesses the pin order of kit cells and leaves out their supply pins. The controller's
