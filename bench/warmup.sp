@@ -5,12 +5,25 @@
 VEN en_source 0 {vio}
 REN en_source en 1k
 ILOAD load 0 1m
-* Plates, midpoints and domain rails between events, by hand from the architecture's node table;
-* every other node starts from the operating point and settles in the first microsecond
-.nodeset v(vout)=1.3 v(xdut.ct)=1.3 v(xdut.cb)=0 v(xdut.m1)=2.3 v(xdut.m3)=1.3
-.nodeset v(xdut.xcore.vouth)=2.6 v(xdut.xcore.cbh)=1.3 v(xdut.xcore.m3h)=2.6
-.nodeset v(xdut.xcore.cth)=2.6 v(xdut.xcore.m1h)=3.6 v(xdut.done)=1.3 v(xdut.ready)=1.3
-.ic v(vout)=1.3
+* Plates, midpoints, domain rails and shifter latches between events, from the core's ladder
+* bench at typical; every other node starts from the operating point. The domains are set
+* full because the power stage does not yet fill an empty M1 or CT domain by itself.
+.ic v(vout)=1.3 v(xdut.ct)=1.33 v(xdut.cb)=0 v(xdut.m1)=2.23 v(xdut.m3)=1.32
+.ic v(xdut.xcore.vouth)=2.52 v(xdut.xcore.cbh)=1.32 v(xdut.xcore.m3h)=2.49
+.ic v(xdut.xcore.cth)=2.46 v(xdut.xcore.m1h)=3.26 v(xdut.xstartup.vmid)=2.3
+.ic v(xdut.xcore.pump_clock_a)=1.3 v(xdut.xcore.pump_clock_b)=2.6
+.ic v(xdut.xcore.pump_event_a)=1.3 v(xdut.xcore.pump_event_b)=2.6
+.ic v(xdut.xcore.pump_event_q)=0 v(xdut.xcore.pump_event_qb)=1.3
+.ic v(xdut.xcore.pump_seen)=1.3 v(xdut.xcore.pump_seenb)=0
+.ic v(xdut.xcore.xs4_shift.p)=0 v(xdut.xcore.xs4_shift.n)=1.3
+.ic v(xdut.xcore.xs2_shift.p)=0 v(xdut.xcore.xs2_shift.n)=1.32
+.ic v(xdut.xcore.xrefresh_cb_shift.p)=0 v(xdut.xcore.xrefresh_cb_shift.n)=1.32
+.ic v(xdut.xcore.xs3b_shift.p)=1.3 v(xdut.xcore.xs3b_shift.n)=2.52
+.ic v(xdut.xcore.xpump_event_shift.p)=1.3 v(xdut.xcore.xpump_event_shift.n)=2.52
+.ic v(xdut.xcore.xs3a_shift.p)=1.32 v(xdut.xcore.xs3a_shift.n)=2.49
+.ic v(xdut.xcore.xs1b_shift.p)=1.33 v(xdut.xcore.xs1b_shift.n)=2.46
+.ic v(xdut.xcore.xrefresh_ct_shift.p)=1.33 v(xdut.xcore.xrefresh_ct_shift.n)=2.46
+.ic v(xdut.xcore.xs1a_shift.p)=2.23 v(xdut.xcore.xs1a_shift.n)=3.26
 .tran 100p 1.6u
 .control
 set num_threads=1
