@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of the halver was read against the specification before any circuit was drawn,
-in three rounds of hand calculation. Each finding below gives the case that failed, how
+in three rounds of hand calculation. The converter runs named below are in
+review/review.toml (make review, outside CI) and their figures come from signoff sim on the
+schematic; the other figures name their run. Each finding below gives the case that failed, how
 serious it is, what the plan does about it, and the run that shows the fix. The status
 column says what that run gives today.
 
@@ -25,30 +27,33 @@ First round
      - Breaks every row at ss
      - VOUTH is a static rail from a clocked doubler with a reservoir. CBH refreshes from VOUT, M3H and CTH
        from VOUTH in P2. Only CTH to M1H is shared (40 and 20 times the gate charge of S1a).
-     - core_ladder bench: VB at every turn-on after 300 back-to-back and 300 isolated events, tt and
-       ss_m40c_3v0
-     - open
+     - core_ladder bench (block, outside CI): VB at every turn-on, back-to-back and one event in four,
+       40 events at tt, ss_m40c_3v0 (VIN 2.9 V) and ff; the 300-event runs are not made
+     - open: VB 1.06 to 1.32 V at tt against 1.235 V (M1 lowest), no collapse at ss
+       (doc/attempts.rst)
    * - 2
      - A refresh PMOS timed by its own domain's command conducts outside its phase in the CB and CT domains
        and ties two rails with different references.
      - Breaks rows
      - The CB and CT domains take both phase commands (seven shifter channels).
      - core_ladder bench, and every refresh PMOS named in stress_v
-     - open
+     - done in the netlist (nine shifter channels); refresh devices at most 1.49 V in the ladder
+       bench and 1.72 V in the converter runs at tt
    * - 3
      - Left alone, M1 and M3 follow CT by 15 to 26%, so S1b and S3a see 1.70 to 1.92 V at ff and 3.7 V, and
        more with larger bootstrap plates.
      - Risks the stress rows
      - MIM balance capacitors from CT to each midpoint, sized to its ground load.
      - stress_v with S1a, S1b, S3a, S3b named, in the ripple and loadstep benches at ff_85c_3v6
-     - open
+     - open: the switches stay under 1.75 V in regulation at every corner; at ff S1b reaches 2.28 V
+       after a disable (review_disable_p1 and p2)
    * - 4
      - A strobe at the falling edge sees only P1 of the running event and fires a second event back to back
        half the time at ff, 3.6 V and 3 mA.
      - Breaks ripple
      - Strobe about 2 ns after the falling edge, more VOUT decoupling, CF sized against both ends.
      - ripple bench at ff_85c_3v6 with the count of back-to-back events
-     - open
+     - met at tt and ff (60 and 79 mV, schematic, first full signoff run); ss collapses
    * - 5
      - Three dead times in series and a flip-flop's clock-to-output at 1.28 V left P1 1.7 to 3.2 ns at ss.
      - Risks loadstep
@@ -63,14 +68,15 @@ First round
      - The precharge stays on until the comparator first reports VOUT high. READY has hysteresis, latches
        power up off, and no event runs below 0.95 V.
      - startup bench at ff_85c_3v6 and ss_m40c_3v0: lowest VOUT after READY, stress_v with S1a named
-     - open
+     - open: empty domains do not fill in a cold start, and S1a's floating gate at rest fails
+       startup_stress at ff (signoff/pending)
    * - 7
      - The planned runs came to about 490 CPU minutes.
      - Makes the plan unverifiable in CI
      - Benches start near steady state, the trim search is one reading and six checks, mismatch is four
        samples.
      - the whole sign-off in CI, with the CPU time of each bench in the README
-     - open
+     - open: about an hour on 8 cores (signoff/pending)
    * - 8
      - Sixteen 10 mV steps from code 8 reached -80 and +70 mV.
      - Minor
@@ -90,7 +96,7 @@ First round
      - Budgets restated (9 pJ a event after the third round), wires sized for the peak current, and the
        shifter capacitors' rating quoted in the datasheet.
      - eff bench printing efficiency; gate-drive energy per event from core_ladder
-     - open
+     - open: 18.3 pJ per event at tt (doc/attempts.rst)
    * - 11
      - "Conduction loss equals drive loss" has no balance point in pulse skipping.
      - Minor
@@ -121,14 +127,15 @@ Second round
      - startup_block bench at 3 mA at every corner (signoff/blocks.toml rows precharge_empty,
        precharge_full, precharge_3ma, startup_3ma); the whole converter's run is review_startup_3ma
      - precharge 4.10 to 6.14 mA, VOUT reaches 1.3 V with 3 mA in 1.06 to 2.52 us on the block bench
-       (schematic, signoff run of signoff/blocks.toml); the whole-converter run is open
+       (schematic, signoff run of signoff/blocks.toml); on the whole converter VOUT holds 1.315 V
+       at tt and 1.322 V at ff with 433 Ohm, but stress fails from S1a's gate at rest
    * - 13
      - At 2.9 V in, a 36 pF event carries 22 pC against 33 pC a clock, the loop saturates and passes the tone
        at about -10 dB.
      - Breaks supply rejection
      - CF 80 pF (after the third round), 1.5 nF of VOUT decoupling, the tone bench at 3 mA.
      - psrr bench at 3 mA at every corner; ripple bench at ff_85c_3v6
-     - open
+     - met at tt and ff (-28.5 and -39.2 dB, first full signoff run); ss collapses (open)
    * - 14
      - A decision resolving as the decision latch closes gives a runt P1 that the shifters need not agree on.
      - Breaks the stress limit, rarely
@@ -143,13 +150,14 @@ Second round
      - Breaks the stress limit
      - M3 rests at VOUT through a keeper, with a division near 0.5.
      - S3a and S3b from M3 = VOUT and VOUT + 0.3 V at both capacitor corners
-     - open
+     - division set near 0.5 in the core; the run from M3 = VOUT + 0.3 V is not made (open)
    * - 16
      - EN falling during P1 with an asynchronous reset skips P2 and leaves CT and M3 high while VOUT empties.
      - Breaks the stress limit on disable
      - EN is synchronised and acts only between events.
-     - EN falling in P1 and in P2 at 3.6 V and 3 mA until VOUT is empty
-     - logic done (rtl/halver_ctrl.sv has no asynchronous reset); run not made
+     - review_disable_p1 and review_disable_p2 (make review)
+     - open: the started event completes and S3b stays at 1.39 to 1.43 V at every corner, but S1b
+       reaches 2.27 to 2.28 V at ff (signoff sim, schematic)
 
 Third round
 -----------
@@ -169,23 +177,25 @@ Third round
        the next P2 edge.
      - Breaks startup_stress at ff
      - A diode clamp from VMID holds M1 at VMID less a threshold.
-     - start-up at ff, lowest V_READY, weakest precharge, 1 and 3 mA, S1a's largest voltage per event
-     - open
+     - review_first_events_1ma and review_first_events_3ma (make review)
+     - open: S1a 1.89 to 1.91 V in the first events at ff, under the limit but over the 1.85 V
+       target, and 2.3 to 2.5 V before the first event from its floating gate
    * - 18
      - A plain cross-coupled shifter for S3b swings 0 to 2 VOUT across its devices.
      - Breaks every stress row
      - S3b takes a capacitive shifter (or one cascoded at VOUT); the doubler's NMOS sit in a p-well on VOUT.
      - stress_v of every bench with the shifter and doubler devices named
-     - open
+     - met in the core: S3b's channel is a capacitive shifter, and the pump devices stay at or
+       under 1.8 V (core_ladder)
    * - 19
      - CT preset to VMID while the divisions assume CT = M3 = VOUT puts up to 2.08 V across S1a in the first P2.
      - Breaks startup_stress and any re-enable
      - CT is preset to VOUT through a slow resistor.
-     - the start-up runs, and EN low then high at ff at both capacitor corners
-     - open
+     - review_reenable (make review)
+     - open: re-enable hands over at tt (stress 1.83 V) but reaches 2.09 V at ff
    * - 20
      - VOUTH's reservoir to ground holds VOUTH near 2.3 V while a disabled macro's load empties VOUT.
      - Breaks the stress limit on disable
      - The reservoir sits between VOUTH and VOUT.
-     - EN falling in P1 and in P2 at 3 mA at all three corners
-     - open
+     - review_disable_p1 and review_disable_p2 at all three corners
+     - met for S3b (1.37 to 1.43 V), other devices as in finding 16
