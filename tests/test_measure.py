@@ -214,7 +214,7 @@ def test_ascii_raw_round_trip(tmp_path):
 
 def test_garbled_raw_fails_clearly():
     with pytest.raises(raw.RawError, match="garbled value"):
-        raw.read(CASES / "garbled.raw")
+        raw.read(CASES / "garbled_raw.txt")
 
 
 def test_missing_raw_fails_clearly(tmp_path):
