@@ -31,7 +31,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the design review's converter runs, too long for CI (about 2 CPU hours); results in doc/design_review.rst
 review: all
