@@ -30,11 +30,11 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: ctrl
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # the design review's converter runs, too long for CI (about 2 CPU hours); results in doc/design_review.rst
-review: all
+review: ctrl
 	signoff run review/review.toml
 
 clean:
