@@ -32,11 +32,13 @@ Every switch is an nfet_01v8 in its own isolated p-well, driven by an inverter c
 
 ## Results
 
-The whole converter regulates at typical on transistors, with the controller simulated as the kit's cells. It does not yet hold at the slow corner, where the upper floating domains run short of gate drive and VOUT collapses, and it exceeds 1.98 V on some devices at the fast corner. Every figure below is schematic (no layout is drawn yet). Figures marked A come from the first whole `signoff run signoff/halver.toml` (commit 9ca1f1c). Figures marked B come from the blocks' benches in `signoff run signoff/blocks.toml`. Figures marked C come from `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The rows that are not met stand in signoff/pending.
+The whole converter regulates on transistors, with the controller simulated as the kit's cells. In the first whole run it collapsed at the slow corner, where the upper floating domains ran short of gate drive, and it exceeded 1.98 V on some devices at the fast corner. After the core's second cut, the regulation bench of the last run (marked D, `make test signoff` from a clean clone at commit 72ab914, of which only the regulation bench had finished at this writing) holds VOUT at all three corners. Every figure below is schematic (no layout is drawn yet). Figures marked A come from the first whole `signoff run signoff/halver.toml` (commit 9ca1f1c). Figures marked B come from the blocks' benches in `signoff run signoff/blocks.toml`. Figures marked C come from `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The rows that are not met stand in signoff/pending.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
 | Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 0.62 V | 1.322 V | A |
+| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 1.309 V | 1.321 V | D |
+| Largest voltage on a 1.8 V device, regulation | at most 1.98 V | 1.83 V | 1.80 V | 1.92 V | D |
 | Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 63.5% | no event | 61.3% | A |
 | Ripple at 3 mA | at most 90 mV | 59.7 mV | 795 mV | 79.0 mV | A |
 | Load step 0.2 to 3 mA, undershoot | at most 60 mV | 22.1 mV | 786 mV | 73.7 mV | A |
