@@ -33,7 +33,7 @@ test:
 signoff: ctrl
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
-# the design review's converter runs, too long for CI (about 2 CPU hours); results in doc/design_review.rst
+# the design review's converter runs, too long for CI (18 runs of 2 to 15 minutes each); results in doc/design_review.rst
 review: ctrl
 	signoff run review/review.toml
 

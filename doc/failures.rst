@@ -169,3 +169,18 @@ Yosys's SPICE writer
   write_spice guesses the pin order of kit cells and leaves out their supply pins. The controller's
   netlist is written by halver/logic_spice.py instead, which connects each pin by name against the
   kit's .subckt line.
+
+A test input that git ignored
+  The garbled raw file of the tests was named with the .raw ending, which the project ignores
+  as waveform output, so a clean clone had no such file and the test failed there. The case is now
+  tests/cases/garbled_raw.txt.
+
+Measures that find nothing
+  The phase generator's low-supply pass finds no edges at 0.95 V and ss, where the generator
+  stops, and ngspice's failed measures voided the whole run. The bench lists them as may_fail,
+  and prints zero windows and a partial event for that case, so the stop is still counted.
+
+One failing configuration hiding the next
+  make signoff stopped at the first configuration that failed, so the converter rows were never
+  run after a block row failed. It now runs every configuration and fails at the end.
+

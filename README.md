@@ -45,7 +45,7 @@ The whole converter regulates on transistors, with the controller simulated as t
 | 2 MHz tone at 3 mA | at most -20 dB | -28.5 dB | -8.8 dB | -39.2 dB | A |
 | Start-up to 95% at 1 mA | at most 2 us | 0.61 us | 0.44 us | 0.46 us | A |
 | Largest voltage on a 1.8 V device, regulation | at most 1.98 V | 1.83 V | 1.80 V | 2.34 V | A |
-| Largest voltage on a 1.8 V device, start-up | at most 1.98 V | 1.94 V | 1.98 V | 2.44 V | A |
+| Largest voltage on a 1.8 V device, start-up | at most 1.98 V | 1.94 V | 1.981 V | 2.44 V | A |
 | Controller outputs unknown after reset | 0 | 0 | | | A |
 
 The start-up figures of run A hide a fault that later runs found: an empty M1 or CT domain does not fill by itself, so a cold start does not hand over to the loop, and the converter benches start from a warm-up whose domains are set full (bench/warmup.sp). The trim search, the no-load current and the model rows have no figure yet.
