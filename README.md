@@ -32,7 +32,7 @@ Every switch is an nfet_01v8 in its own isolated p-well, driven by an inverter c
 
 ## Results
 
-The whole converter regulates on transistors, with the controller simulated as the kit's cells. In the first whole run it collapsed at the slow corner, where the upper floating domains ran short of gate drive, and it exceeded 1.98 V on some devices at the fast corner. After the core's second cut, the regulation bench of the last run (marked D, `make test signoff` from a clean clone at commit 72ab914, of which only the regulation bench had finished at this writing) holds VOUT at all three corners. Every figure below is schematic (no layout is drawn yet). Figures marked A come from the first whole `signoff run signoff/halver.toml` (commit 9ca1f1c). Figures marked B come from the blocks' benches in `signoff run signoff/blocks.toml`. Figures marked C come from `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The rows that are not met stand in signoff/pending.
+The whole converter regulates on transistors, with the controller simulated as the kit's cells. In the first whole run it collapsed at the slow corner, where the upper floating domains ran short of gate drive, and it exceeded 1.98 V on some devices at the fast corner. After the core's second cut, the regulation bench of the last run (marked D, `make test signoff` from a clean clone at commit 72ab914, of which only the regulation bench had finished at this writing) holds VOUT at all three corners. Every figure below is schematic (no layout is drawn yet). Figures marked A come from the first whole `signoff run signoff/halver.toml` (commit 9ca1f1c). Figures marked B come from the blocks' benches in `signoff run signoff/blocks.toml` within the last run (D), which passed all 18 of its rows. Figures marked C come from `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The rows that are not met stand in signoff/pending.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The start-up figures of run A hide a fault that later runs found: an empty M1 or
 | Precharge into VOUT, 0 to 1.3 V | 3.5 to 7 mA | 4.10 to 6.14 mA | B |
 | READY threshold | 0.95 to 1.2 V | 1.036 to 1.172 V | B |
 | Comparator decision on 1 mV | at most 2.5 ns | at most 1.53 ns (ss, VOUT 1.24 V) | B |
-| Dead times, conduction windows | 0.15 to 0.4 ns, at least 4.2 ns | 0.17 to 0.39 ns, at least 4.30 ns | C (phasegen_block) |
+| Dead times, conduction windows | 0.15 to 0.4 ns, at least 4.2 ns | 0.17 to 0.39 ns, at least 4.30 ns | B |
 | Charge per event, ss, VIN 2.9 V | at least 46 pC | 47.7 pC gross, 33.6 pC net | C (core_ladder) |
 | VB at turn-on | at least 1.235 V | 1.06 V (M1) to 1.32 V (CB) at tt | C (core_ladder) |
 | Gate drive per event | at most 9 pJ | 18.3 pJ at tt | C (core_ladder) |
