@@ -6,7 +6,7 @@ VEN en_source 0 {vio}
 REN en_source en 1k
 ILOAD load 0 0
 .include steady.inc
-.tran 100p 9u
+.tran 100p 14u
 .control
 set num_threads=1
 run

@@ -193,13 +193,20 @@ class Startup:
     minimum_after_ready_v: float
 
 
-def startup(time, enable, vout, final_window, ready=None):
-    """Enable edge to the first time VOUT reaches 95% of its final value."""
+def startup(time, enable, vout, final_window, ready=None, band=None):
+    """Enable edge to the first time VOUT reaches 95% of its final value.
+
+    With band = (low, high), a final value outside it means that VOUT did not come into regulation,
+    which is a failed start-up rather than a fast one.
+    """
     if not 0 < final_window < time[-1] - time[0]:
         raise MeasureError("the final window must be shorter than the run")
     final = average(time, vout, time[-1] - final_window, time[-1])
     if final <= 0:
         raise MeasureError(f"VOUT ends at {final:.4g} V; the converter never started")
+    if band is not None and not band[0] <= final <= band[1]:
+        raise MeasureError(f"VOUT ends at {final:.4g} V, outside {band[0]:.4g} to {band[1]:.4g} V; "
+                           "the converter did not come into regulation")
     enable_edges = crossings(time, enable, enable[-1] / 2, rising=True)
     if enable[-1] <= 0 or len(enable_edges) == 0:
         raise MeasureError("enable never rises")

@@ -18,6 +18,16 @@ def seconds(text):
     except ValueError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
 
+def band(text):
+    """LOW:HIGH in volts."""
+    try:
+        low, high = (number(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected LOW:HIGH in volts, got {text!r}") from None
+    if not low < high:
+        raise argparse.ArgumentTypeError(f"the band {text!r} is empty")
+    return low, high
+
 def vector(plot, spec):
     """A vector by name; a leading minus sign negates it (e.g. -i(vsup))."""
     spec = spec.strip()
@@ -107,7 +117,8 @@ def psrr(plot, options, start, stop):
 def startup(plot, options, start, stop):
     time = plot.time
     ready = vector(plot, options.ready) if options.ready else None
-    result = measure.startup(time, vector(plot, options.enable), vector(plot, options.vout), options.final, ready)
+    result = measure.startup(time, vector(plot, options.enable), vector(plot, options.vout), options.final, ready,
+                             options.band)
     lines = [f"startup_us = {result.startup_s * 1e6:.4f}",
              f"vout_final_v = {result.final_v:.5f}",
              f"enable edge at {result.enable_time * 1e6:.4f} us"]
@@ -153,6 +164,7 @@ def parser():
     make.add_argument("--enable", default="en", help="enable node (default en)")
     make.add_argument("--ready", default="xdut.ready", help="ready node, or '' for none (default xdut.ready)")
     make.add_argument("--final", type=seconds, default=200e-9, help="length of the final-value window at the end, s (default 200n)")
+    make.add_argument("--band", type=band, help="LOW:HIGH, V; a final VOUT outside it fails the start-up")
     return make
 
 def main(argv=None):

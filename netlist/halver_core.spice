@@ -125,6 +125,7 @@ XS4_DRIVE s4_on g4 gnd vout halver_core_driver
 * because a refresh that opened with cb still at vout would empty CBH into vout.
 XBOOT_CB0 cbh cb gnd halver_core_mim8 ; 20 pF: S2 drive 0.6 pC plus 0.7 pC of well and shifter lift at the P1 jump
 XBOOT_CB1 cbh cb gnd halver_core_mim8
+XREST_CB cbh cb gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; rest leaker, as XREST_M1
 XS2_SHIFT s2on vout gnd cb cbh s2_on s2_onb halver_core_shifter
 XS2_DRIVE s2_on g2 cb cbh halver_core_driver
 XREFRESH_CB_SHIFT s3on vout gnd cb cbh cb_refresh_on cb_refresh_onb halver_core_shifter
@@ -142,6 +143,7 @@ XBOOT_M3_2 m3h m3 gnd halver_core_mim8
 XBOOT_M3_3 m3h m3 gnd halver_core_mim8
 XBOOT_M3_4 m3h m3 gnd halver_core_mim8
 XBOOT_M3_5 m3h m3 gnd halver_core_mim8
+XREST_M3 m3h m3 gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; rest leaker, as XREST_M1
 XS3A_SHIFT s3on vout gnd m3 m3h s3a_on s3a_onb halver_core_shifter
 XS3A_DRIVE s3a_on g3a m3 m3h halver_core_driver
 XREFRESH_M3_GATE s3a_onb m3_refresh m3 m3h halver_core_refresh_gate
@@ -158,6 +160,7 @@ XBOOT_CT4 cth ct gnd halver_core_mim8
 XBOOT_CT5 cth ct gnd halver_core_mim8
 XBOOT_CT6 cth ct gnd halver_core_mim8
 XBOOT_CT7 cth ct gnd halver_core_mim8
+XREST_CT cth ct gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; rest leaker, as XREST_M1
 XS1B_SHIFT s1on vout gnd ct cth s1b_on s1b_onb halver_core_shifter
 XS1B_DRIVE s1b_on g1b ct cth halver_core_driver
 * CT refresh command, s3on with its rise delayed by four inverters
@@ -187,6 +190,13 @@ XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 a
 * S1a, domain m1..m1h, refreshed from cth in P1 while S1b conducts
 XBOOT_M1_0 m1h m1 gnd halver_core_mim8
 XBOOT_M1_1 m1h m1 gnd halver_core_mim8
+* Rest leaker, 2 MOhm, one in each floating domain
+* With EN low the ladder presets M1 to about VIN/2 while the other plates rest near ground.
+* Without a DC path M1H leaked below M1 and took S1a's gate with it (2.0 V from drain to gate
+* at tt), and the gates of the other domains rested above their sources. Each leaker holds
+* its empty domain at its source, so every gate rests at its source. In operation each takes
+* 0.65 uA from its bootstrap.
+XREST_M1 m1h m1 gnd sky130_fd_pr__res_high_po_0p35 l=2000
 XS1A_SHIFT s1on vout gnd m1 m1h s1a_on s1a_onb halver_core_shifter
 XS1A_DRIVE s1a_on g1a m1 m1h halver_core_driver
 XREFRESH_M1_GATE s1a_onb m1_refresh m1 m1h halver_core_refresh_gate

@@ -176,6 +176,18 @@ def test_startup_that_never_starts_fails():
         measure.startup(time, np.full_like(time, 1.8), np.zeros_like(time), 200e-9)
 
 
+def test_startup_below_the_band_fails_and_inside_it_passes():
+    time = np.linspace(0, 4e-6, 40001)
+    enable = np.where(time > 0.5e-6, 1.8, 0.0)
+    low = np.where(time > 0.5e-6, 0.9 * (1 - np.exp(-(time - 0.5e-6) / 0.3e-6)), 0.0)
+    with pytest.raises(measure.MeasureError, match="did not come into regulation"):
+        measure.startup(time, enable, low, 200e-9, band=(1.22, 1.38))
+    with pytest.raises(measure.MeasureError, match="did not come into regulation"):
+        measure.startup(time, enable, low + 0.6, 200e-9, band=(1.22, 1.38))
+    result = measure.startup(time, enable, low * 1.3 / 0.9, 200e-9, band=(1.22, 1.38))
+    assert result.startup_s == pytest.approx(0.3e-6 * math.log(20), rel=1e-2)
+
+
 # Terminal stress
 
 def test_stress_names_the_worst_device_in_either_order():

@@ -53,3 +53,10 @@ def test_post_prints_figures(tmp_path, capsys):
 def test_post_fails_on_missing_input(tmp_path, capsys):
     assert post.main(["reg", "--raw", str(tmp_path / "none.raw"), "--no-stress"]) == 1
     assert "no raw file" in capsys.readouterr().err
+
+
+def test_startup_band_reads_low_and_high():
+    assert post.band("1.22:1.38") == (1.22, 1.38)
+    for garbled in ("1.3", "1.38:1.22", "a:b"):
+        with pytest.raises(Exception, match="band|LOW:HIGH"):
+            post.band(garbled)
