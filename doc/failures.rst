@@ -68,10 +68,16 @@ Empty domains that do not fill (open)
   does not depend on the receiving latch, for example a refresh forced on while that domain's VB
   is low. It is not built, and the benches start from a warm-up that begins with full domains.
 
-S1a's gate at rest (open)
-  With EN low the empty M1 domain floats, M1H sits below M1 and S1a's gate near 1.3 V, so S1a sees
-  2.0 V at typical and up to 2.6 V at ff from drain to gate before the first event. The floating
-  domains need a defined rest state, such as a slow leaker from each gate and XH to X.
+S1a's gate at rest (open at ff)
+  With EN low the ladder holds M1 near VIN/2 while the other plates rest near ground. The empty
+  M1 domain had no DC path, M1H leaked 0.45 V below M1, and S1a's gate sat near 1.3 V, so S1a saw
+  2.01 V from drain to gate at typical before the first event. A diode from M1 to the gate alone
+  raised it by 30 mV only, because the driver's PMOS ties the gate to M1H. A 2 MOhm leaker from XH
+  to X in the M1, CT, M3 and CB domains now holds each empty domain at its source, and S1a no
+  longer appears among the worst devices of the typical start-up (1.82 V at most, su.sim run of the
+  first 0.6 us). At ff and 85 C the leakage of the 240 um refresh PMOS and of S1b still beats the
+  2 MOhm keepers: M1 rests at 1.43 V instead of 1.8 V and S1a sees 2.59 V. A stiffer rest state for
+  M1 is needed there.
 
 
 A plain diode mirror with a fixed cascode gate
@@ -175,6 +181,16 @@ A test input that git ignored
   as waveform output, so a clean clone had no such file and the test failed there. The case is now
   tests/cases/garbled_raw.txt.
 
+A start-up judged against its own final value
+  Start-up time was taken to 95% of the value that VOUT ends at, so a cold start that stalled at
+  0.9 V at ss counted as a fast start-up (0.51 us). A final VOUT outside the regulation band of
+  1.22 to 1.38 V now fails the start-up bench with its value.
+
+A no-load run too short for its average
+  At no load events are microseconds apart. The 9 us run held three event starts after 1 us, two
+  whole periods against the three that the idle average needs, so the row gave no value. The run is
+  14 us now.
+
 Measures that find nothing
   The phase generator's low-supply pass finds no edges at 0.95 V and ss, where the generator
   stops, and ngspice's failed measures voided the whole run. The bench lists them as may_fail,
@@ -184,3 +200,8 @@ One failing configuration hiding the next
   make signoff stopped at the first configuration that failed, so the converter rows were never
   run after a block row failed. It now runs every configuration and fails at the end.
 
+
+A sign-off run out of memory
+  The trim bench ran three of its checks at once, and signoff runs it at the three corners and four
+  samples together, so 21 simulations of about 1 GB each filled the 23 GB of the machine and a
+  no-load run beside them was killed. The trim bench now runs its checks one at a time.

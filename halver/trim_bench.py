@@ -68,7 +68,9 @@ def run_point(folder, header_text, netlist_path, code, vdd, temp):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m halver.trim_bench", description=__doc__.splitlines()[0])
-    parser.add_argument("--jobs", type=int, default=3, help="simulations at once for the six checks (default 3)")
+    # Each check holds about 1 GB while it runs, and signoff runs the trim bench at seven corners and
+    # samples at once, so the checks run one at a time unless asked.
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once for the six checks (default 1)")
     options = parser.parse_args(argv)
     try:
         header_path, netlist_path = sim.signoff_inputs()
