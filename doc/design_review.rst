@@ -4,7 +4,8 @@ Design review
 The plan of the halver was read against the specification before any circuit was drawn,
 in three rounds of hand calculation. The converter runs named below are in
 review/review.toml (make review, outside CI) and their figures come from signoff sim on the
-schematic; the other figures name their run. Each finding below gives the case that failed, how
+schematic; the other figures name their run. Run E is `signoff run signoff/halver.toml` at commit
+99f1cf1 (schematic). Each finding below gives the case that failed, how
 serious it is, what the plan does about it, and the run that shows the fix. The status
 column says what that run gives today.
 
@@ -38,22 +39,24 @@ First round
      - The CB and CT domains take both phase commands (seven shifter channels).
      - core_ladder bench, and every refresh PMOS named in stress_v
      - done in the netlist (nine shifter channels); refresh devices at most 1.49 V in the ladder
-       bench and 1.72 V in the converter runs at tt
+       bench and 1.75 V in the converter runs at tt (run E)
    * - 3
      - Left alone, M1 and M3 follow CT by 15 to 26%, so S1b and S3a see 1.70 to 1.92 V at ff and 3.7 V, and
        more with larger bootstrap plates.
      - Risks the stress rows
      - MIM balance capacitors from CT to each midpoint, sized to its ground load.
      - stress_v with S1a, S1b, S3a, S3b named, in the ripple and loadstep benches at ff_85c_3v6
-     - open: the switches stay under 1.75 V in regulation at every corner; at ff S1b reaches 2.28 V
-       after a disable (review_disable_p1 and p2)
+     - open: the switches stay under 1.75 V in regulation at tt and ff (run E); at ss and -40 C S1b
+       reaches 2.01 V in the efficiency run and 2.35 V in the trim checks from the weak M1 domain, and at
+       ff it reaches 2.28 V after a disable (review_disable_p1 and p2)
    * - 4
      - A strobe at the falling edge sees only P1 of the running event and fires a second event back to back
        half the time at ff, 3.6 V and 3 mA.
      - Breaks ripple
      - Strobe about 2 ns after the falling edge, more VOUT decoupling, CF sized against both ends.
      - ripple bench at ff_85c_3v6 with the count of back-to-back events
-     - met at tt and ff (60 and 79 mV, schematic, first full signoff run); ss collapses
+     - met at every corner in run E: 59.9, 46.0 and 76.8 mV at tt, ss and ff, with 36, 131 and 26
+       back-to-back events
    * - 5
      - Three dead times in series and a flip-flop's clock-to-output at 1.28 V left P1 1.7 to 3.2 ns at ss.
      - Risks loadstep
@@ -68,15 +71,16 @@ First round
      - The precharge stays on until the comparator first reports VOUT high. READY has hysteresis, latches
        power up off, and no event runs below 0.95 V.
      - startup bench at ff_85c_3v6 and ss_m40c_3v0: lowest VOUT after READY, stress_v with S1a named
-     - open: empty domains do not fill in a cold start, and S1a's floating gate at rest fails
-       startup_stress at ff (signoff/pending)
+     - open: at tt the start-up hands over in 0.66 us, with 1.016 V the lowest VOUT after READY and
+       1.92 V the largest stress (run E); at ss a cold start stalls at 0.897 V because empty domains do
+       not fill, and at ff leakage pulls M1 to 1.43 V at rest, so S1a sees 2.59 V (signoff/pending)
    * - 7
      - The planned runs came to about 490 CPU minutes.
      - Makes the plan unverifiable in CI
      - Benches start near steady state, the trim search is one reading and six checks, mismatch is four
        samples.
      - the whole sign-off in CI, with the CPU time of each bench in the README
-     - open: about an hour on 8 cores (signoff/pending)
+     - open: over an hour on 8 cores, most of it the trim search and the no-load run (signoff/pending)
    * - 8
      - Sixteen 10 mV steps from code 8 reached -80 and +70 mV.
      - Minor
@@ -128,14 +132,15 @@ Second round
        precharge_full, precharge_3ma, startup_3ma); the whole converter's run is review_startup_3ma
      - precharge 4.10 to 6.14 mA, VOUT reaches 1.3 V with 3 mA in 1.06 to 2.52 us on the block bench
        (schematic, signoff run of signoff/blocks.toml); on the whole converter VOUT holds 1.315 V
-       at tt and 1.322 V at ff with 433 Ohm, but stress fails from S1a's gate at rest
+       at tt and 1.322 V at ff with 433 Ohm, but stress failed from S1a's gate at rest, in runs made
+       before the rest leakers were added
    * - 13
      - At 2.9 V in, a 36 pF event carries 22 pC against 33 pC a clock, the loop saturates and passes the tone
        at about -10 dB.
      - Breaks supply rejection
      - CF 80 pF (after the third round), 1.5 nF of VOUT decoupling, the tone bench at 3 mA.
      - psrr bench at 3 mA at every corner; ripple bench at ff_85c_3v6
-     - met at tt and ff (-28.5 and -39.2 dB, first full signoff run); ss collapses (open)
+     - met at every corner in run E: -24.5, -37.0 and -49.7 dB at tt, ss and ff
    * - 14
      - A decision resolving as the decision latch closes gives a runt P1 that the shifters need not agree on.
      - Breaks the stress limit, rarely
@@ -179,7 +184,8 @@ Third round
      - A diode clamp from VMID holds M1 at VMID less a threshold.
      - review_first_events_1ma and review_first_events_3ma (make review)
      - open: S1a 1.89 to 1.91 V in the first events at ff, under the limit but over the 1.85 V
-       target, and 2.3 to 2.5 V before the first event from its floating gate
+       target; with the rest leakers the start-up bench gives S1a 1.92 V at most at tt, and 2.59 V
+       at ff before the first event (run E)
    * - 18
      - A plain cross-coupled shifter for S3b swings 0 to 2 VOUT across its devices.
      - Breaks every stress row

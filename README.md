@@ -32,23 +32,35 @@ Every switch is an nfet_01v8 in its own isolated p-well, driven by an inverter c
 
 ## Results
 
-The whole converter regulates on transistors, with the controller simulated as the kit's cells. In the first whole run it collapsed at the slow corner, where the upper floating domains ran short of gate drive, and it exceeded 1.98 V on some devices at the fast corner. After the core's second cut, the regulation bench of the last run (marked D, `make test signoff` from a clean clone at commit 72ab914, of which only the regulation bench had finished at this writing) holds VOUT at all three corners. Every figure below is schematic (no layout is drawn yet). Figures marked A come from the first whole `signoff run signoff/halver.toml` (commit 9ca1f1c). Figures marked B come from the blocks' benches in `signoff run signoff/blocks.toml` within the last run (D), which passed all 18 of its rows. Figures marked C come from `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The rows that are not met stand in signoff/pending.
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every figure below is schematic, because no layout is drawn yet. Figures marked E come from `signoff run signoff/halver.toml` at commit 99f1cf1, except the no-load row, which comes from `signoff sim signoff/halver.toml idle --corner tt_27c_3v3` at the same commit. Figures marked B come from `signoff run signoff/blocks.toml` in the clean-clone run at commit 72ab914 (the blocks have not changed since), and figures marked C from the `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
-| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 0.62 V | 1.322 V | A |
-| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 1.309 V | 1.321 V | D |
-| Largest voltage on a 1.8 V device, regulation | at most 1.98 V | 1.83 V | 1.80 V | 1.92 V | D |
-| Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 63.5% | no event | 61.3% | A |
-| Ripple at 3 mA | at most 90 mV | 59.7 mV | 795 mV | 79.0 mV | A |
-| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 22.1 mV | 786 mV | 73.7 mV | A |
-| 2 MHz tone at 3 mA | at most -20 dB | -28.5 dB | -8.8 dB | -39.2 dB | A |
-| Start-up to 95% at 1 mA | at most 2 us | 0.61 us | 0.44 us | 0.46 us | A |
-| Largest voltage on a 1.8 V device, regulation | at most 1.98 V | 1.83 V | 1.80 V | 2.34 V | A |
-| Largest voltage on a 1.8 V device, start-up | at most 1.98 V | 1.94 V | 1.981 V | 2.44 V | A |
-| Controller outputs unknown after reset | 0 | 0 | | | A |
+| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 1.308 V | 1.321 V | E |
+| Largest error after trim, 3.0 to 3.6 V, -40 to 85 C | at most 40 mV | 19.3 mV | 93.4 mV | 11.8 mV | E |
+| Largest error after trim, four mismatch samples at tt | at most 40 mV | 7.9 to 17.7 mV | | | E |
+| Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 60.5% | 48.3% | 59.8% | E |
+| Ripple at 3 mA | at most 90 mV | 59.9 mV | 46.0 mV | 76.8 mV | E |
+| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 20.5 mV | 30.7 mV | 17.7 mV | E |
+| 2 MHz tone at 3 mA | at most -20 dB | -24.5 dB | -37.0 dB | -49.7 dB | E |
+| Start-up to 95% at 1 mA | at most 2 us | 0.66 us | ends at 0.897 V | 0.48 us | E |
+| Input current with no load | at most 80 uA | 26.3 uA | | | E |
+| Controller outputs unknown after reset | 0 | 0 | | | E |
 
-The start-up figures of run A hide a fault that later runs found: an empty M1 or CT domain does not fill by itself, so a cold start does not hand over to the loop, and the converter benches start from a warm-up whose domains are set full (bench/warmup.sp). The trim search, the no-load current and the model rows have no figure yet.
+The largest voltage on any 1.8 V device, per run (limit 1.98 V):
+
+| Run | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 |
+|---|---|---|---|
+| Regulation | 1.84 V | 1.80 V | 1.92 V |
+| Trim checks | 1.981 V | 2.35 V | 1.93 V |
+| Efficiency | 1.84 V | 2.01 V | 1.92 V |
+| Ripple | 1.84 V | 1.80 V | 1.94 V |
+| Load step | 1.84 V | 1.80 V | 1.93 V |
+| Supply tone | 1.84 V | 1.80 V | 1.95 V |
+| Start-up | 1.92 V | no figure | 2.59 V |
+| No load | 1.84 V | | |
+
+At 27 C every typical run stays under 1.98 V. The trim checks at tt reach 1.981 V on S1b at -40 C, and the slow corner loses gate drive in the M1 domain at -40 C, which costs efficiency, the trimmed error at 3.3 V and S1b's stress. The start-up at ss stalls at 0.9 V because empty floating domains do not fill, and at ff leakage pulls M1 low at rest, so S1a sees 2.59 V before the first event. The benches other than start-up begin from a warm-up whose floating domains are set full (bench/warmup.sp).
 
 | Block figure | Budget | Result | Run |
 |---|---|---|---|
@@ -65,7 +77,7 @@ The start-up figures of run A hide a fault that later runs found: an empty M1 or
 
 The plot is the reg bench at tt_27c_3v3 (schematic, signoff sim), made by doc/plot_regulation.py.
 
-CPU time: a converter bench takes about 3 CPU minutes per simulated microsecond at typical, and the first whole sign-off took 240 CPU minutes (55 minutes on 8 cores, with the trim search failing early). That is over the 30-minute aim, and it stands in signoff/pending.
+CPU time: a converter bench takes about 3 CPU minutes per simulated microsecond at typical. In run E every bench but the no-load one had finished after 48 minutes on 8 cores, and the 14 us no-load run, which signoff starts last, takes about 35 minutes more on its own. That is over the 30-minute aim, and it stands in signoff/pending.
 
 ## Use
 
