@@ -73,9 +73,8 @@ S1a's gate at rest (open at ff)
   M1 domain had no DC path, M1H leaked 0.45 V below M1, and S1a's gate sat near 1.3 V, so S1a saw
   2.01 V from drain to gate at typical before the first event. A diode from M1 to the gate alone
   raised it by 30 mV only, because the driver's PMOS ties the gate to M1H. A 2 MOhm leaker from XH
-  to X in the M1, CT, M3 and CB domains now holds each empty domain at its source, and S1a no
-  longer appears among the worst devices of the typical start-up (1.82 V at most, su.sim run of the
-  first 0.6 us). At ff and 85 C the leakage of the 240 um refresh PMOS and of S1b still beats the
+  to X in the M1, CT, M3 and CB domains now holds each empty domain at its source, and the typical
+  start-up peaks at 1.92 V, during the events (startup bench, run E of the README). At ff and 85 C the leakage of the 240 um refresh PMOS and of S1b still beats the
   2 MOhm keepers: M1 rests at 1.43 V instead of 1.8 V and S1a sees 2.59 V. A stiffer rest state for
   M1 is needed there.
 

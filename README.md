@@ -32,7 +32,7 @@ Every switch is an nfet_01v8 in its own isolated p-well, driven by an inverter c
 
 ## Results
 
-The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every figure below is schematic, because no layout is drawn yet. Figures marked E come from `signoff run signoff/halver.toml` at commit 99f1cf1, except the no-load row, which comes from `signoff sim signoff/halver.toml idle --corner tt_27c_3v3` at the same commit. Figures marked B come from `signoff run signoff/blocks.toml` in the clean-clone run at commit 72ab914 (the blocks have not changed since), and figures marked C from the `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The rows that are not met stand in signoff/pending with their reasons.
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every figure below is schematic, because no layout is drawn yet. Figures marked E come from `signoff run signoff/halver.toml` at commit 99f1cf1, except the no-load row, which comes from `signoff sim signoff/halver.toml idle --corner tt_27c_3v3` at the same commit. Figures marked B come from `signoff run signoff/blocks.toml` in the clean-clone run at commit 72ab914 (the blocks have not changed since), and figures marked C from the `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The clean-clone `.ci/run` at commit 7b717b4 gave the same figures for every row. The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
