@@ -17,7 +17,7 @@ build/ctrl/halver_ctrl.json: rtl/halver_ctrl.sv rtl/synth.tcl
 	OUT=$@ TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
 
 netlist/halver_ctrl.spice: build/ctrl/halver_ctrl.json halver/logic_spice.py
-	$(PYTHON) -m halver.logic_spice $< $(CELLS_SPICE) $@ --top halver_ctrl --ports "vout gnd clk en ready low fire done"
+	$(PYTHON) -m halver.logic_spice $< $(CELLS_SPICE) $@ --top halver_ctrl --ports "vout gnd clk en ready low fire done run"
 
 # bench starting state, from a warm-up run at typical (committed, generated)
 steady: ctrl

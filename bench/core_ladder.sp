@@ -36,7 +36,7 @@ VVMID vmid_source 0 {vmid}
 RKEEP_M1 m1 vmid_source 500k
 RKEEP_M3 m3 vout 500k
 
-XCORE vin vout 0 ct cb m1 m3 clk ready s1on s2on s3on s4on halver_core
+XCORE vin vout 0 ct cb m1 m3 clk ready ready s1on s2on s3on s4on halver_core
 
 * rest state between events
 .ic v(ct)={vout_level} v(cb)=0 v(m1)={vmid} v(m3)={vout_level}

@@ -7,7 +7,7 @@ REN end en 1k
 VRDY ready 0 pwl(0 0 40n 0 40.1n 1.3)
 * low: below target for a while, then above
 VLOW low 0 pwl(0 1.3 200n 1.3 200.1n 0 240n 0 240.1n 1.3)
-XCTRL vout 0 clk en ready low fire done halver_ctrl
+XCTRL vout 0 clk en ready low fire done run halver_ctrl
 CF fire 0 10f
 CD done 0 10f
 .tran 50p 400n

@@ -61,7 +61,7 @@ COUT vout 0 1n
 CDEC vout 0 1.5n
 BLOAD vout 0 I = {iload} * tanh(max(v(vout), 0) / 0.05)
 
-XDUT vin vout 0 en done ct cb m1 m3 ready halver_startup
+XDUT vin vout 0 en done done ct cb m1 m3 ready halver_startup
 
 .control
 set num_threads=1

@@ -2,16 +2,16 @@
 .subckt halver vin vout gnd clk en vref trim3 trim2 trim1 trim0
 
 * Power stage, drivers, shifters and pump
-XCORE vin vout gnd ct cb m1 m3 clk ready s1on s2on s3on s4on halver_core
+XCORE vin vout gnd ct cb m1 m3 clk ready run s1on s2on s3on s4on halver_core
 
 * Ladder, keepers, presets, precharge and READY
-XSTARTUP vin vout gnd en done ct cb m1 m3 ready halver_startup
+XSTARTUP vin vout gnd en done run ct cb m1 m3 ready halver_startup
 
 * Control path, supplied from VOUT
 XDIV vout gnd trim3 trim2 trim1 trim0 vfb halver_divider
 XCMP vout gnd vfb vref strobe low halver_comparator
 XPHASE vout gnd clk fire s1on s2on s3on s4on strobe halver_phasegen
-XCTRL vout gnd clk en ready low fire done halver_ctrl
+XCTRL vout gnd clk en ready low fire done run halver_ctrl
 
 * Reference filter
 * With the pin's 1 kOhm source this is a 10 ns pole; it mainly takes the comparator's kickback.

@@ -68,7 +68,7 @@ XR2N gate r1 x x sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.
 XR2P gate r1 xh xh sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
 .ends halver_core_refresh_gate
 
-.subckt halver_core vin vout gnd ct cb m1 m3 clk ready s1on s2on s3on s4on
+.subckt halver_core vin vout gnd ct cb m1 m3 clk ready run s1on s2on s3on s4on
 
 * Power switches
 * nfet_01v8 at L 0.15 and 1.3 V drive is about 1.15 kOhm um at tt and 1.26 at ff 85 C,

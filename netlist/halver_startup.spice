@@ -1,5 +1,5 @@
 * halver_startup: stack bias, presets, M1 clamp, precharge and READY
-.subckt halver_startup vin vout gnd en done ct cb m1 m3 ready
+.subckt halver_startup vin vout gnd en done run ct cb m1 m3 ready
 
 * VMID ladder
 * Compensated by equal MIMs, so VMID follows (VIN + VOUT)/2 at once while the

@@ -4,6 +4,9 @@
 // keeps its own copy for the low half (P2). EN and READY are synchronised on the
 // rising edge, so arming and disarming only ever change while the decision latch
 // is closed, and a started event always runs its P2 before the converter stops.
+// RUN releases the presets of the power stage and the start-up block. It rises one
+// clock before the first event can fire and falls two clocks after the last one,
+// so the presets never meet a running P1 or P2.
 
 module halver_ctrl (
     input  logic clk,
@@ -11,18 +14,21 @@ module halver_ctrl (
     input  logic ready,
     input  logic low,
     output logic fire,
-    output logic done
+    output logic done,
+    output logic run
 );
 
   logic       en_meta, en_sync;
   logic       ready_meta, ready_sync;
-  logic [3:0] pump_count;
+  logic [5:0] fill_count;
+  logic       ready_to_run;
+  logic       run_late, run_later;
   logic       armed;
   logic       decision;
 
   // No asynchronous reset on purpose. An asynchronous clear from EN would drop
   // ARMED at any moment, including the closing edge of the decision latch. EN
-  // held low for three clocks brings every output to a known low.
+  // held low for four clocks brings every output to a known low.
 
   // synchronisers
   always_ff @(posedge clk) begin
@@ -32,14 +38,24 @@ module halver_ctrl (
     ready_sync <= ready_meta;
   end
 
-  // VOUTH pump settling, eight clocks after ready
+  // domain fill, 32 clocks after ready
+  // VOUTH and every floating domain fill in the preset state before the first event.
   always_ff @(posedge clk)
     if (!(en_sync && ready_sync))
-      pump_count <= 4'd0;
-    else if (!pump_count[3])
-      pump_count <= pump_count + 4'd1;
+      fill_count <= 6'd0;
+    else if (!fill_count[5])
+      fill_count <= fill_count + 6'd1;
 
-  assign armed = en_sync && ready_sync && pump_count[3];
+  assign ready_to_run = en_sync && ready_sync && fill_count[5];
+
+  // preset release
+  always_ff @(posedge clk) begin
+    run_late  <= ready_to_run;
+    run_later <= run_late;
+  end
+
+  assign run   = ready_to_run || run_late || run_later;
+  assign armed = ready_to_run && run_late;
 
   // start-up handshake
   // DONE ends the precharge. It is cleared whenever the controller is not armed,

@@ -1,4 +1,4 @@
-// Reset test of the controller: EN low for three clocks from an unknown power-up
+// Reset test of the controller: EN low for four clocks from an unknown power-up
 // state, then random inputs; every output sampled after that must be known.
 `timescale 1ns / 1ps
 
@@ -7,18 +7,18 @@ module halver_ctrl_reset_tb;
   logic en = 1'b0;
   logic ready = 1'bx;
   logic low = 1'bx;
-  logic fire, done;
+  logic fire, done, run;
   integer unknown = 0;
   integer samples = 0;
   integer seed = 7;
 
-  halver_ctrl dut (.clk(clk), .en(en), .ready(ready), .low(low), .fire(fire), .done(done));
+  halver_ctrl dut (.clk(clk), .en(en), .ready(ready), .low(low), .fire(fire), .done(done), .run(run));
 
   always #5 clk = ~clk;
 
   initial begin
     // inputs other than EN stay unknown while EN is low
-    repeat (3) @(posedge clk);
+    repeat (4) @(posedge clk);
     #1;
     en = 1'b1;
     repeat (400) begin
@@ -39,10 +39,10 @@ module halver_ctrl_reset_tb;
 
   task automatic check;
     samples = samples + 1;
-    if ($isunknown(fire) || $isunknown(done)) begin
+    if ($isunknown(fire) || $isunknown(done) || $isunknown(run)) begin
       unknown = unknown + 1;
       if (unknown <= 5)
-        $display("unknown output at %0t ns: fire %b done %b", $time, fire, done);
+        $display("unknown output at %0t ns: fire %b done %b run %b", $time, fire, done, run);
     end
   endtask
 endmodule
