@@ -27,6 +27,12 @@ steady: ctrl
 tables:
 	$(PYTHON) sizing/sweep.py --out sizing/tables
 
+# core layout
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/halver_core.py build/gds/halver_core.gds
+
 test:
 	$(PYTHON) -m pytest -q tests
 
