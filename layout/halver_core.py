@@ -97,9 +97,9 @@ def mos(cell, x, y, kind, w, l, nf, bus=0.5, tied=False, lvt=False, drain_bus=0.
     box(cell, "poly", gate_left - 0.06, top + 0.2, gate_right + 0.06, top + 0.53)
     box(cell, "npc", gate_left - 0.16, top + 0.18, gate_right + 0.16, top + 0.55)
     assert cuts(cell, "licon", gate_left - 0.06, top + 0.2, gate_right + 0.06, top + 0.53, 0.05, 0.08)
-    box(cell, "li", gate_left - 0.06, top + 0.28, gate_right + 0.06, top + 0.45)
+    box(cell, "li", gate_left - 0.14, top + 0.28, gate_right + 0.14, top + 0.45)
     cuts(cell, "mcon", gate_left - 0.06, top + 0.28, gate_right + 0.06, top + 0.45, 0.0)
-    gate = box(cell, "met1", gate_left - 0.06, top + 0.25, gate_right + 0.06, top + 0.48)
+    gate = box(cell, "met1", gate_left - 0.12, top + 0.25, gate_right + 0.12, top + 0.48)
 
     # source and drain strips
     source = box(cell, "met1", x, y - 0.5 - bus, x_end, y - 0.5)
@@ -250,6 +250,33 @@ def power_switch(library, name):
     return cell, device
 
 
+# VOUT decoupling under the decoupling MIM, nfet_01v8 W 7 L 8 fingers
+# Ground reaches the met3 plate through via2 in every other gap between MIM units, since via2
+# may not sit under capm. The gates rise on met2 in the other gaps and join vout below.
+
+def mos_decap(cell, x, y, counts, gaps):
+    pitch = 8.85
+    ground_gaps, vout_gaps = gaps[0::2], gaps[1::2]
+    for row, count in enumerate(counts):
+        ry = y + row * pitch
+        device = mos(cell, x, ry, "n", 7.0, 8.0, count, bus=0.6, tied=True)
+        ptap(cell, *device["s"])
+        gate = device["g"]
+        for gx in ground_gaps:
+            if device["s"][0] + 1 < gx < device["s"][2] - 1:
+                box(cell, "met2", gx - 1.0, device["s"][1], gx + 1.0, device["s"][3])
+                cuts(cell, "via1", gx - 1.0, device["s"][1], gx + 1.0, device["s"][3], 0.085)
+                cuts(cell, "via2", gx - 1.0, device["s"][1], gx + 1.0, device["s"][3], 0.1, 0.085)
+        for gx in vout_gaps:
+            if gate[0] + 1 < gx < gate[2] - 1:
+                box(cell, "met1", gx - 0.6, gate[1], gx + 0.6, gate[1] + 0.32)
+                cuts(cell, "via1", gx - 0.6, gate[1], gx + 0.6, gate[1] + 0.32, 0.085)
+    top = y + (len(counts) - 1) * pitch + 7.0 + 0.57
+    for gx in vout_gaps:
+        box(cell, "met2", gx - 0.9, y - 8.0, gx + 0.9, top)
+    return (x, y - 8.0, x + 52 * 8.28 + 0.28, y - 3.0)
+
+
 def placed(rect, x, y, mirror=False):
     x0, y0, x1, y1 = rect
     if mirror:
@@ -277,6 +304,11 @@ def main(path):
     label(top, "met4", "vin", vin_top[0] + 10, vin_top[3] - 10)
     label(top, "met4", "vout", vout_top[0] + 10, vout_top[1] + 10)
     label(top, "met3", "gnd", vout_bottom[2] - 0.2, vout_bottom[1] + 10)
+    gaps = [decap_x + i * UNIT + PLATE + 1.25 for i in range(15)]
+    x0, y0, x1, y1 = mos_decap(top, decap_x + 5.0, 2.0, [52] * 46 + [36] * 3, gaps)
+    box(top, "met2", x0, y0, x1, y1)
+    stack(top, x0, y0, x1, y1 - 0.5, "met2", "met4")
+    box(top, "met4", x0, y0, x1, vout_top[1] + 1)
 
     # CF with the CB bootstrap below and the CT bootstrap above
     cb, ct = flying_capacitor(top, cf_x, cf_y)
