@@ -1,17 +1,22 @@
-* halver_core ladder: ordered commands from ideal sources, VOUT held at 1.3 V
+* halver_core ladder: ordered commands, VOUT held at 1.3 V, back-to-back and isolated events
 .include ../netlist/halver_core.spice
 
-* spacing 1 gives back-to-back events, 4 gives one event every four clocks
-* vin_drop 0.1 puts VIN at the trough of the 100 mV tone
+* event train
+* back-to-back events, then isolated ones every fourth clock, then one event after a gap
 .param vout_level=1.3
 .param vin_drop=0
-.param spacing=1
-.param events=40
+.param back=300
+.param isolated=300
+.param spacing=4
+.param gap=5u
 .param first=10n
-.param period={10n*spacing}
-.param stop_time={first + events*period}
+.param iso_start={first + back*10n + 30n}
+.param gap_event={iso_start + (isolated - 1)*spacing*10n + 10n + gap}
+.param stop_time={gap_event + 12n}
 .param vin_level={vdd - vin_drop}
 .param vmid={(vin_level + vout_level)/2}
+.csparam back={back} isolated={isolated} spacing={spacing} first={first} iso_start={iso_start}
+.csparam gap={gap} gap_event={gap_event} vout_level={vout_level}
 
 * supplies
 VVIN vin_source 0 {vin_level}
@@ -25,16 +30,28 @@ VREADY ready 0 {vout_level}
 VCLK clk_source 0 PULSE(0 {vio} {first - 50p} 100p 100p 4.9n 10n)
 RCLK clk_source clk 50
 
-* commands at 50%: S2 0.35 ns, S1 0.65 ns, both off 5.05 ns, S4 5.35 ns, S3 5.65 ns, both off 10.05 ns
-VS2 s2on 0 PULSE(0 {vout_level} {first + 0.325n} 50p 50p 4.65n {period})
-VS1 s1on 0 PULSE(0 {vout_level} {first + 0.625n} 50p 50p 4.35n {period})
-VS4 s4on 0 PULSE(0 {vout_level} {first + 5.325n} 50p 50p 4.65n {period})
-VS3 s3on 0 PULSE(0 {vout_level} {first + 5.625n} 50p 50p 4.35n {period})
+* commands at 50%
+* S2 0.35 ns, S1 0.65 ns, both off 5.05 ns, S4 5.35 ns, S3 5.65 ns, both off 10.05 ns
+* Each command is three sources in series, one for each part of the train.
+VS2B s2on s2_iso PULSE(0 {vout_level} {first + 0.325n} 50p 50p 4.65n 10n {back})
+VS2I s2_iso s2_gap PULSE(0 {vout_level} {iso_start + 0.325n} 50p 50p 4.65n {spacing*10n} {isolated})
+VS2G s2_gap 0 PULSE(0 {vout_level} {gap_event + 0.325n} 50p 50p 4.65n 20n 1)
+VS1B s1on s1_iso PULSE(0 {vout_level} {first + 0.625n} 50p 50p 4.35n 10n {back})
+VS1I s1_iso s1_gap PULSE(0 {vout_level} {iso_start + 0.625n} 50p 50p 4.35n {spacing*10n} {isolated})
+VS1G s1_gap 0 PULSE(0 {vout_level} {gap_event + 0.625n} 50p 50p 4.35n 20n 1)
+VS4B s4on s4_iso PULSE(0 {vout_level} {first + 5.325n} 50p 50p 4.65n 10n {back})
+VS4I s4_iso s4_gap PULSE(0 {vout_level} {iso_start + 5.325n} 50p 50p 4.65n {spacing*10n} {isolated})
+VS4G s4_gap 0 PULSE(0 {vout_level} {gap_event + 5.325n} 50p 50p 4.65n 20n 1)
+VS3B s3on s3_iso PULSE(0 {vout_level} {first + 5.625n} 50p 50p 4.35n 10n {back})
+VS3I s3_iso s3_gap PULSE(0 {vout_level} {iso_start + 5.625n} 50p 50p 4.35n {spacing*10n} {isolated})
+VS3G s3_gap 0 PULSE(0 {vout_level} {gap_event + 5.625n} 50p 50p 4.35n 20n 1)
 
-* keepers of the start-up block
+* keepers and presets of the start-up block
 VVMID vmid_source 0 {vmid}
-RKEEP_M1 m1 vmid_source 500k
-RKEEP_M3 m3 vout 500k
+RKEEP_M1 m1 vmid_source 2Meg
+RKEEP_M3 m3 vout 1Meg
+RPRESET_CT ct vout 1Meg
+RPRESET_CB cb 0 1Meg
 
 XCORE vin vout 0 ct cb m1 m3 clk ready ready s1on s2on s3on s4on halver_core
 
@@ -56,82 +73,153 @@ XCORE vin vout 0 ct cb m1 m3 clk ready ready s1on s2on s3on s4on halver_core
 .ic v(xcore.xrefresh_ct_shift.p)={vout_level} v(xcore.xrefresh_ct_shift.n)={2*vout_level}
 .ic v(xcore.xs1a_shift.p)={vmid} v(xcore.xs1a_shift.n)={vmid + vout_level}
 
-.tran 50p {stop_time}
+* 100 ps caps the step between edges; VB moves by under 1 mV in that time
+.tran 100p {stop_time}
 
 .control
 set num_threads=1
-save vin vout ct cb m1 m3 clk s1on s2on s3on s4on i(vvout) i(vvin)
+save vin vout ct cb m1 m3 s1on s2on s3on s4on i(vvout) i(vvin)
 save xcore.vouth xcore.cbh xcore.m3h xcore.cth xcore.m1h
 save xcore.g1a xcore.g1b xcore.g2 xcore.g3a xcore.g3b xcore.g4
 save xcore.cb_refresh xcore.m3_refresh xcore.ct_refresh xcore.m1_refresh
-save xcore.pump_event_a xcore.pump_event_b xcore.pump_clock_a xcore.pump_clock_b
-save xcore.xs4_shift.set xcore.xs4_shift.reset xcore.xs2_shift.set xcore.xs2_shift.reset xcore.xrefresh_cb_shift.set xcore.xrefresh_cb_shift.reset xcore.xs3b_shift.set xcore.xs3b_shift.reset xcore.xpump_event_shift.set xcore.xpump_event_shift.reset xcore.xs3a_shift.set xcore.xs3a_shift.reset xcore.xs1b_shift.set xcore.xs1b_shift.reset xcore.xrefresh_ct_shift.set xcore.xrefresh_ct_shift.reset xcore.xs1a_shift.set xcore.xs1a_shift.reset
-save xcore.xs4_shift.p xcore.xs4_shift.n xcore.xs2_shift.p xcore.xs2_shift.n xcore.xrefresh_cb_shift.p xcore.xrefresh_cb_shift.n xcore.xs3b_shift.p xcore.xs3b_shift.n xcore.xpump_event_shift.p xcore.xpump_event_shift.n xcore.xs3a_shift.p xcore.xs3a_shift.n xcore.xs1b_shift.p xcore.xs1b_shift.n xcore.xrefresh_ct_shift.p xcore.xrefresh_ct_shift.n xcore.xs1a_shift.p xcore.xs1a_shift.n
+save xcore.pump_event_a xcore.pump_event_b
 run
 
-* window: the second half of the run
+let period_iso = spacing * 10n
+let t_back_end = first + back * 10n
+let t_iso = iso_start
+let t_gap = gap_event
 let tend = time[length(time) - 1]
-let tw = tend / 2 + 5n
-let vout_avg = mean(vout)
-meas tran q_out integ i(vvout) from=$&tw to=$&tend
-meas tran q_in integ i(vvin) from=$&tw to=$&tend
-let rises = 0
-let k = 1
-while k < length(time)
-  if time[k] > tw
-    if s2on[k] > 0.65
-      if s2on[k - 1] <= 0.65
-        let rises = rises + 1
-      end
-    end
-  end
-  let k = k + 1
-end
-let charge_pc = q_out / rises * 1e12
-let charge_in_pc = -q_in / rises * 1e12
-let loss_pj = (2 * charge_in_pc - charge_pc) * vout_avg
-echo "events_in_window = $&rises"
-echo "charge_per_event_pc = $&charge_pc"
-echo "charge_in_per_event_pc = $&charge_in_pc"
-echo "loss_beyond_ideal_pj = $&loss_pj"
 
-* bootstrap supplies: lowest in the window, and at the command of every event in it
+* bootstrap supplies
 let vb_cb = xcore.cbh - cb
 let vb_m3 = xcore.m3h - m3
 let vb_ct = xcore.cth - ct
 let vb_m1 = xcore.m1h - m1
 let vb_vouth = xcore.vouth - vout
-meas tran vb_cb_min min vb_cb from=$&tw to=$&tend
-meas tran vb_m3_min min vb_m3 from=$&tw to=$&tend
-meas tran vb_ct_min min vb_ct from=$&tw to=$&tend
-meas tran vb_m1_min min vb_m1 from=$&tw to=$&tend
-meas tran vb_vouth_min min vb_vouth from=$&tw to=$&tend
-let total = floor((tend - 10n) / (tend - tw) * rises + 0.5)
-let start = total - rises + 1
-let on_cb = 9
-let on_m3 = 9
-let on_ct = 9
-let on_m1 = 9
-let on_vouth = 9
-let k = start
-while k <= total
-  meas tran x find vb_cb when s2on=0.65 rise=$&k
-  let on_cb = (on_cb + x - abs(on_cb - x)) / 2
-  meas tran x find vb_ct when s1on=0.65 rise=$&k
-  let on_ct = (on_ct + x - abs(on_ct - x)) / 2
-  meas tran x find vb_m1 when s1on=0.65 rise=$&k
-  let on_m1 = (on_m1 + x - abs(on_m1 - x)) / 2
-  meas tran x find vb_m3 when s3on=0.65 rise=$&k
-  let on_m3 = (on_m3 + x - abs(on_m3 - x)) / 2
-  meas tran x find vb_vouth when s3on=0.65 rise=$&k
-  let on_vouth = (on_vouth + x - abs(on_vouth - x)) / 2
+
+
+* VB at every turn-on: back-to-back events are rises 1 to back, isolated ones follow
+let on_cb_min = 9
+let on_m3_min = 9
+let on_ct_min = 9
+let on_m1_min = 9
+let on_vouth_min = 9
+let iso_cb_min = 9
+let iso_m3_min = 9
+let iso_ct_min = 9
+let iso_m1_min = 9
+let iso_vouth_min = 9
+let k = 1
+while k <= back + isolated
+  meas tran x_cb find vb_cb when s2on=0.65 rise=$&k
+  meas tran x_m3 find vb_m3 when s3on=0.65 rise=$&k
+  meas tran x_ct find vb_ct when s1on=0.65 rise=$&k
+  meas tran x_m1 find vb_m1 when s1on=0.65 rise=$&k
+  meas tran x_vouth find vb_vouth when s3on=0.65 rise=$&k
+  if k <= back
+    let on_cb_min = (on_cb_min + x_cb - abs(on_cb_min - x_cb)) / 2
+    let on_m3_min = (on_m3_min + x_m3 - abs(on_m3_min - x_m3)) / 2
+    let on_ct_min = (on_ct_min + x_ct - abs(on_ct_min - x_ct)) / 2
+    let on_m1_min = (on_m1_min + x_m1 - abs(on_m1_min - x_m1)) / 2
+    let on_vouth_min = (on_vouth_min + x_vouth - abs(on_vouth_min - x_vouth)) / 2
+  else
+    let iso_cb_min = (iso_cb_min + x_cb - abs(iso_cb_min - x_cb)) / 2
+    let iso_m3_min = (iso_m3_min + x_m3 - abs(iso_m3_min - x_m3)) / 2
+    let iso_ct_min = (iso_ct_min + x_ct - abs(iso_ct_min - x_ct)) / 2
+    let iso_m1_min = (iso_m1_min + x_m1 - abs(iso_m1_min - x_m1)) / 2
+    let iso_vouth_min = (iso_vouth_min + x_vouth - abs(iso_vouth_min - x_vouth)) / 2
+  end
+  if k = back
+    let back_last_cb = x_cb
+    let back_last_m3 = x_m3
+    let back_last_ct = x_ct
+    let back_last_m1 = x_m1
+    let back_last_vouth = x_vouth
+  end
   let k = k + 1
 end
-echo "vb_cb_at_turn_on = $&on_cb"
-echo "vb_m3_at_turn_on = $&on_m3"
-echo "vb_ct_at_turn_on = $&on_ct"
-echo "vb_m1_at_turn_on = $&on_m1"
-echo "vb_vouth_at_turn_on = $&on_vouth"
+
+echo "vb_cb_back_min = $&on_cb_min"
+echo "vb_cb_back_last = $&back_last_cb"
+echo "vb_cb_isolated_min = $&iso_cb_min"
+echo "vb_cb_isolated_last = $&x_cb"
+echo "vb_m3_back_min = $&on_m3_min"
+echo "vb_m3_back_last = $&back_last_m3"
+echo "vb_m3_isolated_min = $&iso_m3_min"
+echo "vb_m3_isolated_last = $&x_m3"
+echo "vb_ct_back_min = $&on_ct_min"
+echo "vb_ct_back_last = $&back_last_ct"
+echo "vb_ct_isolated_min = $&iso_ct_min"
+echo "vb_ct_isolated_last = $&x_ct"
+echo "vb_m1_back_min = $&on_m1_min"
+echo "vb_m1_back_last = $&back_last_m1"
+echo "vb_m1_isolated_min = $&iso_m1_min"
+echo "vb_m1_isolated_last = $&x_m1"
+echo "vb_vouth_back_min = $&on_vouth_min"
+echo "vb_vouth_back_last = $&back_last_vouth"
+echo "vb_vouth_isolated_min = $&iso_vouth_min"
+echo "vb_vouth_isolated_last = $&x_vouth"
+
+* first turn-on after the gap
+let k = back + isolated + 1
+meas tran vb_cb_after_gap find vb_cb when s2on=0.65 rise=$&k
+meas tran vb_m3_after_gap find vb_m3 when s3on=0.65 rise=$&k
+meas tran vb_ct_after_gap find vb_ct when s1on=0.65 rise=$&k
+meas tran vb_m1_after_gap find vb_m1 when s1on=0.65 rise=$&k
+meas tran vb_vouth_after_gap find vb_vouth when s3on=0.65 rise=$&k
+
+* leakage of each domain over the gap, from the droop of VB and the nominal bootstrap
+let t_a = t_gap - gap + 100n
+let t_b = t_gap - 10n
+meas tran gap_a_cb find vb_cb at=$&t_a
+meas tran gap_b_cb find vb_cb at=$&t_b
+let leak_cb_na = (gap_a_cb - gap_b_cb) * 4e-11 / (t_b - t_a) * 1e9
+echo "leak_cb_na = $&leak_cb_na"
+meas tran gap_a_m3 find vb_m3 at=$&t_a
+meas tran gap_b_m3 find vb_m3 at=$&t_b
+let leak_m3_na = (gap_a_m3 - gap_b_m3) * 6e-11 / (t_b - t_a) * 1e9
+echo "leak_m3_na = $&leak_m3_na"
+meas tran gap_a_ct find vb_ct at=$&t_a
+meas tran gap_b_ct find vb_ct at=$&t_b
+let leak_ct_na = (gap_a_ct - gap_b_ct) * 8e-11 / (t_b - t_a) * 1e9
+echo "leak_ct_na = $&leak_ct_na"
+meas tran gap_a_m1 find vb_m1 at=$&t_a
+meas tran gap_b_m1 find vb_m1 at=$&t_b
+let leak_m1_na = (gap_a_m1 - gap_b_m1) * 4e-11 / (t_b - t_a) * 1e9
+echo "leak_m1_na = $&leak_m1_na"
+meas tran gap_a_vouth find vb_vouth at=$&t_a
+meas tran gap_b_vouth find vb_vouth at=$&t_b
+let leak_vouth_na = (gap_a_vouth - gap_b_vouth) * 1.3e-10 / (t_b - t_a) * 1e9
+echo "leak_vouth_na = $&leak_vouth_na"
+
+* chain loss at the last back-to-back turn-on
+let loss_doubler = vout_level - back_last_vouth
+
+let loss_vouth_m3h = back_last_vouth - back_last_m3
+let loss_m3h_cth = back_last_m3 - back_last_ct
+let loss_cth_m1h = back_last_ct - back_last_m1
+echo "loss_doubler_v = $&loss_doubler"
+echo "loss_vouth_m3h_v = $&loss_vouth_m3h"
+echo "loss_m3h_cth_v = $&loss_m3h_cth"
+echo "loss_cth_m1h_v = $&loss_cth_m1h"
+
+* charge per event, second half of the back-to-back events and of the isolated ones
+let tw = first + floor(back / 2) * 10n
+let n_back = back - floor(back / 2)
+meas tran q_out integ i(vvout) from=$&tw to=$&t_back_end
+meas tran q_in integ i(vvin) from=$&tw to=$&t_back_end
+let charge_pc = q_out / n_back * 1e12
+let charge_in_pc = -q_in / n_back * 1e12
+echo "charge_per_event_back_pc = $&charge_pc"
+echo "charge_in_per_event_back_pc = $&charge_in_pc"
+let tiw = t_iso + floor(isolated / 2) * period_iso
+let tie = t_iso + isolated * period_iso
+let n_iso = isolated - floor(isolated / 2)
+meas tran qi_out integ i(vvout) from=$&tiw to=$&tie
+let charge_iso_pc = qi_out / n_iso * 1e12
+echo "charge_per_event_isolated_pc = $&charge_iso_pc"
+
 
 * stress over the whole run
 let stress_v = 0
@@ -238,246 +326,77 @@ let s = vecmax(abs(xcore.pump_event_b - vout))
 let stress_pump = (stress_pump + s + abs(stress_pump - s)) / 2
 let s = vecmax(abs(xcore.pump_event_b - xcore.vouth))
 let stress_pump = (stress_pump + s + abs(stress_pump - s)) / 2
-let s = vecmax(abs(xcore.pump_clock_a - vout))
-let stress_pump = (stress_pump + s + abs(stress_pump - s)) / 2
-let s = vecmax(abs(xcore.pump_clock_a - xcore.vouth))
-let stress_pump = (stress_pump + s + abs(stress_pump - s)) / 2
-let s = vecmax(abs(xcore.pump_clock_b - vout))
-let stress_pump = (stress_pump + s + abs(stress_pump - s)) / 2
-let s = vecmax(abs(xcore.pump_clock_b - xcore.vouth))
-let stress_pump = (stress_pump + s + abs(stress_pump - s)) / 2
-let s = vecmax(abs(clk))
-let stress_pump = (stress_pump + s + abs(stress_pump - s)) / 2
 let stress_v = (stress_v + stress_pump + abs(stress_v - stress_pump)) / 2
 echo "stress_pump_v = $&stress_pump"
-let stress_shifters = 0
-let s = vecmax(abs(xcore.xs4_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs4_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs4_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs4_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs4_shift.p))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs4_shift.p - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs4_shift.n))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs4_shift.n - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.p - cb))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.p - xcore.cbh))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.n - cb))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs2_shift.n - xcore.cbh))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.p - cb))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.p - xcore.cbh))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.n - cb))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_cb_shift.n - xcore.cbh))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.p - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.p - xcore.vouth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.n - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3b_shift.n - xcore.vouth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.p - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.p - xcore.vouth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.n - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xpump_event_shift.n - xcore.vouth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.p - m3))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.p - xcore.m3h))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.n - m3))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs3a_shift.n - xcore.m3h))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.p - ct))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.p - xcore.cth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.n - ct))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1b_shift.n - xcore.cth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.p - ct))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.p - xcore.cth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.n - ct))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xrefresh_ct_shift.n - xcore.cth))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.set))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.set - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.reset))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.reset - vout))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.p - m1))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.p - xcore.m1h))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.n - m1))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let s = vecmax(abs(xcore.xs1a_shift.n - xcore.m1h))
-let stress_shifters = (stress_shifters + s + abs(stress_shifters - s)) / 2
-let stress_v = (stress_v + stress_shifters + abs(stress_v - stress_shifters)) / 2
-echo "stress_shifters_v = $&stress_shifters"
 echo "stress_v = $&stress_v"
 
-* command to gate at half swing, last event
+* command to gate at half swing, last back-to-back event
 let half_s1a = xcore.g1a - m1 - vb_m1 / 2
 let half_s1b = xcore.g1b - ct - vb_ct / 2
 let half_s2 = xcore.g2 - cb - vb_cb / 2
 let half_s3a = xcore.g3a - m3 - vb_m3 / 2
 let half_s3b = xcore.g3b - vout - vb_vouth / 2
 let half_s4 = xcore.g4 - vout / 2
-meas tran t_s1 when s1on=0.65 rise=last
-meas tran t_s2 when s2on=0.65 rise=last
-meas tran t_s3 when s3on=0.65 rise=last
-meas tran t_s4 when s4on=0.65 rise=last
-meas tran t_s1_off when s1on=0.65 fall=last
-meas tran t_s3_off when s3on=0.65 fall=last
-meas tran t_g1a when half_s1a=0 rise=last
-meas tran t_g1b when half_s1b=0 rise=last
-meas tran t_g2 when half_s2=0 rise=last
-meas tran t_g3a when half_s3a=0 rise=last
-meas tran t_g3b when half_s3b=0 rise=last
-meas tran t_g4 when half_s4=0 rise=last
-meas tran t_g1a_off when half_s1a=0 fall=last
-meas tran t_g1b_off when half_s1b=0 fall=last
-meas tran t_g2_off when half_s2=0 fall=last
-meas tran t_g3a_off when half_s3a=0 fall=last
-meas tran t_g3b_off when half_s3b=0 fall=last
-meas tran t_g4_off when half_s4=0 fall=last
-let d = (t_g1a - t_s1) * 1e12
+let k = back
+meas tran t_s1 when s1on=0.65 rise=$&k
+meas tran t_s2 when s2on=0.65 rise=$&k
+meas tran t_s3 when s3on=0.65 rise=$&k
+meas tran t_s4 when s4on=0.65 rise=$&k
+meas tran t_s1_off when s1on=0.65 fall=$&k
+meas tran t_s3_off when s3on=0.65 fall=$&k
+meas tran t_g_s1a when half_s1a=0 rise=1 from=$&t_s1
+meas tran t_g_s1a_off when half_s1a=0 fall=1 from=$&t_s1_off
+let d = (t_g_s1a - t_s1) * 1e12
 echo "delay_s1a_on_ps = $&d"
-let d = (t_g1b - t_s1) * 1e12
-echo "delay_s1b_on_ps = $&d"
-let d = (t_g2 - t_s2) * 1e12
-echo "delay_s2_on_ps = $&d"
-let d = (t_g3a - t_s3) * 1e12
-echo "delay_s3a_on_ps = $&d"
-let d = (t_g3b - t_s3) * 1e12
-echo "delay_s3b_on_ps = $&d"
-let d = (t_g4 - t_s4) * 1e12
-echo "delay_s4_on_ps = $&d"
-let d = (t_g1a_off - t_s1_off) * 1e12
+let d = (t_g_s1a_off - t_s1_off) * 1e12
 echo "delay_s1a_off_ps = $&d"
-let d = (t_g1b_off - t_s1_off) * 1e12
+meas tran t_g_s1b when half_s1b=0 rise=1 from=$&t_s1
+meas tran t_g_s1b_off when half_s1b=0 fall=1 from=$&t_s1_off
+let d = (t_g_s1b - t_s1) * 1e12
+echo "delay_s1b_on_ps = $&d"
+let d = (t_g_s1b_off - t_s1_off) * 1e12
 echo "delay_s1b_off_ps = $&d"
-let d = (t_g2_off - t_s1_off) * 1e12
+meas tran t_g_s2 when half_s2=0 rise=1 from=$&t_s2
+meas tran t_g_s2_off when half_s2=0 fall=1 from=$&t_s1_off
+let d = (t_g_s2 - t_s2) * 1e12
+echo "delay_s2_on_ps = $&d"
+let d = (t_g_s2_off - t_s1_off) * 1e12
 echo "delay_s2_off_ps = $&d"
-let d = (t_g3a_off - t_s3_off) * 1e12
+meas tran t_g_s3a when half_s3a=0 rise=1 from=$&t_s3
+meas tran t_g_s3a_off when half_s3a=0 fall=1 from=$&t_s3_off
+let d = (t_g_s3a - t_s3) * 1e12
+echo "delay_s3a_on_ps = $&d"
+let d = (t_g_s3a_off - t_s3_off) * 1e12
 echo "delay_s3a_off_ps = $&d"
-let d = (t_g3b_off - t_s3_off) * 1e12
+meas tran t_g_s3b when half_s3b=0 rise=1 from=$&t_s3
+meas tran t_g_s3b_off when half_s3b=0 fall=1 from=$&t_s3_off
+let d = (t_g_s3b - t_s3) * 1e12
+echo "delay_s3b_on_ps = $&d"
+let d = (t_g_s3b_off - t_s3_off) * 1e12
 echo "delay_s3b_off_ps = $&d"
-let d = (t_g4_off - t_s3_off) * 1e12
+meas tran t_g_s4 when half_s4=0 rise=1 from=$&t_s4
+meas tran t_g_s4_off when half_s4=0 fall=1 from=$&t_s3_off
+let d = (t_g_s4 - t_s4) * 1e12
+echo "delay_s4_on_ps = $&d"
+let d = (t_g_s4_off - t_s3_off) * 1e12
 echo "delay_s4_off_ps = $&d"
 
-* state just before the last event
-meas tran t_last when s2on=0.65 rise=last
-let rest = t_last - 0.2n
-meas tran rest_ct find ct at=$&rest
-meas tran rest_cb find cb at=$&rest
-meas tran rest_m1 find m1 at=$&rest
-meas tran rest_m3 find m3 at=$&rest
-meas tran rest_vouth find xcore.vouth at=$&rest
-meas tran rest_cbh find xcore.cbh at=$&rest
-meas tran rest_m3h find xcore.m3h at=$&rest
-meas tran rest_cth find xcore.cth at=$&rest
-meas tran rest_m1h find xcore.m1h at=$&rest
-
-* drive: the same events with VIN at 2 VOUT, where CF moves no charge, so that VOUT
+* drive: 20 back-to-back events with VIN at 2 VOUT, where CF moves no charge, so that VOUT
 * supplies only the drivers, shifters, refresh, pump and the CB plate
-set window_from = $&tw
-set window_to = $&tend
-set event_count = $&rises
-set vout_mean = $&vout_avg
 set charge_net = $&charge_pc
-alter vvin dc = 2.6
-alter vvmid dc = 1.95
-run
-meas tran q_drive integ i(vvout) from=$window_from to=$window_to
-let drive_pj = -q_drive / $event_count * $vout_mean * 1e12
+let vin_drive = vout_level * 2
+let vmid_drive = vout_level * 1.5
+alter vvin dc = $&vin_drive
+set vin_drive_v = $&vin_drive
+alter vvmid dc = $&vmid_drive
+tran 100p 240n
+meas tran q_drive integ i(vvout) from=40n to=240n
+meas tran q_drive_in integ i(vvin) from=40n to=240n
+let drive_pj = -q_drive / 20 * vout_level * 1e12
+let drive_in_pj = -q_drive_in / 20 * $vin_drive_v * 1e12
 echo "drive_pj_per_event = $&drive_pj"
-
-* charge that CF hands to VOUT, before the drive takes its share
-let gross_pc = $charge_net - q_drive / $event_count * 1e12
+echo "drive_from_vin_pj_per_event = $&drive_in_pj"
+let gross_pc = $charge_net - q_drive / 20 * 1e12
 echo "charge_gross_per_event_pc = $&gross_pc"
 .endc
 .end

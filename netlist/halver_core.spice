@@ -1,8 +1,12 @@
 * halver_core: 2:1 power stage, floating drivers, shifters, VOUTH pump and decoupling
 
-* PMOS are drawn with fingers near 1 um wide. At ss -40 C the narrow-width effect gives
-* them 1.3 times the current of 7 um fingers at 1.1 V of gate drive and twice at 1.0 V
-* (width sweep at ss_m40c_3v0), which keeps the floating domains working at low VB.
+* Floating logic
+* The latch, driver and refresh-gate stages of every floating domain are lvt, so that
+* each keeps 0.3 V of overdrive at VB 1.0 V at ss -40 C (vth 0.68 V for nfet_01v8_lvt at
+* L 0.25, 0.61 V for pfet_01v8_lvt at L 1). A PMOS that is off between events leaks from
+* its bootstrap, and pfet_01v8_lvt leaks 300 nA/um at L 0.35 and 4.8 nA/um at L 1 at ff
+* 85 C, so those pull-ups are L 1 and the fast L 0.35 PMOS are only the ones that conduct
+* between events. NMOS are L 0.25, which leaks 0.03 nA/um against 0.21 at L 0.15.
 
 * MIM tile, eight 25 x 25 um units of cap_mim_m3_1 (1.25 pF each)
 * c1 is the met3 bottom plate, with 0.012 fF/um2 of plate to substrate.
@@ -21,6 +25,8 @@ CBOTTOM bottom sub 60f ; estimate, 5000 um2 of plate
 * Capacitive level shifter into the domain x..xh
 * The input side runs from vout. A coupling pair sets and resets the latch, whose
 * two nodes carry equal loads so that a jump of the domain moves them alike.
+* onb falls on the set kick through an NMOS and feeds the switch driver. on rises
+* through the L 1 pull-up and feeds the refresh gate, so the refresh opens late.
 .subckt halver_core_shifter s vout gnd x xh on onb
 
 * input drive, 0..vout
@@ -31,41 +37,44 @@ XSETP set sb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 p
 XRESETN reset s gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRESETP reset s vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
-* coupling pair, 80 fF each, bottom plates on the driven side
-XCSET p set sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-XCRESET n reset sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+* coupling pair, 120 fF each, bottom plates on the driven side
+* A latch node carries about 60 fF, so the kick is about 0.85 V at VOUT 1.3 V.
+XCSET p set sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+XCRESET n reset sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
 * latch
-XLATCHPN p n x x sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLATCHPP p n xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=6 ad=0.725 as=0.9667 pd=6.74 ps=8.987
-XLATCHNN n p x x sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLATCHNP n p xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=6 ad=0.725 as=0.9667 pd=6.74 ps=8.987
+* The pull-ups are equal, because a jump of the domain kicks both nodes towards x and the
+* latch must recover to its own state. A p-side pull-up stronger than the n-side one
+* turned S1b off in the CT jump at ss -40 C. Power-up is skewed instead by a gate
+* capacitor from n to xh and one from p to x, so an empty domain comes up with n high.
+XLATCHPN p n x x sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLATCHNN n p x x sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLATCHNP n p xh xh sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XLATCHPP p n xh xh sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; off between events
+XSKEWN x p x x sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSKEWP xh n xh xh sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* outputs, one equal load on each latch node
-XONN on n x x sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XONP on n xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
-XONBN onb p x x sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XONBP onb p xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
+* outputs, about 6 um2 of gate on each latch node
+XONN on n x x sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XONP on n xh xh sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; off between events
+XONBN onb p x x sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XONBP onb p xh xh sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 .ends halver_core_shifter
 
-* Gate driver of one power switch, fan-out about 4 a stage
-* The last stage drives 300 um of gate (about 0.35 pF). Its PMOS is wide for the
-* turn-on at ss -40 C, where VB of the upper domains sits near 1.1 V.
-.subckt halver_core_driver on gate x xh
-XD1N d1 on x x sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XD1P d1 on xh xh sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XD2N gate d1 x x sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=66 ad=9.57 as=9.86 pd=85.14 ps=87.72
+* Gate driver of one power switch, a single stage on the shifter's onb
+* The break runs through the 16 um NMOS. The make runs through the L 1 pull-up, whose
+* 28 um leak about 135 nA at ff 85 C.
+.subckt halver_core_driver onb gate x xh
+XDN gate onb x x sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XDP gate onb xh xh sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; off between events
 .ends halver_core_driver
 
-* Gate driver of a refresh PMOS, low while the channel is set
-* It takes the shifter's onb, one stage ahead of on, so that the refresh closes before the
-* switch that joins its two references opens.
-.subckt halver_core_refresh_gate onb gate x xh
-XR1N r1 onb x x sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1P r1 onb xh xh sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
-XR2N gate r1 x x sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XR2P gate r1 xh xh sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
+* Gate driver of a refresh PMOS, low while the channel is set, a single stage on the
+* shifter's on
+* Sized for the 0.6 pF gate of the M1 refresh.
+.subckt halver_core_refresh_gate on gate x xh
+XRN gate on x x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRP gate on xh xh sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
 .ends halver_core_refresh_gate
 
 .subckt halver_core vin vout gnd ct cb m1 m3 clk ready run s1on s2on s3on s4on
@@ -95,7 +104,7 @@ XCF7 ct cb gnd halver_core_mim8
 * Midpoint balance
 * Each midpoint has about 0.65 pF to ac ground (well, wiring, shifter pair, S1a or S3b
 * junctions), so an equal MIM from ct sets a division near 0.5.
-XBALANCE_M1 m1 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF
+XBALANCE_M1 m1 ct sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6 ; 0.77 pF, M1 also carries the 0.12 pF bottom plate of its bootstrap
 XBALANCE_M3 m3 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF
 CBALANCE_M1 ct gnd 4f ; estimate, bottom plate
 CBALANCE_M3 ct gnd 4f ; estimate, bottom plate
@@ -118,23 +127,25 @@ CDNW_VOUTH vouth gnd 0.3p ; estimate, S3b tile and pump switches
 
 * S4, domain gnd..vout
 XS4_SHIFT s4on vout gnd gnd vout s4_on s4_onb halver_core_shifter
-XS4_DRIVE s4_on g4 gnd vout halver_core_driver
+XS4_DRIVE s4_onb g4 gnd vout halver_core_driver
 
 * S2, domain cb..cbh, refreshed from vout in P2
 * CBH is refreshed on the S3 command, one dead time after S4 has taken cb to ground,
 * because a refresh that opened with cb still at vout would empty CBH into vout.
-XBOOT_CB0 cbh cb gnd halver_core_mim8 ; 20 pF: S2 drive 0.6 pC plus 0.7 pC of well and shifter lift at the P1 jump
+* 40 pF, so that the 0.2 uA that the domain leaks at ff 85 C costs under 5% of VB in 6 us
+XBOOT_CB0 cbh cb gnd halver_core_mim8
 XBOOT_CB1 cbh cb gnd halver_core_mim8
-XREST_CB cbh cb gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; rest leaker, as XREST_M1
+XBOOT_CB2 cbh cb gnd halver_core_mim8
+XBOOT_CB3 cbh cb gnd halver_core_mim8
 XS2_SHIFT s2on vout gnd cb cbh s2_on s2_onb halver_core_shifter
-XS2_DRIVE s2_on g2 cb cbh halver_core_driver
+XS2_DRIVE s2_onb g2 cb cbh halver_core_driver
 XREFRESH_CB_SHIFT s3on vout gnd cb cbh cb_refresh_on cb_refresh_onb halver_core_shifter
-XREFRESH_CB_GATE cb_refresh_onb cb_refresh cb cbh halver_core_refresh_gate
+XREFRESH_CB_GATE cb_refresh_on cb_refresh cb cbh halver_core_refresh_gate
 XREFRESH_CB vout cb_refresh cbh cbh sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=60 ad=8.7 as=8.99 pd=77.4 ps=79.98 ; 100 Ohm, from a stiff rail
 
 * S3b, domain vout..vouth
 XS3B_SHIFT s3on vout gnd vout vouth s3b_on s3b_onb halver_core_shifter
-XS3B_DRIVE s3b_on g3b vout vouth halver_core_driver
+XS3B_DRIVE s3b_onb g3b vout vouth halver_core_driver
 
 * S3a, domain m3..m3h, refreshed from vouth in P2
 XBOOT_M3_0 m3h m3 gnd halver_core_mim8 ; 60 pF: M3H passes the CT domain's 2 pC as well as its own 1 pC
@@ -143,15 +154,13 @@ XBOOT_M3_2 m3h m3 gnd halver_core_mim8
 XBOOT_M3_3 m3h m3 gnd halver_core_mim8
 XBOOT_M3_4 m3h m3 gnd halver_core_mim8
 XBOOT_M3_5 m3h m3 gnd halver_core_mim8
-XREST_M3 m3h m3 gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; rest leaker, as XREST_M1
 XS3A_SHIFT s3on vout gnd m3 m3h s3a_on s3a_onb halver_core_shifter
-XS3A_DRIVE s3a_on g3a m3 m3h halver_core_driver
-XREFRESH_M3_GATE s3a_onb m3_refresh m3 m3h halver_core_refresh_gate
+XS3A_DRIVE s3a_onb g3a m3 m3h halver_core_driver
+XREFRESH_M3_GATE s3a_on m3_refresh m3 m3h halver_core_refresh_gate
 XREFRESH_M3 vouth m3_refresh m3h m3h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; pfet_01v8 at 1.3 V is 5.9 kOhm um at tt, 8.1 at ss -40 C, so 25 to 34 Ohm
 
 * S1b, domain ct..cth, refreshed from vouth through m3h in P2
-* CTH also refills M1H in P1, so it holds 80 pF, four times the M1H plate, which keeps its
-* droop in P1 near 25 mV.
+* CTH also refills M1H in P1, so it holds 80 pF, which keeps its droop in P1 near 25 mV.
 XBOOT_CT0 cth ct gnd halver_core_mim8
 XBOOT_CT1 cth ct gnd halver_core_mim8
 XBOOT_CT2 cth ct gnd halver_core_mim8
@@ -160,9 +169,8 @@ XBOOT_CT4 cth ct gnd halver_core_mim8
 XBOOT_CT5 cth ct gnd halver_core_mim8
 XBOOT_CT6 cth ct gnd halver_core_mim8
 XBOOT_CT7 cth ct gnd halver_core_mim8
-XREST_CT cth ct gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; rest leaker, as XREST_M1
 XS1B_SHIFT s1on vout gnd ct cth s1b_on s1b_onb halver_core_shifter
-XS1B_DRIVE s1b_on g1b ct cth halver_core_driver
+XS1B_DRIVE s1b_onb g1b ct cth halver_core_driver
 * CT refresh command, s3on with its rise delayed by four inverters
 * The set edge must reach the latch after CT has fallen. A set that lands during the jump
 * of CT is lost (two inverters were too few at ss -40 C).
@@ -184,23 +192,19 @@ XREFRESH_CT_ANDP2 ct_refresh_cmdb ct_refresh_late vout vout sky130_fd_pr__pfet_0
 XREFRESH_CT_CMDN ct_refresh_cmd ct_refresh_cmdb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREFRESH_CT_CMDP ct_refresh_cmd ct_refresh_cmdb vout vout sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 XREFRESH_CT_SHIFT ct_refresh_cmd vout gnd ct cth ct_refresh_on ct_refresh_onb halver_core_shifter
-XREFRESH_CT_GATE ct_refresh_onb ct_refresh ct cth halver_core_refresh_gate
+XREFRESH_CT_GATE ct_refresh_on ct_refresh ct cth halver_core_refresh_gate
 XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; 25 Ohm at tt, in series with XREFRESH_M3
 
 * S1a, domain m1..m1h, refreshed from cth in P1 while S1b conducts
+* 40 pF, for the same leakage budget as CBH
 XBOOT_M1_0 m1h m1 gnd halver_core_mim8
 XBOOT_M1_1 m1h m1 gnd halver_core_mim8
-* Rest leaker, 2 MOhm, one in each floating domain
-* With EN low the ladder presets M1 to about VIN/2 while the other plates rest near ground.
-* Without a DC path M1H leaked below M1 and took S1a's gate with it (2.0 V from drain to gate
-* at tt), and the gates of the other domains rested above their sources. Each leaker holds
-* its empty domain at its source, so every gate rests at its source. In operation each takes
-* 0.65 uA from its bootstrap.
-XREST_M1 m1h m1 gnd sky130_fd_pr__res_high_po_0p35 l=2000
+XBOOT_M1_2 m1h m1 gnd halver_core_mim8
+XBOOT_M1_3 m1h m1 gnd halver_core_mim8
 XS1A_SHIFT s1on vout gnd m1 m1h s1a_on s1a_onb halver_core_shifter
-XS1A_DRIVE s1a_on g1a m1 m1h halver_core_driver
-XREFRESH_M1_GATE s1a_onb m1_refresh m1 m1h halver_core_refresh_gate
-XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; 120 um left M1H 40 mV behind CTH at the end of P1 at ss -40 C
+XS1A_DRIVE s1a_onb g1a m1 m1h halver_core_driver
+XREFRESH_M1_GATE s1a_on m1_refresh m1 m1h halver_core_refresh_gate
+XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=360 l=0.2 nf=360 ad=52.2 as=52.49 pd=464.4 ps=466.98 ; L 0.2: between events it holds (VIN - VOUT)/2 off, where L 0.15 leaks 10 nA/um at ff 85 C and L 0.2 0.06
 
 * VOUTH doublers
 * The clocked doubler runs on clk from ready until the first event and fills the reservoir.
@@ -311,14 +315,14 @@ XPUMP_EVENT_B4P pump_event_plate_b pump_event_b3 vout vout sky130_fd_pr__pfet_01
 
 * NMOS gates in the vouth domain, NB in P1 and NA in P2, each held off until its own
 * flying node has come down, so that it never opens against a rising plate
-XPUMP_EVENT_NB_GATEN1 pump_event_nb_gate pump_event_x_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NB_GATEN2 pump_event_nb_gate pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NB_GATEP1 pump_event_nb_gate pump_event_x_onb xpump_event_nb_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XPUMP_EVENT_NB_GATEP2 xpump_event_nb_gate_stack pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XPUMP_EVENT_NA_GATEN1 pump_event_na_gate s3b_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NA_GATEN2 pump_event_na_gate pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NA_GATEP1 pump_event_na_gate s3b_onb xpump_event_na_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XPUMP_EVENT_NA_GATEP2 xpump_event_na_gate_stack pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NB_GATEN1 pump_event_nb_gate pump_event_x_onb vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NB_GATEN2 pump_event_nb_gate pump_event_b vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NB_GATEP1 pump_event_nb_gate pump_event_x_onb xpump_event_nb_gate_stack vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NB_GATEP2 xpump_event_nb_gate_stack pump_event_b vouth vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NA_GATEN1 pump_event_na_gate s3b_onb vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NA_GATEN2 pump_event_na_gate pump_event_a vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NA_GATEP1 pump_event_na_gate s3b_onb xpump_event_na_gate_stack vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NA_GATEP2 xpump_event_na_gate_stack pump_event_a vouth vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 XPUMP_EVENT_SHIFT s1on vout gnd vout vouth pump_event_x_on pump_event_x_onb halver_core_shifter
 
 * event doubler, 100 pF a side
