@@ -58,10 +58,13 @@ module halver_ctrl (
   assign armed = ready_to_run && run_late;
 
   // start-up handshake
-  // DONE ends the precharge. It is cleared whenever the controller is not armed,
-  // so a flip-flop that powers up high cannot stop the precharge for good.
+  // DONE ends the precharge. While the domains fill, it follows the comparator
+  // clock by clock, so the precharge holds VOUT at the threshold instead of
+  // lifting it by 0.6 V in 32 clocks. Once armed it stays high from the first
+  // report of VOUT above the threshold. It is cleared with EN and READY, so a
+  // flip-flop that powers up high cannot stop the precharge for good.
   always_ff @(posedge clk)
-    done <= armed && (done || !low);
+    done <= en_sync && ready_sync && (armed ? (done || !low) : !low);
 
   // decision latch
   always_latch
