@@ -7,7 +7,7 @@ CONFIGS := $(filter-out signoff/halver.limits.toml signoff/corners.toml,$(CONFIG
 
 .PHONY: all ctrl steady tables test signoff review clean
 
-all: ctrl steady
+all: ctrl
 
 # controller: RTL to kit cells, written as SPICE by pin name
 ctrl: netlist/halver_ctrl.spice
@@ -36,8 +36,29 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The converter's configuration takes longest, so it starts at once and the others run beside
+# it; the starting state of its benches is built first, beside them too.
+LONG_CONFIG := signoff/halver.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+
 signoff: ctrl
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(SHORT_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	if $(MAKE) --no-print-directory steady > build/logs/steady.log 2>&1; then \
+	  echo "== signoff run $(LONG_CONFIG)"; signoff run $(LONG_CONFIG) || status=1; \
+	else \
+	  cat build/logs/steady.log; echo "== $(LONG_CONFIG) not run: the warm-up for its starting state failed"; status=1; \
+	fi; \
+	wait; \
+	for config in $(SHORT_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # the design review's converter runs, too long for CI (18 runs of 2 to 15 minutes each); results in doc/design_review.rst
 review: ctrl

@@ -6,7 +6,7 @@ VEN en_source 0 {vio}
 REN en_source en 1k
 ILOAD load 0 1m
 .include steady.inc
-.tran 100p 1.6u
+.tran 100p 1.2u
 .control
 set num_threads=1
 run

@@ -6,7 +6,7 @@ VEN en_source 0 {vio}
 REN en_source en 1k
 ILOAD load 0 3m
 .include steady.inc
-.tran 100p 2.5u
+.tran 100p 2u
 .control
 set num_threads=1
 run

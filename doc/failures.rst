@@ -204,3 +204,11 @@ A sign-off run out of memory
   The trim bench ran three of its checks at once, and signoff runs it at the three corners and four
   samples together, so 21 simulations of about 1 GB each filled the 23 GB of the machine and a
   no-load run beside them was killed. The trim bench now runs its checks one at a time.
+
+A precharge left on through the domain fill
+  The controller's fill wait of 32 clocks after READY kept DONE low, so the precharge's 3.5 to 7 mA
+  went on lifting VOUT for 320 ns, about 0.6 V on 2.5 nF. The warm-up began from VOUT at 1.33 V and
+  reached 1.5 V before the first event, and the comparator's input pair saw 2.79 V (reg bench at
+  tt, schematic, signoff sim). While the domains fill, DONE now follows the comparator clock by
+  clock, so the precharge holds VOUT at the threshold; once the controller is armed DONE is sticky
+  as before.

@@ -38,6 +38,15 @@ def average(time, values, start, stop):
     return integral(time, values, start, stop) / (stop - start)
 
 
+def average_over_events(time, values, command, vout, start, stop):
+    """Average from the first event start in the window to the last, so the ripple's sawtooth averages out."""
+    check_window(time, start, stop)
+    edges = event_starts(time, command, vout, start, stop)
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} event start(s) in the window; whole event periods need at least two")
+    return average(time, values, edges[0], edges[-1]), len(edges)
+
+
 def samples_in(time, values, start, stop):
     """The samples inside the window plus the interpolated end points."""
     check_window(time, start, stop)

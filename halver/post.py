@@ -68,15 +68,22 @@ def report_stress(plot, deck):
 
 def reg(plot, options, start, stop):
     time = plot.time
-    return [f"vout_avg_v = {measure.average(time, vector(plot, options.vout), start, stop):.6f}"]
+    vout = vector(plot, options.vout)
+    value, events = measure.average_over_events(time, vout, vector(plot, options.command), vout, start, stop)
+    return [f"vout_avg_v = {value:.6f}", f"averaged over {events - 1} event periods"]
 
 def eff(plot, options, start, stop):
     time = plot.time
     vout = vector(plot, options.vout)
+    vin = vector(plot, options.vin)
     drive = None
-    if options.drive_i:
-        drive = vector(plot, options.drive_v) * vector(plot, options.drive_i)
-    result = measure.efficiency(time, vector(plot, options.vin), vector(plot, options.iin), vout, vector(plot, options.iload),
+    if options.core_vin_i and options.core_vout_i:
+        # CF passes the core's VIN charge twice, once through S2 in P1 and once through S3 in P2,
+        # so what the core draws back from VOUT is that gross charge less its net output.
+        core_vin = vector(plot, options.core_vin_i)
+        core_vout = vector(plot, options.core_vout_i)
+        drive = vout * (2 * core_vin + core_vout)
+    result = measure.efficiency(time, vin, vector(plot, options.iin), vout, vector(plot, options.iload),
                                 vector(plot, options.command), start, stop, drive)
     lines = [f"efficiency_pct = {result.efficiency_pct:.4f}",
              f"events_per_us = {result.events_per_us:.4f}",
@@ -84,7 +91,16 @@ def eff(plot, options, start, stop):
              f"output_uw = {result.output_w * 1e6:.4f}",
              f"averaged over {result.events - 1} event periods from {result.start * 1e6:.4f} to {result.stop * 1e6:.4f} us"]
     if drive is not None:
-        lines.append(f"drive_pj_per_event = {result.drive_pj_per_event:.4f}")
+        periods = result.events - 1
+        delivered = -measure.integral(time, core_vout, result.start, result.stop) / periods
+        lines += [f"drive_pj_per_event = {result.drive_pj_per_event:.4f}",
+                  f"delivered_pc_per_event = {delivered * 1e12:.4f}",
+                  f"drive_pj_per_pc = {result.drive_pj_per_event / (delivered * 1e12):.5f}",
+                  f"core_input_pc_per_event = {measure.integral(time, core_vin, result.start, result.stop) / periods * 1e12:.4f}"]
+    for name, spec, rail in (("bias_uw", options.bias_i, vin), ("control_uw", options.control_i, vout)):
+        if spec:
+            current = sum(vector(plot, item) for item in spec.split(","))
+            lines.append(f"{name} = {measure.average(time, rail * current, result.start, result.stop) * 1e6:.4f}")
     return lines
 
 def ripple(plot, options, start, stop):
@@ -154,8 +170,10 @@ def parser():
     make.add_argument("--vin", default="vin", help="input pin node (default vin)")
     make.add_argument("--iin", default="-i(vsup)", help="input current into the pin (default -i(vsup))")
     make.add_argument("--iload", default="i(vload)", help="load current out of VOUT (default i(vload))")
-    make.add_argument("--drive-v", default="vout", help="driver supply node for gate-drive energy (default vout)")
-    make.add_argument("--drive-i", help="driver supply current; gives drive_pj_per_event")
+    make.add_argument("--core-vin-i", help="current into the core's VIN pin; with --core-vout-i gives the drive per event")
+    make.add_argument("--core-vout-i", help="current into the core's VOUT pin")
+    make.add_argument("--bias-i", help="currents from VIN into the bias blocks, comma-separated; gives bias_uw")
+    make.add_argument("--control-i", help="currents from VOUT into the control blocks, comma-separated; gives control_uw")
     make.add_argument("--period", type=seconds, default=None, help="clock period, s (ripple default 10n; idle: whole periods)")
     make.add_argument("--step", type=seconds, help="load step time, s (loadstep)")
     make.add_argument("--before", type=seconds, default=200e-9, help="length of the pre-step valley window, s (default 200n)")

@@ -13,13 +13,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, netlist, sim, trim
+from . import measure, netlist, raw, sim, trim
 from .spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 READING = (3.3, 27)
 CHECKS = [(vdd, temp) for vdd in (3.0, 3.3, 3.6) for temp in (-40, 85)]
-SETTLE_S, STOP_S = 0.6e-6, 1.3e-6
+SETTLE_S, STOP_S = 0.4e-6, 1.0e-6
 
 
 def point_header(header_text, vdd, temp):
@@ -59,7 +59,8 @@ def run_point(folder, header_text, netlist_path, code, vdd, temp):
     header.write_text(point_header(header_text, vdd, temp))
     result = sim.simulate(body(code), folder, name, header, netlist_path)
     time = result.plot.time
-    vout = measure.average(time, result.plot.column("vout"), SETTLE_S, STOP_S)
+    vout_wave = result.plot.column("vout")
+    vout, _ = measure.average_over_events(time, vout_wave, result.plot.column("xdut.s1on"), vout_wave, SETTLE_S, STOP_S)
     devices = netlist.devices(netlist.read(Path(folder, f"{name}.sp")))
     worst = measure.stress(result.plot, devices)[0]
     Path(folder, f"{name}.raw").unlink(missing_ok=True)
@@ -96,7 +97,7 @@ def main(argv=None):
         print(f"spread_3v3_mv = {(max(at_3v3) - min(at_3v3)) * 1e3:.4f}")
         print(f"stress_v = {worst.volts:.4f}")
         print(f"worst 1.8 V device {worst.path} sees {worst.volts:.4f} V across {worst.pair}")
-    except (SpiceError, trim.TrimError, measure.MeasureError, netlist.NetlistError, OSError) as error:
+    except (SpiceError, trim.TrimError, measure.MeasureError, netlist.NetlistError, raw.RawError, OSError) as error:
         print(f"halver.trim_bench: {error}", file=sys.stderr)
         return 1
     return 0

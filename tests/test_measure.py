@@ -36,6 +36,30 @@ def test_average_of_a_ramp_is_its_midpoint():
     assert measure.average(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6) == pytest.approx(1.0, rel=1e-9)
 
 
+def sawtooth_events(period, count, step=1e-10):
+    """VOUT jumps 40 mV at each P1 edge and droops back, about 1.3 V, with its P1 command."""
+    time = np.arange(0, period * count, step)
+    phase = (time % period) / period
+    vout = 1.3 + 0.04 * (1 - phase)
+    command = np.where(phase < 0.05, 1.3, 0.0)
+    return time, vout, command
+
+
+def test_average_over_events_takes_whole_periods():
+    time, vout, command = sawtooth_events(100e-9, 10)
+    value, events = measure.average_over_events(time, vout, command, vout, 150e-9, 470e-9)
+    assert events == 3
+    assert value == pytest.approx(1.32, abs=2e-4)
+    # a plain average over the same window carries part of a period
+    assert abs(measure.average(time, vout, 150e-9, 470e-9) - 1.32) > 1e-4
+
+
+def test_average_over_events_needs_two_events():
+    time, vout, command = sawtooth_events(100e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.average_over_events(time, vout, command, vout, 150e-9, 240e-9)
+
+
 def test_window_outside_the_run_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError, match="outside"):

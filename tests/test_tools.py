@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from halver import logic_spice, post
+from halver import logic_spice, metered, post
 from test_measure import write_ascii_raw
 
 LIBRARY = """\
@@ -44,10 +44,12 @@ def test_unknown_cell_and_open_pin_fail():
 
 
 def test_post_prints_figures(tmp_path, capsys):
-    time = np.linspace(0, 1e-6, 101)
-    write_ascii_raw(tmp_path / "bench.raw", {"time": list(time), "v(vout)": list(1.3 + 0.1 * time / 1e-6)})
-    assert post.main(["reg", "--raw", str(tmp_path / "bench.raw"), "--no-stress", "--from", "0.5u"]) == 0
-    assert "vout_avg_v = 1.375000" in capsys.readouterr().out
+    time = np.linspace(0, 1e-6, 1001)
+    command = np.where((time % 100e-9) < 5e-9, 1.3, 0.0)
+    write_ascii_raw(tmp_path / "bench.raw", {"time": list(time), "v(vout)": list(1.3 + 0.1 * time / 1e-6),
+                                             "v(xdut.s1on)": list(command)})
+    assert post.main(["reg", "--raw", str(tmp_path / "bench.raw"), "--no-stress", "--from", "0.45u", "--to", "0.95u"]) == 0
+    assert "vout_avg_v = 1.3700" in capsys.readouterr().out
 
 
 def test_post_fails_on_missing_input(tmp_path, capsys):
@@ -60,3 +62,32 @@ def test_startup_band_reads_low_and_high():
     for garbled in ("1.3", "1.38:1.22", "a:b"):
         with pytest.raises(Exception, match="band|LOW:HIGH"):
             post.band(garbled)
+
+
+def test_metered_top_is_up_to_date():
+    assert metered.main(["--check"]) == 0
+
+
+def test_metered_top_meters_each_rail_pin():
+    text = metered.metered(".subckt halver vin vout gnd\nXA vin vout gnd a ; block\nXB vout gnd b\nC1 vin gnd 1p\n.ends halver\n")
+    assert "XA vin_a vout_a gnd a ; block" in text
+    assert "VMETER_A_VIN vin vin_a 0" in text and "VMETER_A_VOUT vout vout_a 0" in text
+    assert "XB vout_b gnd b" in text and "C1 vin gnd 1p" in text
+
+
+def test_eff_drive_from_the_core_pins(tmp_path, capsys):
+    # two events of 100 ns: the core takes 50 pC from VIN and returns 90 pC net, so it drew 10 pC back from VOUT
+    time = np.linspace(0, 300e-9, 3001)
+    command = np.where((time % 100e-9) < 5e-9, 1.3, 0.0)
+    core_vin = np.full_like(time, 50e-12 / 100e-9)
+    core_vout = np.full_like(time, -90e-12 / 100e-9)
+    columns = {"time": time, "v(vout)": np.full_like(time, 1.3), "v(vin)": np.full_like(time, 3.3),
+               "i(vsup)": np.full_like(time, -0.5e-3), "i(vload)": np.full_like(time, 0.9e-3),
+               "v(xdut.s1on)": command, "i(vcore_vin)": core_vin, "i(vcore_vout)": core_vout}
+    write_ascii_raw(tmp_path / "bench.raw", {name: list(values) for name, values in columns.items()})
+    assert post.main(["eff", "--raw", str(tmp_path / "bench.raw"), "--no-stress", "--core-vin-i", "i(vcore_vin)",
+                      "--core-vout-i", "i(vcore_vout)"]) == 0
+    out = capsys.readouterr().out
+    assert "drive_pj_per_event = 13.0000" in out
+    assert "delivered_pc_per_event = 90.0000" in out
+    assert "drive_pj_per_pc = 0.14444" in out
