@@ -7,7 +7,7 @@ CONFIGS := $(filter-out signoff/halver.limits.toml signoff/corners.toml,$(CONFIG
 
 .PHONY: all ctrl steady tables test signoff review clean
 
-all: ctrl
+all: ctrl layout
 
 # controller: RTL to kit cells, written as SPICE by pin name
 ctrl: netlist/halver_ctrl.spice
