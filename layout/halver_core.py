@@ -7,10 +7,10 @@ LAYER = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
 }
-LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # cut size, cut space, enclosure below, enclosure above
 CUT = {
@@ -19,9 +19,10 @@ CUT = {
     "via1": (0.15, 0.17, 0.085, 0.085),
     "via2": (0.20, 0.20, 0.085, 0.065),
     "via3": (0.20, 0.20, 0.09, 0.065),
+    "via4": (0.80, 0.80, 0.19, 0.31),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
-CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 
 UNIT = 27.5     # MIM unit pitch
 PLATE = 25.0    # cap_mim_m3_1 unit, 25 x 25 um
@@ -77,7 +78,16 @@ def stack(cell, x0, y0, x1, y1, bottom, top):
 # below, drains (odd strips) rise on met2 over the gate bar to a met2 bus above, and
 # the gates join in a poly bar above the diffusion strapped in met1.
 
-def mos(cell, x, y, kind, w, l, nf, bus=0.5, tied=False, lvt=False, drain_bus=0.5):
+def mos(cell, x, y, kind, w, l, nf, bus=0.5, tied=False, lvt=False, drain_bus=0.5, flip=False):
+    if flip:
+        scratch = gdstk.Cell("scratch")
+        terminals = mos(scratch, x, y, kind, w, l, nf, bus, tied, lvt, drain_bus)
+        axis = y + w / 2
+        for polygon in scratch.polygons:
+            polygon.mirror((0, axis), (1, axis))
+            cell.add(polygon)
+        return {key: None if rect is None else (rect[0], snap(2 * axis - rect[3]), rect[2], snap(2 * axis - rect[1]))
+                for key, rect in terminals.items()}
     sd = 0.28
     pitch = l + sd
     x_end = x + nf * l + (nf + 1) * sd
@@ -136,6 +146,338 @@ def ntap(cell, x0, y0, x1, y1):
     box(cell, "li", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
     cuts(cell, "mcon", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, 0.06)
     return box(cell, "met1", x0, y0, x1, y1)
+
+
+# Device block
+# Rows alternate in flip so that neighbours share a drain bus or a source bus. The gates
+# join on a met2 strap at the left, the drains on a met2 strap at the right and the sources
+# on a met1 strap at the right. Source buses carry a body tap when the source is the body.
+
+def block(cell, x, y, kind, w, l, nf, rows=1, tap=True, lvt=False, right=0.0, first=0):
+    bus, drain_bus = 0.6, 0.5
+    x_end = max(x + nf * l + (nf + 1) * 0.28, right)
+    devices = []
+    ry = y
+    for row in range(rows):
+        flip = (row + first) % 2 == 1
+        device = mos(cell, x, ry, kind, w, l, nf, bus=bus, drain_bus=drain_bus, flip=flip)
+        devices.append(device)
+        ry += w + 1.6 + drain_bus if not flip else w + 1.0 + bus
+    sources = {device["s"] for device in devices}
+    for rect in sources:
+        if tap:
+            (ptap if kind == "n" else ntap)(cell, *rect)
+        box(cell, "met1", rect[2] - 0.1, rect[1], x_end + 0.9, rect[3])
+    for device in devices:
+        rect = device["d"]
+        box(cell, "met2", rect[2] - 0.1, rect[1], x_end + 0.9, rect[3])
+        gate = device["g"]
+        middle = (gate[1] + gate[3]) / 2
+        box(cell, "met1", x - 1.0, gate[1], gate[0] + 0.1, gate[3])
+        box(cell, "met1", x - 1.0, middle - 0.16, x - 0.6, middle + 0.16)
+        cuts(cell, "via1", x - 1.0, middle - 0.16, x - 0.6, middle + 0.16, 0.085, 0.085)
+    low = min(rect[1] for rect in sources)
+    high = max(rect[3] for rect in sources)
+    drain_low = min(device["d"][1] for device in devices)
+    drain_high = max(device["d"][3] for device in devices)
+    gate_low = min((device["g"][1] + device["g"][3]) / 2 for device in devices) - 0.16
+    gate_high = max((device["g"][1] + device["g"][3]) / 2 for device in devices) + 0.16
+    result = {
+        "g": box(cell, "met2", x - 1.0, gate_low, x - 0.6, gate_high),
+        "d": box(cell, "met2", x_end + 0.4, drain_low, x_end + 0.9, drain_high),
+        "s": box(cell, "met1", x_end + 0.4, low, x_end + 0.9, high),
+        "box": (x - 1.0, min(low, drain_low), x_end + 0.9, max(high, drain_high)),
+        "rails": sorted(sources, key=lambda rect: rect[1]),
+    }
+    if lvt:
+        box(cell, "lvtn", x - 0.3, result["box"][1], x_end + 0.3, result["box"][3])
+    if kind == "p":
+        box(cell, "nwell", x - 0.3, result["box"][1] - 0.3, x_end + 0.3, result["box"][3] + 0.3)
+    return result
+
+
+def tied(cell, x, y, kind, w, l, flip=False, lvt=False):
+    """A gate capacitor, drain and source on the body tap; returns its gate patch in met2."""
+    device = mos(cell, x, y, kind, w, l, 1, bus=0.6, tied=True, flip=flip)
+    (ptap if kind == "n" else ntap)(cell, *device["s"])
+    gate = device["g"]
+    middle = (gate[1] + gate[3]) / 2
+    box(cell, "met1", x - 1.0, gate[1], gate[0] + 0.1, gate[3])
+    box(cell, "met1", x - 1.0, middle - 0.16, x - 0.6, middle + 0.16)
+    cuts(cell, "via1", x - 1.0, middle - 0.16, x - 0.6, middle + 0.16, 0.085, 0.085)
+    x_end = x + l + 0.56
+    if lvt:
+        box(cell, "lvtn", x - 0.3, device["box"][1], x_end + 0.3, device["box"][3])
+    if kind == "p":
+        low = min(device["s"][1], gate[1]) - 0.3
+        box(cell, "nwell", x - 0.3, low, x_end + 0.3, device["s"][3] + 0.3)
+    return box(cell, "met2", x - 1.0, middle - 0.16, x - 0.6, middle + 0.16), device["s"]
+
+
+# Logic row
+# Inverters stand side by side on a ground rail at y, the nfets unflipped and the pfets
+# flipped under a common high rail, so that both rails run straight across the row.
+
+def inverter(cell, x, y, n, p, p_y, lvt=False):
+    width = max(n[2] * n[1] + (n[2] + 1) * 0.28, p[2] * p[1] + (p[2] + 1) * 0.28)
+    nb = block(cell, x, y + 1.1, "n", *n, lvt=lvt, right=x + width)
+    pb = block(cell, x, p_y, "p", *p, lvt=lvt, right=x + width, first=1)
+    box(cell, "met2", nb["g"][0], nb["g"][1], nb["g"][2], pb["g"][3])
+    box(cell, "met2", nb["d"][0], nb["d"][1], nb["d"][2], pb["d"][3])
+    return {
+        "in": (nb["g"][0], nb["g"][1], nb["g"][2], pb["g"][3]),
+        "out": (nb["d"][0], nb["d"][1], nb["d"][2], pb["d"][3]),
+        "lo": nb["s"], "hi": pb["s"], "right": x + width + 0.9,
+    }
+
+
+def row_heights(n_width):
+    """Top of the tallest nfet drain bus and the pfet row's diffusion bottom."""
+    n_top = n_width + 2.4
+    return n_top, n_top + 2.1
+
+
+def via2_on(cell, x0, x1, y0, y1):
+    """met2 to met3 over the overlap of a vertical met2 strap and a met3 track."""
+    box(cell, "met2", x0, y0, x1, y1)
+    box(cell, "met3", x0, y0, x1, y1)
+    cuts(cell, "via2", x0, y0, x1, y1, 0.085, 0.065)
+
+
+def track(cell, x0, x1, y, straps):
+    box(cell, "met3", x0, y, x1, y + 0.4)
+    for strap in straps:
+        via2_on(cell, strap[0], strap[2], y - 0.05, y + 0.45)
+
+
+# Capacitive level shifter, halver_core_shifter
+# The input side (gnd..vout) sits left of the coupling pair and the latch side right of
+# it, so that a tile edge passes between the pair and the latch. The pair is stacked, set
+# above reset. Plates of unrelated nets keep 1.2 um apart, which sets the detours of the
+# reset wire and of the top-plate wires.
+
+SHIFT_CAP = 7.75
+
+def shifter_cell(library):
+    cell = library.new_cell("halver_core_shifter")
+    ports = {}
+
+    # input side
+    n_top, p_y = row_heights(2.0)
+    x = 1.0
+    reset = inverter(cell, x, 0, (2.0, 0.15, 1), (1.0, 0.15, 4), p_y)
+    invert = inverter(cell, reset["right"] + 1.6, 0, (1.0, 0.15, 1), (1.0, 0.15, 2), p_y)
+    drive = inverter(cell, invert["right"] + 1.6, 0, (2.0, 0.15, 1), (1.0, 0.15, 4), p_y)
+    right = drive["right"]
+    box(cell, "nwell", x - 0.3, p_y - 1.6, right - 0.6, p_y + 2.4)
+    ports["gnd"] = box(cell, "met1", x - 1.0, 0, right, 0.6)
+    ports["vout"] = box(cell, "met1", x - 1.0, p_y + 1.5, right, p_y + 2.1)
+    low, middle, high = n_top - 0.4, n_top + 0.4, n_top + 1.2
+    track(cell, reset["in"][0], invert["in"][2], low, [reset["in"], invert["in"]])
+    ports["s"] = (reset["in"][0], low, reset["in"][2], low + 0.4)
+    track(cell, invert["out"][0], drive["in"][2], low, [invert["out"], drive["in"]])
+
+    # coupling pair
+    cap_x = right + 4.0
+    reset_y, set_y = -4.0, -4.0 + SHIFT_CAP + 2.5
+    for cy in (reset_y, set_y):
+        box(cell, "capm", cap_x, cy, cap_x + SHIFT_CAP, cy + SHIFT_CAP)
+        box(cell, "met3", cap_x - MARGIN, cy - MARGIN, cap_x + SHIFT_CAP + MARGIN, cy + SHIFT_CAP + MARGIN)
+        box(cell, "met4", cap_x, cy, cap_x + SHIFT_CAP, cy + SHIFT_CAP)
+        for a in range(3):
+            for b in range(3):
+                vx, vy = cap_x + 1.5 + a * 2.2, cy + 1.5 + b * 2.2
+                box(cell, "via3", vx, vy, vx + 0.2, vy + 0.2)
+    plate_right = cap_x + SHIFT_CAP + MARGIN
+
+    # set wire straight into the set plate, reset wire around its corner
+    box(cell, "met2", drive["out"][0], drive["out"][1], drive["out"][2], high + 0.45)
+    track(cell, drive["out"][0], cap_x, high, [drive["out"]])
+    track(cell, reset["out"][0], cap_x - 2.5, middle, [reset["out"]])
+    box(cell, "met3", cap_x - 2.9, reset_y + 2.0, cap_x - 2.5, middle + 0.4)
+    box(cell, "met3", cap_x - 2.9, reset_y + 2.0, cap_x, reset_y + 2.6)
+
+    # latch side
+    n_top, p_y = row_heights(4.0)
+    x = plate_right + 8.0
+    ports["edge"] = x - 4.0
+    gate_n, rail = tied(cell, x, 1.1, "n", 2.0, 1.0, lvt=True)
+    x += 3.0
+    latch_p = inverter(cell, x, 0, (1.5, 0.25, 1), (1.0, 1.0, 3), p_y, lvt=True)
+    latch_n = inverter(cell, latch_p["right"] + 1.6, 0, (1.5, 0.25, 1), (1.0, 1.0, 3), p_y, lvt=True)
+    on = inverter(cell, latch_n["right"] + 1.6, 0, (2.0, 0.25, 1), (1.0, 1.0, 4), p_y, lvt=True)
+    onb = inverter(cell, on["right"] + 1.6, 0, (4.0, 0.25, 1), (1.0, 0.35, 12), p_y, lvt=True)
+    x = onb["right"] + 1.6
+    gate_p, _ = tied(cell, x, p_y - 1.0, "p", 2.0, 1.0, flip=True, lvt=True)
+    right = x + 1.56 + 0.9
+    box(cell, "nwell", plate_right + 7.0, p_y - 1.6, right, p_y + 2.4)
+    box(cell, "lvtn", plate_right + 7.0, -0.3, right, p_y + 2.4)
+    ports["x"] = box(cell, "met1", plate_right + 7.0, 0, right, 0.6)
+    ports["xh"] = box(cell, "met1", plate_right + 7.0, p_y + 1.5, right, p_y + 2.1)
+    n_low, p_high = n_top - 0.4, n_top + 0.4
+    box(cell, "met2", gate_n[0], gate_n[1], gate_n[2], p_high + 0.45)
+    box(cell, "met2", gate_p[0], n_low - 0.05, gate_p[2], gate_p[3])
+    land_n, land_p = plate_right + 1.5, plate_right + 3.0
+    track(cell, land_n, gate_p[2], n_low, [latch_n["out"], latch_p["in"], on["in"], gate_p])
+    track(cell, land_p, onb["in"][2], p_high, [gate_n, latch_p["out"], latch_n["in"], onb["in"]])
+    for name, strap in (("on", on["out"]), ("onb", onb["out"])):
+        box(cell, "met2", strap[0], 1.2, strap[2], strap[3])
+        via2_on(cell, strap[0], strap[2], 1.2, 1.7)
+        ports[name] = (strap[0], 1.2, strap[2], 1.7)
+    box(cell, "met1", ports["edge"], p_y + 1.5, plate_right + 7.0, p_y + 2.1)
+
+    # top plates to the latch, n from below and p from above
+    box(cell, "met4", cap_x, reset_y + 2.0, land_n + 0.4, reset_y + 2.6)
+    box(cell, "met4", land_n, reset_y + 2.0, land_n + 0.4, n_low + 0.4)
+    box(cell, "via3", land_n + 0.1, n_low + 0.1, land_n + 0.3, n_low + 0.3)
+    box(cell, "met4", cap_x, p_high - 0.05, land_p + 0.4, p_high + 0.45)
+    box(cell, "via3", land_p + 0.1, p_high + 0.1, land_p + 0.3, p_high + 0.3)
+    ports["box"] = (-0.5, reset_y - MARGIN, right, set_y + SHIFT_CAP + MARGIN)
+    return cell, ports
+
+
+# Floating domain tile
+# The switch stands at the left on the x net, with the refresh pfet above it drawn mirrored,
+# so that its gate faces the logic and its source strap touches the ring. The driver,
+# the shifter latches and the refresh gate are right-aligned on the ring, from the bottom
+# up, so that each high rail runs straight into the ring and each x rail meets a met2
+# spine at x = 30. The driver's output and the refresh gate's output run on met1 between
+# their own gate bars to the switch gate and the refresh gate strap.
+
+TILE_WIDTH = 82.0
+SPINE = 30.0
+
+
+def mirrored(rect, ox, oy):
+    return (snap(ox - rect[2]), snap(oy + rect[1]), snap(ox - rect[0]), snap(oy + rect[3]))
+
+
+def put_mirrored(cell, child, ox, oy):
+    cell.add(gdstk.Reference(child, (snap(ox), snap(oy)), rotation=3.141592653589793, x_reflection=True))
+
+
+def right_aligned(cell, y, n, p):
+    n_top, p_y = row_heights(n[0])
+    width = max(n[2] * n[1] + (n[2] + 1) * 0.28, p[2] * p[1] + (p[2] + 1) * 0.28)
+    x = TILE_WIDTH - 4.0 - width - 0.9
+    inv = inverter(cell, x, y, n, p, y + p_y, lvt=True)
+    top = y + p_y + p[0] + 1.1
+    box(cell, "nwell", x - 0.3, y + p_y - 1.6, TILE_WIDTH - 1.2, top + 0.3)
+    box(cell, "lvtn", x - 1.3, y - 0.3, TILE_WIDTH - 2.0, top + 0.3)
+    box(cell, "met1", inv["hi"][0], top - 0.6, TILE_WIDTH, top)
+    box(cell, "met1", SPINE, y, x, y + 0.6)
+    inv["rail"] = y
+    inv["top"] = top
+    # output line height, between the two gate bars
+    inv["line"] = y + n[0] + 1.1 + 1.0
+    return inv
+
+
+def output_line(cell, inv, x_to):
+    """met1 from the inverter's output strap left to x_to, with a via1 at the strap."""
+    line = inv["line"]
+    out = inv["out"]
+    box(cell, "met1", x_to, line, out[2], line + 0.23)
+    box(cell, "met1", out[0], line - 0.13, out[2], line + 0.36)
+    cuts(cell, "via1", out[0], line - 0.13, out[2], line + 0.36, 0.085, 0.085)
+
+
+def refresh_cell(library, name, fingers, rows, length):
+    cell = library.new_cell(name)
+    ports = block(cell, 0, 0, "p", 1.0, length, fingers, rows=rows)
+    return cell, ports
+
+
+def domain_tile(library, name, shifter, shifter_ports, shifters, refresh=None, isolated=True):
+    """refresh is (fingers per row, rows, L) of the refresh pfet, or None."""
+    cell = library.new_cell(name)
+    ports = {}
+
+    # switch
+    switch = mos(cell, 3.0, 5.5, "n", 7.5, 0.15, 40, bus=2.0, drain_bus=2.0)
+    ptap(cell, *switch["s"])
+    ports["s"] = switch["s"]
+    ports["d"] = switch["d"]
+    stack(cell, *switch["s"], "met1", "met3")
+    stack(cell, *switch["d"], "met2", "met3")
+    box(cell, "met2", switch["s"][2] - 0.1, switch["s"][1], SPINE + 0.6, switch["s"][3])
+
+    # driver, its output straight to the switch gate
+    driver = right_aligned(cell, 6.5, (4.0, 0.25, 4), (4.0, 1.0, 7))
+    gate = switch["g"]
+    driver["line"] = gate[1]
+    output_line(cell, driver, gate[2] - 0.1)
+    rails = [driver["rail"]]
+
+    # shifter latches
+    inputs = []
+    y = driver["top"] + 6.0
+    for k in range(shifters):
+        ox = TILE_WIDTH + shifter_ports["edge"]
+        put_mirrored(cell, shifter, ox, y)
+        placed_ports = {key: mirrored(rect, ox, y) for key, rect in shifter_ports.items() if key not in ("edge", "box")}
+        x_rail = placed_ports["x"]
+        box(cell, "met1", SPINE, x_rail[1], x_rail[0] + 0.1, x_rail[3])
+        rails.append(x_rail[1])
+        inputs.append(placed_ports)
+        y += 21.0
+    ports["shifters"] = inputs
+
+    # onb of the first latch down to the driver input
+    onb = inputs[0]["onb"]
+    path_x = 37.0
+    box(cell, "met3", path_x, driver["in"][3] - 0.6, driver["in"][2], driver["in"][3] - 0.2)
+    via2_on(cell, driver["in"][0], driver["in"][2], driver["in"][3] - 0.65, driver["in"][3] - 0.15)
+    box(cell, "met3", path_x, driver["in"][3] - 0.6, path_x + 0.4, onb[1] - 2.5)
+    box(cell, "met3", path_x, onb[1] - 2.9, onb[2], onb[1] - 2.5)
+    box(cell, "met3", onb[0], onb[1] - 2.9, onb[2], onb[3])
+
+    # refresh gate above the latches, fed from on of the last latch
+    top = y - 21.0 + 14.5
+    if refresh is not None:
+        gate_inv = right_aligned(cell, y - 21.0 + 17.0, (4.0, 0.25, 2), (1.0, 0.35, 24))
+        rails.append(gate_inv["rail"])
+        on = inputs[-1]["on"]
+        # met4 over the latch tracks
+        path_x = gate_inv["in"][0] - 1.5
+        rise = gate_inv["in"][1] + 0.15
+        box(cell, "met3", min(on[0], path_x - 0.2), on[1], max(on[2], path_x + 0.5), on[3])
+        box(cell, "met4", path_x - 0.2, on[1] - 0.1, path_x + 0.5, rise + 0.6)
+        cuts(cell, "via3", path_x - 0.2, on[1], path_x + 0.5, on[3], 0.09)
+        box(cell, "met3", path_x - 0.2, rise - 0.1, gate_inv["in"][2], rise + 0.6)
+        cuts(cell, "via3", path_x - 0.2, rise - 0.1, path_x + 0.5, rise + 0.6, 0.09)
+        via2_on(cell, gate_inv["in"][0], gate_inv["in"][2], rise, rise + 0.5)
+
+        # refresh pfet, mirrored, its top row level with the gate line
+        fingers, rows, length = refresh
+        pfet, pfet_ports = refresh_cell(library, name + "_refresh", fingers, rows, length)
+        pfet_width = fingers * length + (fingers + 1) * 0.28
+        ox = 4.0 + pfet_width + 0.9
+        oy = gate_inv["line"] + 0.115 - (pfet_ports["g"][3] - 0.16)
+        put_mirrored(cell, pfet, ox, oy)
+        pfet_placed = {key: mirrored(pfet_ports[key], ox, oy) for key in ("g", "d", "s", "box")}
+        output_line(cell, gate_inv, pfet_placed["g"][0])
+        box(cell, "met1", pfet_placed["g"][0], gate_inv["line"] - 0.13, pfet_placed["g"][2], gate_inv["line"] + 0.36)
+        cuts(cell, "via1", pfet_placed["g"][0], gate_inv["line"] - 0.13, pfet_placed["g"][2], gate_inv["line"] + 0.36, 0.085, 0.085)
+        for rail in pfet_ports["rails"]:
+            rect = mirrored(rail, ox, oy)
+            box(cell, "met1", 0, rect[1], rect[0] + 0.1, rect[3])
+        box(cell, "nwell", 0, pfet_placed["box"][1] - 0.3, pfet_placed["box"][2] + 0.3, pfet_placed["box"][3] + 0.3)
+        ports["refresh_drain"] = pfet_placed["d"]
+        top = max(top, gate_inv["top"], pfet_placed["box"][3])
+
+    # x spine
+    box(cell, "met2", SPINE, switch["s"][1], SPINE + 0.6, max(rails) + 0.6)
+    for rail_y in rails:
+        cuts(cell, "via1", SPINE, rail_y, SPINE + 0.6, rail_y + 0.6, 0.085, 0.085)
+
+    height = top + 4.0
+    if isolated:
+        tile(cell, 0, 0, TILE_WIDTH, height)
+    else:
+        box(cell, "met1", TILE_WIDTH - 0.8, 3.0, TILE_WIDTH, height)
+    ports["height"] = height
+    return cell, ports
 
 
 # MIM arrays
@@ -237,19 +579,6 @@ def tile(cell, x0, y0, x1, y1):
     box(cell, "met1", x1 - 0.8, y0, x1, y1)
 
 
-# Power switch, nfet_01v8 W 300 L 0.15 in 40 fingers of 7.5 um
-# The source bus sits on a p+ tap, which ties the body to the source. Both buses are
-# lifted to met3 along their whole length.
-
-def power_switch(library, name):
-    cell = library.new_cell(name)
-    device = mos(cell, 0, 0, "n", 7.5, 0.15, 40, bus=2.0, drain_bus=2.0)
-    ptap(cell, *device["s"])
-    stack(cell, *device["s"], "met1", "met3")
-    stack(cell, *device["d"], "met2", "met3")
-    return cell, device
-
-
 # VOUT decoupling under the decoupling MIM, nfet_01v8 W 7 L 8 fingers
 # Ground reaches the met3 plate through via2 in every other gap between MIM units, since via2
 # may not sit under capm. The gates rise on met2 in the other gaps and join vout below.
@@ -277,15 +606,13 @@ def mos_decap(cell, x, y, counts, gaps):
     return (x, y - 8.0, x + 52 * 8.28 + 0.28, y - 3.0)
 
 
-def placed(rect, x, y, mirror=False):
-    x0, y0, x1, y1 = rect
-    if mirror:
-        return (x + x0, y - y1, x + x1, y - y0)
-    return (x + x0, y + y0, x + x1, y + y1)
+def placed(rect, x, y):
+    return (snap(x + rect[0]), snap(y + rect[1]), snap(x + rect[2]), snap(y + rect[3]))
 
 
-def put(top, cell, x, y, mirror=False):
-    top.add(gdstk.Reference(cell, (snap(x), snap(y)), x_reflection=mirror))
+def via4_on(cell, x0, y0, x1, y1):
+    """met3 up to met5 over one rectangle."""
+    stack(cell, x0, y0, x1, y1, "met3", "met5")
 
 
 def main(path):
@@ -293,9 +620,10 @@ def main(path):
     top = library.new_cell("halver_core")
 
     # floorplan
-    cf_x, cf_y = 300.0, 140.0
-    tiles_x = 610.0
-    decap_x = 760.0
+    cf_x, cf_y = 300.0, 210.0
+    tiles_x = 600.0
+    right_x = 760.0
+    decap_x = 1000.0
 
     # VOUT and VIN decoupling on one ground plate, VOUT below
     vout_bottom, vout_top = mim_array(top, decap_x, 0, 16, 12)
@@ -312,86 +640,113 @@ def main(path):
 
     # CF with the CB bootstrap below and the CT bootstrap above
     cb, ct = flying_capacitor(top, cf_x, cf_y)
-    cbh_bottom, cbh_top = mim_array(top, cf_x + UNIT, cf_y - 2 * UNIT, 8, 2)
+    cbh_bottom, cbh_top = mim_array(top, cf_x + UNIT, cf_y - 4 * UNIT, 8, 4)
     box(top, "met3", cbh_bottom[0], cbh_bottom[3] - 1, cbh_bottom[2], cf_y)
     cth_bottom, cth_top = mim_array(top, cf_x + UNIT, cf_y + 10 * UNIT, 8, 8)
     box(top, "met3", cth_bottom[0], cf_y + 10 * UNIT - 3.5, cth_bottom[2], cth_bottom[1] + 1)
     label(top, "met4", "ct", ct[0] + 10, ct[1] + 10)
     label(top, "met3", "cb", cb[0] + 0.3, cb[1] + 0.3)
 
-    # M1 and M3 bootstraps, VOUTH reservoir, doubler plates
-    m1h_bottom, m1h_top = mim_array(top, tiles_x, cf_y + 10 * UNIT + 10, 4, 4)
-    m3h_bottom, m3h_top = mim_array(top, decap_x, 22 * UNIT + 20, 8, 6)
-    reservoir_bottom, reservoir_top = mim_array(top, 10, 0, 8, 13)
-    event_a_bottom, event_a_top = mim_array(top, 10, 13 * UNIT + 20, 8, 10)
-    event_b_bottom, event_b_top = mim_array(top, 10, 23 * UNIT + 40, 8, 10)
-    clock_a_bottom, clock_a_top = mim_array(top, cf_x, cf_y + 18 * UNIT + 30, 2, 2)
-    clock_b_bottom, clock_b_top = mim_array(top, cf_x + 3 * UNIT, cf_y + 18 * UNIT + 30, 2, 2)
-
-    # switch stack, vin at the top and vout at the bottom
-    switch, device = power_switch(library, "halver_core_switch")
-    tile_width, tile_height, tile_gap = 90.0, 60.0, 10.0
+    # floating domain tiles, vin at the top of the stack and vout at the bottom
+    shifter, shifter_ports = shifter_cell(library)
+    specs = (
+        ("vout", 2, None),
+        ("m3", 1, (40, 6, 0.15)),
+        ("ct", 2, (40, 6, 0.15)),
+        ("m1", 1, (40, 9, 0.2)),
+    )
     tiles = {}
-    for k, name in enumerate(("m1", "ct", "m3", "vout")):
-        ty = cf_y + 4 * tile_height + 3 * tile_gap - (k + 1) * tile_height - k * tile_gap
-        tile(top, tiles_x, ty, tiles_x + tile_width, ty + tile_height)
-        sy = ty + 5.0 if k % 2 == 0 else ty + tile_height - 5.0 - 10.3
-        put(top, switch, tiles_x + 3.0, sy)
-        tiles[name] = {
-            "tile": (tiles_x, ty, tiles_x + tile_width, ty + tile_height),
-            "s": placed(device["s"], tiles_x + 3.0, sy),
-            "d": placed(device["d"], tiles_x + 3.0, sy),
-            "g": placed(device["g"], tiles_x + 3.0, sy),
-        }
+    ty = 200.0
+    for name, shifters, refresh in specs:
+        cell, ports = domain_tile(library, "halver_core_tile_" + name, shifter, shifter_ports, shifters, refresh)
+        top.add(gdstk.Reference(cell, (tiles_x, snap(ty))))
+        ports["y"] = snap(ty)
+        for key in ("s", "d"):
+            ports[key] = placed(ports[key], tiles_x, ty)
+        if "refresh_drain" in ports:
+            ports["refresh_drain"] = placed(ports["refresh_drain"], tiles_x, ty)
+        ports["shifters"] = [{key: placed(rect, tiles_x, ty) for key, rect in item.items()} for item in ports["shifters"]]
+        tiles[name] = ports
+        ty += ports["height"] + 10.0
     s1a, s1b, s3a, s3b = (tiles[name] for name in ("m1", "ct", "m3", "vout"))
     left, right = s1a["s"][0], s1a["s"][2]
 
-    # vin, S1a drain to the VIN plate
-    y0, y1 = s1a["d"][1], s1a["d"][3]
-    stack(top, left, y0, right, y1, "met3", "met4")
-    box(top, "met4", left, y0 - 4, vin_top[0] + 5, y1 + 4)
-
-    # m1, S1a source to S1b drain and up to its bootstrap
+    # chain straps: m1 through the CT tile, m3 through the VOUTH tile, ct into CF
     box(top, "met3", left, s1b["d"][1], right, s1a["s"][3])
-    box(top, "met3", 588.0, s1b["d"][1], left, s1a["s"][3])
-    box(top, "met3", 588.0, s1b["d"][1], 600.0, m1h_bottom[1] + 1)
-    box(top, "met3", 588.0, m1h_bottom[1], m1h_bottom[2], m1h_bottom[1] + 1)
-    label(top, "met3", "m1", 590.0, s1b["d"][1] + 1)
-
-    # ct, S1b source and S3a drain into the right column of CF
-    for rect in (s1b["s"], s3a["d"]):
-        box(top, "met3", ct[2] - 1, rect[1] - 2, rect[2], rect[3] + 2)
-
-    # m3, S3a source to S3b drain and up the right channel to its bootstrap
     box(top, "met3", left, s3b["d"][1], right, s3a["s"][3])
-    box(top, "met3", left, s3b["d"][1], 745.0, s3a["s"][3])
-    box(top, "met3", 735.0, s3b["d"][1], 745.0, m3h_bottom[1] + 1)
-    box(top, "met3", 735.0, m3h_bottom[1], m3h_bottom[0] + 5, m3h_bottom[1] + 6)
-    label(top, "met3", "m3", 740.0, s3b["d"][1] + 1)
+    for rect in (s1b["s"], s3a["d"]):
+        box(top, "met3", ct[2] - 1, rect[1], rect[2], rect[3])
 
-    # vout, S3b source to the VOUT plate
-    y0, y1 = s3b["s"][1], s3b["s"][3]
-    stack(top, left, y0, right, y1, "met3", "met4")
-    box(top, "met4", left, y0 - 4, vout_top[0] + 5, y1 + 4)
+    def ring_top(ports):
+        return ports["y"] + ports["height"]
 
-    # S2 and S4 under the CB bootstrap, cb from above
-    cb_tile = (cf_x + 40, 5.0, cf_x + 130, 65.0)
-    tile(top, *cb_tile)
-    s2_x, s2_y = cb_tile[0] + 3.0, cb_tile[3] - 5.0
-    put(top, switch, s2_x, s2_y, mirror=True)
-    s2 = {key: placed(device[key], s2_x, s2_y, mirror=True) for key in ("s", "d", "g")}
-    s4_x, s4_y = cf_x + 160.0, 30.0
-    put(top, switch, s4_x, s4_y)
-    s4 = {key: placed(device[key], s4_x, s4_y) for key in ("s", "d", "g")}
-    box(top, "met3", s2["s"][0], s2["s"][1], s4["d"][2], s2["s"][3])
-    box(top, "met3", s4["d"][0], s4["d"][1], s4["d"][2], s2["s"][3])
-    box(top, "met3", s2["s"][0], s2["s"][1], s2["s"][0] + 10, cbh_bottom[1] + 1)
-    box(top, "met3", s4["d"][0], s4["d"][1], s4["d"][2], cbh_bottom[1] + 1)
+    def ring_via(ports, x0, x1):
+        """met1 ring top up to met4, returns the met4 patch."""
+        y1 = ring_top(ports)
+        stack(top, x0, y1 - 0.8, x1, y1, "met1", "met4")
+        return (x0, y1 - 0.8, x1, y1)
 
-    # S2 drain to the VOUT plate, S4 source to the ground plate
-    stack(top, *s2["d"], "met3", "met4")
-    box(top, "met4", s2["d"][0], s2["d"][1] - 4, vout_top[0] + 5, s2["d"][3])
-    box(top, "met3", s4["s"][0], s4["s"][1] - 4, vout_bottom[0] + 2, s4["s"][3])
+    # refresh drains down the tiles' left edge to the next domain's ring
+    for upper, lower in ((s1a, s1b), (s1b, s3a), (s3a, s3b)):
+        drain = upper["refresh_drain"]
+        x0 = tiles_x + 0.5
+        y1 = ring_top(lower)
+        box(top, "met2", x0, drain[1], drain[0] + 0.1, drain[1] + 0.5)
+        box(top, "met2", x0, y1 - 0.8, x0 + 0.5, drain[1] + 0.5)
+        cuts(top, "via1", x0, y1 - 0.8, x0 + 0.5, y1, 0.085, 0.085)
+
+    # M1 bootstrap above the M1 tile, m1 up the left channel
+    m1h_bottom, m1h_top = mim_array(top, tiles_x, ring_top(s1a) + 15.0, 4, 8)
+    patch = ring_via(s1a, tiles_x + 40, tiles_x + 56)
+    box(top, "met4", patch[0], patch[1], patch[2], m1h_top[1] + 1)
+    box(top, "met3", 588.0, s1a["s"][1], left, s1a["s"][3])
+    box(top, "met3", 588.0, s1a["s"][1], 598.0, m1h_bottom[1] + 10)
+    box(top, "met3", 588.0, m1h_bottom[1] + 2, m1h_bottom[0] + 1, m1h_bottom[1] + 10)
+    label(top, "met3", "m1", 590.0, s1a["s"][1] + 1)
+
+    # CTH from its bootstrap down the left channel into the gap above the CT tile
+    gap_y = ring_top(s1b) + 2.0
+    box(top, "met4", cth_top[2] - 1, cth_top[1] + 5, 598.0, cth_top[1] + 11)
+    box(top, "met4", 592.0, gap_y, 598.0, cth_top[1] + 11)
+    patch = ring_via(s1b, tiles_x + 40, tiles_x + 56)
+    box(top, "met4", 592.0, gap_y, patch[2], gap_y + 5)
+    box(top, "met4", patch[0], patch[1], patch[2], gap_y + 5)
+
+    # vin, S1a drain up to met5 and across to the VIN plate
+    drain = s1a["d"]
+    via4_on(top, *drain)
+    box(top, "met5", drain[0], drain[1] - 5, vin_top[0] + 60, drain[3] + 5)
+    stack(top, vin_top[0] + 5, drain[1] - 5, vin_top[0] + 60, drain[3] + 5, "met4", "met5")
+
+    # vout, S3b source up to met5 and across to the VOUT plate
+    source = s3b["s"]
+    via4_on(top, *source)
+    vout_y0, vout_y1 = source[1] - 6, source[3] + 6
+    box(top, "met5", source[0], vout_y0, vout_top[0] + 60, vout_y1)
+    stack(top, vout_top[0] + 5, vout_y0, vout_top[0] + 60, vout_y1, "met4", "met5")
+
+    # VOUTH reservoir right of the VOUTH tile, its vout plate joined to the vout strap
+    reservoir_bottom, reservoir_top = mim_array(top, right_x, 0, 8, 13)
+    box(top, "met3", right_x - 16, vout_y0, right_x, vout_y1)
+    via4_on(top, right_x - 14, vout_y0 + 1, right_x - 2, vout_y1 - 1)
+    y1 = ring_top(s3b)
+    stack(top, tiles_x + TILE_WIDTH - 0.8, y1 - 6, tiles_x + TILE_WIDTH, y1 - 0.8, "met1", "met4")
+    box(top, "met4", tiles_x + TILE_WIDTH - 0.8, y1 - 6, right_x + 1, y1 - 0.8)
+
+    # M3 bootstrap above the reservoir; m3 and m3h up the right channel
+    m3h_bottom, m3h_top = mim_array(top, right_x, 380.0, 8, 6)
+    source = s3a["s"]
+    stack(top, source[0], source[1], source[2], source[3], "met3", "met4")
+    box(top, "met4", source[0], source[1] - 1.5, 748.0, source[3] + 1.0)
+    box(top, "met4", 742.0, source[1] - 1.5, 748.0, 388.0)
+    box(top, "met3", 742.0, 380.0 - MARGIN, right_x, 388.0)
+    cuts(top, "via3", 742.0, 381.0, 748.0, 388.0, 0.09)
+    label(top, "met4", "m3", 744.0, source[1])
+    y1 = ring_top(s3a)
+    stack(top, tiles_x + TILE_WIDTH - 0.8, y1 - 7, tiles_x + TILE_WIDTH, y1 - 1, "met1", "met4")
+    box(top, "met4", tiles_x + TILE_WIDTH - 0.8, y1 - 7, 736.0, y1 - 1)
+    box(top, "met4", 730.0, y1 - 7, 736.0, 406.0)
+    box(top, "met4", 730.0, 400.0, right_x + 1, 406.0)
 
     # logic ports, not yet wired
     for k, name in enumerate(("clk", "ready", "run", "s1on", "s2on", "s3on", "s4on")):
