@@ -610,6 +610,12 @@ def placed(rect, x, y):
     return (snap(x + rect[0]), snap(y + rect[1]), snap(x + rect[2]), snap(y + rect[3]))
 
 
+def landing(cell, y0, y1, x):
+    """met5 down to a met4 tongue left of a decoupling array's top plate."""
+    box(cell, "met4", x - 15, y0, x + 1, y1)
+    stack(cell, x - 13, y0, x - 2, y1, "met4", "met5")
+
+
 def via4_on(cell, x0, y0, x1, y1):
     """met3 up to met5 over one rectangle."""
     stack(cell, x0, y0, x1, y1, "met3", "met5")
@@ -715,15 +721,15 @@ def main(path):
     # vin, S1a drain up to met5 and across to the VIN plate
     drain = s1a["d"]
     via4_on(top, *drain)
-    box(top, "met5", drain[0], drain[1] - 5, vin_top[0] + 60, drain[3] + 5)
-    stack(top, vin_top[0] + 5, drain[1] - 5, vin_top[0] + 60, drain[3] + 5, "met4", "met5")
+    box(top, "met5", drain[0], drain[1] - 5, vin_top[0] + 2, drain[3] + 5)
+    landing(top, drain[1] - 5, drain[3] + 5, decap_x)
 
     # vout, S3b source up to met5 and across to the VOUT plate
     source = s3b["s"]
     via4_on(top, *source)
     vout_y0, vout_y1 = source[1] - 6, source[3] + 6
-    box(top, "met5", source[0], vout_y0, vout_top[0] + 60, vout_y1)
-    stack(top, vout_top[0] + 5, vout_y0, vout_top[0] + 60, vout_y1, "met4", "met5")
+    box(top, "met5", source[0], vout_y0, vout_top[0] + 2, vout_y1)
+    landing(top, vout_y0, vout_y1, decap_x)
 
     # VOUTH reservoir right of the VOUTH tile, its vout plate joined to the vout strap
     reservoir_bottom, reservoir_top = mim_array(top, right_x, 0, 8, 13)
@@ -747,6 +753,44 @@ def main(path):
     box(top, "met4", tiles_x + TILE_WIDTH - 0.8, y1 - 7, 736.0, y1 - 1)
     box(top, "met4", 730.0, y1 - 7, 736.0, 406.0)
     box(top, "met4", 730.0, 400.0, right_x + 1, 406.0)
+
+    # bottom row: the CB tile and S4 on the substrate
+    cell, cbt = domain_tile(library, "halver_core_tile_cb", shifter, shifter_ports, 2, (30, 2, 0.15))
+    cb_x, cb_y = 330.0, 5.0
+    top.add(gdstk.Reference(cell, (cb_x, cb_y)))
+    cell, s4t = domain_tile(library, "halver_core_s4", shifter, shifter_ports, 1, None, isolated=False)
+    s4_x, s4_y = 460.0, 5.0
+    top.add(gdstk.Reference(cell, (s4_x, s4_y)))
+    s2 = {key: placed(cbt[key], cb_x, cb_y) for key in ("s", "d", "refresh_drain")}
+    s4 = {key: placed(s4t[key], s4_x, s4_y) for key in ("s", "d")}
+
+    # cb: S2 source round the tile's left side, S4 drain straight up
+    box(top, "met3", 315.0, s2["s"][1], s2["s"][0] + 1, s2["s"][3])
+    box(top, "met3", 315.0, s2["s"][1], 322.0, cbh_bottom[1] + 12)
+    box(top, "met3", 315.0, cbh_bottom[1] + 5, cbh_bottom[0] + 1, cbh_bottom[1] + 12)
+    box(top, "met3", s4["d"][0], s4["d"][1], s4["d"][2], cbh_bottom[1] + 1)
+    y1 = cb_y + cbt["height"]
+    stack(top, cb_x + 40, y1 - 0.8, cb_x + 56, y1, "met1", "met4")
+    box(top, "met4", cb_x + 40, y1 - 0.8, cb_x + 56, cbh_top[1] + 1)
+
+    # vout: S2 drain, the CB refresh drain and the S4 high rail on one met5 strap
+    drain = s2["d"]
+    via4_on(top, *drain)
+    box(top, "met5", cb_x + 0.5, 14.0, vout_top[0] + 2, 26.0)
+    landing(top, 14.0, 26.0, decap_x)
+    refresh = s2["refresh_drain"]
+    box(top, "met2", cb_x + 0.5, refresh[1], refresh[0] + 0.1, refresh[1] + 0.5)
+    box(top, "met2", cb_x + 0.5, 16.0, cb_x + 2.5, refresh[1] + 0.5)
+    stack(top, cb_x + 0.5, 16.0, cb_x + 2.5, 24.0, "met2", "met5")
+    box(top, "met1", s4_x + TILE_WIDTH - 2.8, 14.0, s4_x + TILE_WIDTH, 26.0)
+    stack(top, s4_x + TILE_WIDTH - 2.8, 14.0, s4_x + TILE_WIDTH, 26.0, "met1", "met5")
+
+    # gnd: S4 source on met5 to the ground plate's corner
+    source = s4["s"]
+    via4_on(top, *source)
+    box(top, "met5", source[0], 0.0, decap_x - 4, 11.0)
+    box(top, "met3", decap_x - 20, 0.0, decap_x, 12.0)
+    stack(top, decap_x - 18, 1.0, decap_x - 4, 11.0, "met3", "met5")
 
     # logic ports, not yet wired
     for k, name in enumerate(("clk", "ready", "run", "s1on", "s2on", "s3on", "s4on")):
