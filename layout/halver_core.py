@@ -153,7 +153,7 @@ def ntap(cell, x0, y0, x1, y1):
 # join on a met2 strap at the left, the drains on a met2 strap at the right and the sources
 # on a met1 strap at the right. Source buses carry a body tap when the source is the body.
 
-def block(cell, x, y, kind, w, l, nf, rows=1, tap=True, lvt=False, right=0.0, first=0):
+def block(cell, x, y, kind, w, l, nf, rows=1, tap=True, lvt=False, right=0.0, first=0, source_left=False):
     bus, drain_bus = 0.6, 0.5
     x_end = max(x + nf * l + (nf + 1) * 0.28, right)
     devices = []
@@ -167,7 +167,10 @@ def block(cell, x, y, kind, w, l, nf, rows=1, tap=True, lvt=False, right=0.0, fi
     for rect in sources:
         if tap:
             (ptap if kind == "n" else ntap)(cell, *rect)
-        box(cell, "met1", rect[2] - 0.1, rect[1], x_end + 0.9, rect[3])
+        if source_left:
+            box(cell, "met1", x - 1.8, rect[1], rect[0] + 0.1, rect[3])
+        else:
+            box(cell, "met1", rect[2] - 0.1, rect[1], x_end + 0.9, rect[3])
     for device in devices:
         rect = device["d"]
         box(cell, "met2", rect[2] - 0.1, rect[1], x_end + 0.9, rect[3])
@@ -185,7 +188,7 @@ def block(cell, x, y, kind, w, l, nf, rows=1, tap=True, lvt=False, right=0.0, fi
     result = {
         "g": box(cell, "met2", x - 1.0, gate_low, x - 0.6, gate_high),
         "d": box(cell, "met2", x_end + 0.4, drain_low, x_end + 0.9, drain_high),
-        "s": box(cell, "met1", x_end + 0.4, low, x_end + 0.9, high),
+        "s": box(cell, "met1", x - 1.8, low, x - 1.4, high) if source_left else box(cell, "met1", x_end + 0.4, low, x_end + 0.9, high),
         "box": (x - 1.0, min(low, drain_low), x_end + 0.9, max(high, drain_high)),
         "rails": sorted(sources, key=lambda rect: rect[1]),
     }
@@ -227,7 +230,30 @@ def inverter(cell, x, y, n, p, p_y, lvt=False):
     return {
         "in": (nb["g"][0], nb["g"][1], nb["g"][2], pb["g"][3]),
         "out": (nb["d"][0], nb["d"][1], nb["d"][2], pb["d"][3]),
-        "lo": nb["s"], "hi": pb["s"], "right": x + width + 0.9,
+        "lo": nb["s"], "hi": pb["s"], "right": x + width + 0.9, "top": pb["box"][3],
+    }
+
+
+def chain(cell, x, y, stages, lvt=False):
+    """Inverters left to right, each output on the next input, on one ground and one high rail."""
+    n_top, p_rel = row_heights(max(n[0] for n, _ in stages))
+    invs = []
+    left = x
+    for n, p in stages:
+        inv = inverter(cell, x, y, n, p, y + p_rel, lvt)
+        invs.append(inv)
+        x = inv["right"] + 1.6
+    for a, b in zip(invs, invs[1:]):
+        box(cell, "met2", a["out"][0], y + n_top - 0.2, b["in"][2], y + n_top + 0.3)
+    rail = max(inv["top"] for inv in invs) + 0.8
+    for inv in invs:
+        box(cell, "met1", inv["hi"][0], inv["hi"][3] - 0.1, inv["hi"][2], rail + 0.6)
+    right = invs[-1]["right"]
+    box(cell, "nwell", left - 0.3, y + p_rel - 1.6, right + 0.3, rail + 0.9)
+    return {
+        "in": invs[0]["in"], "out": invs[-1]["out"], "stages": invs,
+        "lo": box(cell, "met1", left - 1.0, y, right, y + 0.6),
+        "hi": box(cell, "met1", left - 1.0, rail, right, rail + 0.6),
     }
 
 
@@ -388,7 +414,7 @@ def refresh_cell(library, name, fingers, rows, length):
     return cell, ports
 
 
-def domain_tile(library, name, shifter, shifter_ports, shifters, refresh=None, isolated=True):
+def domain_tile(library, name, shifter, shifter_ports, shifters, refresh=None, isolated=True, below=0.0):
     """refresh is (fingers per row, rows, L) of the refresh pfet, or None."""
     cell = library.new_cell(name)
     ports = {}
@@ -473,11 +499,76 @@ def domain_tile(library, name, shifter, shifter_ports, shifters, refresh=None, i
 
     height = top + 4.0
     if isolated:
-        tile(cell, 0, 0, TILE_WIDTH, height)
+        tile(cell, 0, -below, TILE_WIDTH, height)
     else:
         box(cell, "met1", TILE_WIDTH - 0.8, 3.0, TILE_WIDTH, height)
     ports["height"] = height
     return cell, ports
+
+
+# Doubler switches in the VOUTH tile
+# The pfets stand in one row and the nfets in one row below, with a channel of met3 tracks
+# between them that every gate, drain and source strap reaches.
+
+PUMP_TRACKS = ("na_gate", "nb_gate", "clock_a", "clock_b", "a", "b", "vouth", "vout")
+
+
+def pump_switches(cell, x, y):
+    """x, y is the lower left corner of the region; returns the tracks."""
+    p_devices = (
+        ("pa", (1.0, 0.15, 40, 9), "a", "b"),
+        ("pb", (1.0, 0.15, 40, 9), "b", "a"),
+        ("clock_pa", (1.0, 0.15, 24, 2), "clock_a", "clock_b"),
+        ("clock_pb", (1.0, 0.15, 24, 2), "clock_b", "clock_a"),
+    )
+    n_devices = (
+        ("na", (6.0, 0.15, 10), "a", "na_gate"),
+        ("nb", (6.0, 0.15, 10), "b", "nb_gate"),
+        ("na_start", (5.0, 0.15, 4), "a", "b"),
+        ("nb_start", (5.0, 0.15, 4), "b", "a"),
+        ("clock_na", (6.0, 0.15, 4), "clock_a", "clock_b"),
+        ("clock_nb", (6.0, 0.15, 4), "clock_b", "clock_a"),
+    )
+    channel_y0 = y + 8.4 + 2.0
+    channel_y1 = channel_y0 + 0.8 * len(PUMP_TRACKS)
+    straps = []
+    bx = x + 1.8
+    for name, size, drain, gate in n_devices:
+        device = block(cell, bx, y + 1.1, "n", *size, source_left=True)
+        straps += [(device["d"], drain, 1), (device["g"], gate, 1), (device["s"], "vout", 1)]
+        bx = device["box"][2] + 3.2
+    bx = x + 4.9
+    p_top = 0.0
+    for name, size, drain, gate in p_devices:
+        device = block(cell, bx, channel_y1 + 2.4, "p", *size, source_left=True)
+        straps += [(device["d"], drain, -1), (device["g"], gate, -1), (device["s"], "vouth", -1)]
+        bx = device["box"][2] + 3.2
+        p_top = max(p_top, device["box"][3])
+    right = bx
+    box(cell, "nwell", x, channel_y1 + 0.6, right - 2.9, p_top + 0.3)
+    tracks = {}
+    for k, name in enumerate(PUMP_TRACKS):
+        ty = channel_y0 + 0.8 * k
+        tracks[name] = box(cell, "met3", x, ty, right, ty + 0.4)
+    spans = []
+    for strap, net, side in straps:
+        ty = tracks[net][1]
+        layer = "met1" if net in ("vout", "vouth") else "met2"
+        low, high = (strap[1], ty + 0.45) if side == 1 else (ty - 0.05, strap[3])
+        box(cell, layer, strap[0], low, strap[2], high)
+        spans.append((layer, strap[0], low, strap[2], high))
+    for k, a in enumerate(spans):
+        for b in spans[k + 1:]:
+            if a[0] == b[0] and a[1] < b[3] + 0.3 and b[1] < a[3] + 0.3 and a[2] < b[4] + 0.3 and b[2] < a[4] + 0.3:
+                raise ValueError("pump straps collide at x = %.2f" % a[1])
+    for strap, net, side in straps:
+        ty = tracks[net][1]
+        layer = "met1" if net in ("vout", "vouth") else "met2"
+        if layer == "met1":
+            box(cell, "met2", strap[0], ty - 0.05, strap[2], ty + 0.45)
+            cuts(cell, "via1", strap[0], ty - 0.05, strap[2], ty + 0.45, 0.085, 0.085)
+        via2_on(cell, strap[0], strap[2], ty - 0.05, ty + 0.45)
+    return tracks
 
 
 # MIM arrays
@@ -629,7 +720,7 @@ def main(path):
     cf_x, cf_y = 300.0, 210.0
     tiles_x = 600.0
     right_x = 760.0
-    decap_x = 1000.0
+    decap_x = 1280.0
 
     # VOUT and VIN decoupling on one ground plate, VOUT below
     vout_bottom, vout_top = mim_array(top, decap_x, 0, 16, 12)
@@ -656,15 +747,15 @@ def main(path):
     # floating domain tiles, vin at the top of the stack and vout at the bottom
     shifter, shifter_ports = shifter_cell(library)
     specs = (
-        ("vout", 2, None),
-        ("m3", 1, (40, 6, 0.15)),
-        ("ct", 2, (40, 6, 0.15)),
-        ("m1", 1, (40, 9, 0.2)),
+        ("vout", 2, None, 54.0),
+        ("m3", 1, (40, 6, 0.15), 0.0),
+        ("ct", 2, (40, 6, 0.15), 0.0),
+        ("m1", 1, (40, 9, 0.2), 0.0),
     )
     tiles = {}
     ty = 200.0
-    for name, shifters, refresh in specs:
-        cell, ports = domain_tile(library, "halver_core_tile_" + name, shifter, shifter_ports, shifters, refresh)
+    for name, shifters, refresh, below in specs:
+        cell, ports = domain_tile(library, "halver_core_tile_" + name, shifter, shifter_ports, shifters, refresh, below=below)
         top.add(gdstk.Reference(cell, (tiles_x, snap(ty))))
         ports["y"] = snap(ty)
         for key in ("s", "d"):
@@ -738,6 +829,62 @@ def main(path):
     y1 = ring_top(s3b)
     stack(top, tiles_x + TILE_WIDTH - 0.8, y1 - 6, tiles_x + TILE_WIDTH, y1 - 0.8, "met1", "met4")
     box(top, "met4", tiles_x + TILE_WIDTH - 0.8, y1 - 6, right_x + 1, y1 - 0.8)
+
+    # doubler switches under S3b in the VOUTH tile
+    tracks = pump_switches(top, tiles_x + 3.0, s3b["y"] - 51.0)
+    vout_track = tracks["vout"]
+    box(top, "met3", tiles_x + 3.0, vout_track[1], tiles_x + 5.0, s3b["s"][3])
+    vouth_track = tracks["vouth"]
+    box(top, "met3", tiles_x, vouth_track[1], vouth_track[0] + 0.1, vouth_track[3])
+    box(top, "met2", tiles_x, vouth_track[1], tiles_x + 0.8, vouth_track[3])
+    cuts(top, "via1", tiles_x, vouth_track[1], tiles_x + 0.8, vouth_track[3], 0.085, 0.04)
+    cuts(top, "via2", tiles_x, vouth_track[1], tiles_x + 0.8, vouth_track[3], 0.085, 0.1)
+
+    # event doubler plates right of the reservoir, their top plates on met5 to the tracks
+    event_a_bottom, event_a_top = mim_array(top, 987.5, 0, 8, 10)
+    event_b_bottom, event_b_top = mim_array(top, 987.5, 300, 8, 10)
+    for net, pad_x, pad_y in (("a", 686.0, 140.0), ("b", 696.0, 150.0)):
+        track = tracks[net]
+        box(top, "met3", track[2] - 0.1, track[1], pad_x + 6, track[3])
+        box(top, "met3", pad_x, pad_y, pad_x + 6, track[3])
+        via4_on(top, pad_x, pad_y, pad_x + 6, pad_y + 6)
+        box(top, "met5", pad_x, pad_y, 988.0, pad_y + 6)
+    stack(top, 981.0, 140.0, 988.0, 146.0, "met4", "met5")
+    box(top, "met4", 981.0, 140.0, 988.0, 146.0)
+    stack(top, 979.0, 150.0, 985.0, 156.0, "met4", "met5")
+    box(top, "met4", 979.0, 150.0, 985.0, 305.0)
+    box(top, "met4", 979.0, 300.0, 990.0, 305.0)
+
+    # clocked doubler plates under the VOUTH tile
+    clock_a_bottom, clock_a_top = mim_array(top, tiles_x, 70.0, 2, 2)
+    clock_b_bottom, clock_b_top = mim_array(top, tiles_x + 60.0, 70.0, 2, 2)
+    for net, x0, plate in (("clock_a", tiles_x + 10.0, clock_a_top), ("clock_b", tiles_x + 70.0, clock_b_top)):
+        track = tracks[net]
+        box(top, "met4", x0, plate[3] - 1, x0 + 3.0, track[3])
+        cuts(top, "via3", x0, track[1], x0 + 3.0, track[3], 0.09, 0.1)
+
+    # event plate drivers right of the plates
+    stages = (((4.0, 0.15, 2), (1.0, 0.15, 20)), ((4.0, 0.15, 8), (1.0, 0.15, 40, 2)), ((6.0, 0.15, 20), (1.0, 0.15, 40, 8)))
+    box(top, "met3", decap_x - 20, 0.0, decap_x - 12, 12.0)
+    for index, (chain_y, plate) in enumerate(((30.0, event_a_bottom), (330.0, event_b_bottom))):
+        driver = chain(top, 1215.0, chain_y, stages)
+        out = driver["out"]
+        box(top, "met3", plate[2] - 1, out[1], out[2], out[1] + 3)
+        via2_on(top, out[0], out[2], out[1], out[1] + 3)
+        ground_x, vout_x = 1262.0 + 11 * index, 1270.0 + 6 * index
+        if index == 0:
+            box(top, "met1", ground_x, 1.0, ground_x + 2, driver["lo"][3])
+            box(top, "met1", driver["lo"][2] - 0.1, driver["lo"][1], ground_x + 2, driver["lo"][3])
+            stack(top, ground_x, 1.0, ground_x + 2, 11.0, "met1", "met3")
+        else:
+            box(top, "met1", driver["lo"][2] - 0.1, driver["lo"][1], ground_x + 2, driver["lo"][3])
+            box(top, "met2", ground_x, 1.0, ground_x + 1.0, driver["lo"][3])
+            cuts(top, "via1", ground_x, driver["lo"][1], ground_x + 1.0, driver["lo"][3], 0.085, 0.085)
+            stack(top, ground_x, 1.0, ground_x + 1.0, 11.0, "met2", "met3")
+        box(top, "met1", driver["hi"][2] - 0.1, driver["hi"][1], vout_x + 1.0, driver["hi"][3])
+        box(top, "met2", vout_x, 15.0, vout_x + 1.0, driver["hi"][3])
+        cuts(top, "via1", vout_x, driver["hi"][1], vout_x + 1.0, driver["hi"][3], 0.085, 0.085)
+        stack(top, vout_x - 0.5, 15.0, vout_x + 1.5, 25.0, "met2", "met4")
 
     # M3 bootstrap above the reservoir; m3 and m3h up the right channel
     m3h_bottom, m3h_top = mim_array(top, right_x, 380.0, 8, 6)
