@@ -910,6 +910,8 @@ def main(path):
     top.add(gdstk.Reference(cell, (s4_x, s4_y)))
     s2 = {key: placed(cbt[key], cb_x, cb_y) for key in ("s", "d", "refresh_drain")}
     s4 = {key: placed(s4t[key], s4_x, s4_y) for key in ("s", "d")}
+    cb_shifters = [{key: placed(rect, cb_x, cb_y) for key, rect in item.items()} for item in cbt["shifters"]]
+    s4_shifters = [{key: placed(rect, s4_x, s4_y) for key, rect in item.items()} for item in s4t["shifters"]]
 
     # cb: S2 source round the tile's left side, S4 drain straight up
     box(top, "met3", 315.0, s2["s"][1], s2["s"][0] + 1, s2["s"][3])
@@ -935,12 +937,83 @@ def main(path):
     # gnd: S4 source on met5 to the ground plate's corner
     source = s4["s"]
     via4_on(top, *source)
-    box(top, "met5", source[0], 0.0, decap_x - 4, 11.0)
+    box(top, "met5", 440.0, 0.0, decap_x - 4, 11.0)
     box(top, "met3", decap_x - 20, 0.0, decap_x, 12.0)
     stack(top, decap_x - 18, 1.0, decap_x - 4, 11.0, "met3", "met5")
 
+    # shifter supplies and commands down the right channel
+    channel = {"gnd": 719.0, "vout": 721.5, "s1on": 724.0, "s3on": 726.5}
+    commands = {"m1": ("s1on",), "ct": ("s1on", None), "m3": ("s3on",), "vout": ("s3on", "s1on")}
+    low, high = 146.0, ring_top(s1a)
+    for name, x0 in channel.items():
+        box(top, "met2", x0, 2.0 if name == "gnd" else low, x0 + 1.0, high)
+    stack(top, channel["gnd"] - 0.5, 2.0, channel["gnd"] + 1.5, 10.0, "met2", "met5")
+    stack(top, channel["vout"] - 0.5, vout_y0 + 1, channel["vout"] + 1.5, vout_y1 - 1, "met2", "met5")
+    for name in ("s1on", "s3on"):
+        label(top, "met2", name, channel[name] + 0.5, high - 2)
+    for name, ports in tiles.items():
+        for item, command in zip(ports["shifters"], commands[name]):
+            for rail, net in ((item["gnd"], "gnd"), (item["vout"], "vout")):
+                x0 = channel[net]
+                box(top, "met1", rail[2] - 0.1, rail[1], x0 + 1.0, rail[3])
+                cuts(top, "via1", x0, rail[1], x0 + 1.0, rail[3], 0.085, 0.085)
+            if command is not None:
+                track = item["s"]
+                x0 = channel[command]
+                box(top, "met3", track[0], track[1], x0 + 1.0, track[3])
+                via2_on(top, x0, x0 + 1.0, track[1] - 0.05, track[3] + 0.05)
+
+    # bottom row shifters: supplies beside each, s3on along y = 65 from the right channel
+    def supplies(item, ground_x, vout_x):
+        for rail, x0 in ((item["gnd"], ground_x), (item["vout"], vout_x)):
+            box(top, "met1", rail[2] - 0.1, rail[1], x0 + 1.0, rail[3])
+            cuts(top, "via1", x0, rail[1], x0 + 1.0, rail[3], 0.085, 0.085)
+
+    def command(item, x0, y0, y1):
+        track = item["s"]
+        box(top, "met3", track[0], track[1], x0 + 1.0, track[3])
+        via2_on(top, x0, x0 + 1.0, track[1] - 0.05, track[3] + 0.05)
+        box(top, "met2", x0, min(y0, track[1] - 0.05), x0 + 1.0, max(y1, track[3] + 0.05))
+
+    for items, ground_x, vout_x in ((cb_shifters, 443.0, 445.5), (s4_shifters, 573.0, 575.5)):
+        top_rail = max(item["vout"][3] for item in items)
+        box(top, "met2", ground_x, 2.0, ground_x + 1.0, top_rail)
+        box(top, "met2", vout_x, 15.0, vout_x + 1.0, top_rail)
+        stack(top, ground_x - 0.5, 2.0, ground_x + 1.5, 10.0, "met2", "met5")
+        stack(top, vout_x - 0.5, 16.0, vout_x + 1.5, 24.0, "met2", "met5")
+        for item in items:
+            supplies(item, ground_x, vout_x)
+    command(cb_shifters[0], 448.0, 35.0, 60.0)
+    label(top, "met2", "s2on", 448.5, 59.0)
+    command(s4_shifters[0], 578.0, 35.0, 60.0)
+    label(top, "met2", "s4on", 578.5, 59.0)
+    command(cb_shifters[1], 450.5, 56.0, 65.5)
+    box(top, "met2", 450.5, 65.0, 485.0, 65.5)
+    via2_on(top, 484.0, 485.0, 64.95, 65.45)
+    box(top, "met3", 484.0, 65.0, channel["s3on"] + 1.0, 65.4)
+    via2_on(top, channel["s3on"], channel["s3on"] + 1.0, 64.95, 65.45)
+    box(top, "met2", channel["s3on"], 64.95, channel["s3on"] + 1.0, low)
+
+    # midpoint balance, each plate on ct beside its midpoint
+    balance_m1 = (548.0, 520.0, 19.6)
+    balance_m3 = (575.5, 300.0, 18.0)
+    for (bx, by, size), net in ((balance_m1, "m1"), (balance_m3, "m3")):
+        box(top, "capm", bx, by, bx + size, by + size)
+        box(top, "met4", bx, by, bx + size, by + size)
+        for a in range(4):
+            for b in range(4):
+                vx, vy = bx + 2.0 + a * size / 4, by + 2.0 + b * size / 4
+                box(top, "via3", vx, vy, vx + 0.2, vy + 0.2)
+    box(top, "met3", cth_bottom[2] - 1, balance_m1[1] - MARGIN, balance_m1[0] + 19.6 + MARGIN, balance_m1[1] + 19.6 + MARGIN)
+    box(top, "met3", 588.0, s1a["s"][1], 598.0, balance_m1[1] + 18.0)
+    box(top, "met4", balance_m1[0] + 5, balance_m1[1] + 5, 598.0, balance_m1[1] + 15.0)
+    cuts(top, "via3", 588.0, balance_m1[1] + 5, 598.0, balance_m1[1] + 15.0, 0.09)
+    box(top, "met3", balance_m3[0] - MARGIN, s3a["d"][1], balance_m3[0] + 18.0 + MARGIN, balance_m3[1] + 18.0 + MARGIN)
+    box(top, "met4", balance_m3[0], s3a["s"][1] - 1.5, balance_m3[0] + 6.0, balance_m3[1] + 5.0)
+    box(top, "met4", balance_m3[0], s3a["s"][1] - 1.5, s3a["s"][0] + 1.0, s3a["s"][3] + 1.0)
+
     # logic ports, not yet wired
-    for k, name in enumerate(("clk", "ready", "run", "s1on", "s2on", "s3on", "s4on")):
+    for k, name in enumerate(("clk", "ready", "run")):
         stub = box(top, "met2", 250.0 + 6 * k, 2.0, 252.0 + 6 * k, 6.0)
         label(top, "met2", name, stub[0] + 1, stub[1] + 1)
 
