@@ -1,8 +1,8 @@
-* halver_startup block bench: precharge, READY, ramp switches, clamp and stress
+* halver_startup block bench: precharge, READY, presets, their release by RUN and stress
 .include ../netlist/halver_startup.spice
 
 .param iload=1m
-.param t_release=2u
+.param t_run=1.29u
 .param t_disable=3u
 
 * Supplies and pins
@@ -10,25 +10,28 @@ VVIN vin_source 0 {vdd}
 RVIN vin_source vin_wire 1
 LVIN vin_wire vin 0.5n
 CVIN vin 0 200p ; core's VIN decoupling, estimate
-VEN en_source 0 pulse(0 {vio} 100n 1n 1n {t_disable-100n} 1)
+VEN en_source 0 pwl(0 0 100n 0 101n {vio} {t_disable} {vio} {t_disable+1n} 0)
 REN en_source en 1k
 
 * Controller stand-in: done latches at VOUT = 1.3 V while en is high
+* RUN rises 10 ns before the first event, or with done if VOUT is late, and falls with en.
 BLATCH latch 0 V = (v(en) > 0.9) * (((v(vout) > 1.3) + (v(latch_held) > 0.5)) > 0.5)
 RLATCH latch latch_held 1k
 CLATCH latch_held 0 1p
 BDONE done_source 0 V = v(vout) * v(latch_held)
 RDONE done_source done 100
+BRUN run_source 0 V = v(vout) * v(latch_held) * (time > {t_run})
+RRUN run_source run 1k
 
-* Converter stand-in: holds VOUT at 1.3 V once done is high, until t_release
+* Converter stand-in: holds VOUT at 1.3 V from done until en falls
 VHOLD hold_source 0 1.3
 SHOLD hold_source vout hold_on 0 hold_switch
-BHOLDON hold_on 0 V = v(latch_held) * (time < {t_release})
+BHOLDON hold_on 0 V = v(latch_held)
 .model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * Power stage stand-in: 20 back-to-back events from 1.3 us once done is high
 * S2 makes before S1 and S4 before S3, 0.3 ns apart; both switches of a phase break together.
-* The first event runs without S1a, as when the M1 domain first fills, so the M1 clamp acts.
+* The first event runs without S1a, as a domain that lost its charge would, so the M1 clamp acts.
 VP1 p1_clock 0 pulse(0 1 1.3u 0.1n 0.1n 4.7n 10n 20)
 VP1L p1_late 0 pulse(0 1 1.3003u 0.1n 0.1n 4.4n 10n 20)
 VP2 p2_clock 0 pulse(0 1 1.3053u 0.1n 0.1n 4.7n 10n 20)
@@ -55,13 +58,27 @@ CFLY ct cb 80p ; CF
 CBAL1 ct m1 2p ; balance capacitor, division 0.5
 CBAL3 ct m3 2p
 CREADY ready 0 20f
+CRUN run 0 20f
 
 * VOUT: kit capacitor, on-macro decoupling, load
 COUT vout 0 1n
 CDEC vout 0 1.5n
 BLOAD vout 0 I = {iload} * tanh(max(v(vout), 0) / 0.05)
 
-XDUT vin vout 0 en done done ct cb m1 m3 ready halver_startup
+XDUT vin vout 0 en done run ct cb m1 m3 ready halver_startup
+
+* Hold state at the 3.7 V crest of a supply tone, EN and RUN low, VOUT forced
+* A second copy of the block takes a test current into each preset node for the resistance
+* of its preset.
+.param vout_hold=0 itest=0
+VHVIN hold_vin 0 {vdd + 0.1}
+VHVOUT hold_vout 0 {vout_hold}
+XHOLD hold_vin hold_vout 0 0 0 0 hold_ct hold_cb hold_m1 hold_m3 hold_ready halver_startup
+CHOLDCT hold_ct hold_cb 80p
+ITESTM1 0 hold_m1 {itest}
+ITESTCT 0 hold_ct {itest}
+ITESTM3 0 hold_m3 {itest}
+ITESTCB 0 hold_cb {itest}
 
 .control
 set num_threads=1
@@ -69,13 +86,352 @@ define mx(p, q) (p + q + abs(p - q)) / 2
 define mn(p, q) (p + q - abs(p - q)) / 2
 define spread(p, q, r, u) vecmax(mx(mx(p, q), mx(r, u)) - mn(mn(p, q), mn(r, u)))
 
+* Hold state, VOUT empty and VOUT at 1.3 V
+* Each preset's current at 50 mV of error, against the core's leakage in the EN-low review run.
+foreach held 0 1.3
+  alterparam vout_hold=$held
+  alterparam itest=0
+  reset
+  op
+  let target_m1 = (v(hold_vin) + v(hold_vout)) / 2
+  let s1a_rest = v(hold_vin) - v(hold_m1)
+  let s1b_rest = v(hold_m1) - v(hold_ct)
+  let offset_m1 = (v(hold_m1) - target_m1) * 1e3
+  let offset_ct = (v(hold_ct) - v(hold_vout)) * 1e3
+  let offset_m3 = (v(hold_m3) - v(hold_vout)) * 1e3
+  let offset_cb = v(hold_cb) * 1e3
+  let m1_free = v(hold_m1)
+  let ct_free = v(hold_ct)
+  let m3_free = v(hold_m3)
+  let cb_free = v(hold_cb)
+  set m1_free = $&m1_free
+  set ct_free = $&ct_free
+  set m3_free = $&m3_free
+  set cb_free = $&cb_free
+  if $held = 0
+    set tag = empty
+  else
+    set tag = full
+  end
+  echo "hold_{$tag}_m1_offset_mv = $&offset_m1"
+  echo "hold_{$tag}_ct_offset_mv = $&offset_ct"
+  echo "hold_{$tag}_m3_offset_mv = $&offset_m3"
+  echo "hold_{$tag}_cb_offset_mv = $&offset_cb"
+  echo "hold_{$tag}_s1a_v = $&s1a_rest"
+  echo "hold_{$tag}_s1b_v = $&s1b_rest"
+  let hold_stress = 0
+  set hold_worst = none
+  let s = spread(v(xhold.clamp), v(xhold.clamp), v(hold_m1), v(xhold.clamp))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xclamp
+  end
+  let s = spread(v(xhold.ref_low), v(xhold.pre), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnr
+  end
+  let s = spread(v(xhold.ref_low), 0, 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnleak
+  end
+  let s = spread(v(xhold.ref_mid), v(xhold.bias_ref), v(xhold.ref_low), v(xhold.ref_low))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnc2
+  end
+  let s = spread(v(xhold.pgate), v(xhold.bias_high), v(xhold.ref_mid), v(xhold.ref_mid))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnc1
+  end
+  let s = spread(v(xhold.pgate), v(xhold.cascode), v(xhold.ref_top), v(xhold.ref_top))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpr2
+  end
+  let s = spread(v(xhold.ref_top), v(xhold.pgate), v(hold_vin), v(hold_vin))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpr1
+  end
+  let s = spread(v(xhold.pre_top), v(xhold.pgate), v(hold_vin), v(hold_vin))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xptop
+  end
+  let s = spread(v(xhold.pre_bottom), v(xhold.cascode), v(xhold.pre_top), v(xhold.pre_top))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpcas
+  end
+  let s = spread(v(hold_vout), v(xhold.bias_low), v(xhold.pre_bottom), v(xhold.pre_bottom))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpout
+  end
+  let s = spread(v(xhold.pre), 0, 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xppre
+  end
+  let s = spread(v(xhold.pre), 0, 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpre
+  end
+  let s = spread(v(xhold.ready_ref), v(xhold.above), v(xhold.ready_hyst), 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnhyst
+  end
+  let s = spread(v(xhold.sense), v(hold_vout), v(xhold.tail), 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnsa
+  end
+  let s = spread(v(xhold.sense_ref), v(xhold.ready_ref), v(xhold.tail), 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnsb
+  end
+  let s = spread(v(xhold.sense_ref), v(xhold.sense_ref), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpsb
+  end
+  let s = spread(v(xhold.sense), v(xhold.sense_ref), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpsa
+  end
+  let s = spread(v(xhold.above), v(xhold.sense), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpi1
+  end
+  let s = spread(v(xhold.above), v(xhold.sense), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xni1
+  end
+  let s = spread(v(xhold.below), v(xhold.above), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpi2
+  end
+  let s = spread(v(xhold.below), v(xhold.above), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xni2
+  end
+  let s = spread(v(xhold.run_delayed_b), v(xhold.run_delayed), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xprund
+  end
+  let s = spread(v(xhold.run_delayed_b), v(xhold.run_delayed), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnrund
+  end
+  let s = spread(v(xhold.pulse_b), 0, v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xppulsea
+  end
+  let s = spread(v(xhold.pulse_b), v(xhold.run_delayed_b), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xppulseb
+  end
+  let s = spread(v(xhold.pulse_b), 0, v(xhold.pulse_stack), 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpulsea
+  end
+  let s = spread(v(xhold.pulse_stack), v(xhold.run_delayed_b), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpulseb
+  end
+  let s = spread(v(xhold.pulse), v(xhold.pulse_b), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xppulse
+  end
+  let s = spread(v(xhold.pulse), v(xhold.pulse_b), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpulse
+  end
+  let s = spread(v(xhold.run_b), 0, v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xprunb
+  end
+  let s = spread(v(xhold.run_b), 0, 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnrunb
+  end
+  let s = spread(v(hold_vout), v(hold_vout), v(xhold.preset_gate), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpgfloor
+  end
+  let s = spread(v(xhold.preset_gate), v(xhold.bias_ref), v(xhold.preset_hold), v(xhold.preset_hold))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpgc
+  end
+  let s = spread(v(xhold.preset_hold), v(xhold.pulse), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpgpulse
+  end
+  let s = spread(v(xhold.preset_hold), 0, v(xhold.preset_weak), 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpgweak
+  end
+  let s = spread(v(hold_vin), v(xhold.vmid), v(xhold.m1_gate), v(xhold.m1_gate))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnmgfollow
+  end
+  let s = spread(v(xhold.m1_gate), v(xhold.bias_high), v(xhold.m1_hold_top), v(xhold.m1_hold_top))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnmgc1
+  end
+  let s = spread(v(xhold.m1_hold_top), v(xhold.bias_ref), v(xhold.m1_hold), v(xhold.m1_hold))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnmgc2
+  end
+  let s = spread(v(xhold.m1_hold), v(xhold.pulse), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnmgpulse
+  end
+  let s = spread(v(xhold.m1_hold), 0, v(xhold.m1_weak), 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnmgweak
+  end
+  let s = spread(v(xhold.m1_lower), v(xhold.vmid), v(xhold.m1_bottom), v(xhold.m1_bottom))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnmrcas
+  end
+  let s = spread(v(xhold.m1_bottom), v(xhold.preset_gate), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnmrsw
+  end
+  let s = spread(v(xhold.m1_lower), v(xhold.sink_gate), v(xhold.m1_rail), v(xhold.m1_rail))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpmrsink
+  end
+  let s = spread(v(xhold.sink_gate), v(xhold.sink_gate), v(xhold.m1_upper), v(xhold.m1_upper))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpmrrep
+  end
+  let s = spread(v(xhold.m1_rail), v(xhold.m1_gate), v(hold_m1), v(hold_m1))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnm1
+  end
+  let s = spread(v(hold_ct), v(xhold.vmid), v(xhold.ct_mid), v(xhold.ct_mid))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xncta
+  end
+  let s = spread(v(xhold.ct_mid), v(xhold.preset_gate), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnctb
+  end
+  let s = spread(v(hold_m3), v(xhold.preset_gate), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnm3
+  end
+  let s = spread(v(hold_cb), v(xhold.run_b), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xncb
+  end
+  let s = spread(v(xhold.en_b), 0, v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpen
+  end
+  let s = spread(v(xhold.en_b), 0, 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnen
+  end
+  let s = spread(v(xhold.ready_stack), v(xhold.en_b), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xprd1
+  end
+  let s = spread(v(hold_ready), v(xhold.below), v(xhold.ready_stack), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xprd2
+  end
+  let s = spread(v(hold_ready), v(xhold.below), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnrd1
+  end
+  let s = spread(v(hold_ready), v(xhold.en_b), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnrd2
+  end
+  echo "hold_{$tag}_stress_v = $&hold_stress"
+  echo "hold_{$tag}_stress_device = $hold_worst"
+  alterparam itest=1u
+  reset
+  op
+  let resistance_m1 = abs(v(hold_m1) - $m1_free) / 1u
+  let resistance_ct = abs(v(hold_ct) - $ct_free) / 1u
+  let resistance_m3 = abs(v(hold_m3) - $m3_free) / 1u
+  let resistance_cb = abs(v(hold_cb) - $cb_free) / 1u
+  let capacity_m1 = 0.05 / resistance_m1 * 1e9
+  let capacity_ct = 0.05 / resistance_ct * 1e9
+  let capacity_m3 = 0.05 / resistance_m3 * 1e9
+  let capacity_cb = 0.05 / resistance_cb * 1e9
+  let preset_m1_kohm = resistance_m1 / 1e3
+  let preset_ct_kohm = resistance_ct / 1e3
+  let preset_m3_kohm = resistance_m3 / 1e3
+  let preset_cb_kohm = resistance_cb / 1e3
+  echo "hold_{$tag}_m1_preset_kohm = $&preset_m1_kohm"
+  echo "hold_{$tag}_ct_preset_kohm = $&preset_ct_kohm"
+  echo "hold_{$tag}_m3_preset_kohm = $&preset_m3_kohm"
+  echo "hold_{$tag}_cb_preset_kohm = $&preset_cb_kohm"
+  echo "hold_{$tag}_m1_na_at_50mv = $&capacity_m1"
+  echo "hold_{$tag}_ct_na_at_50mv = $&capacity_ct"
+  echo "hold_{$tag}_m3_na_at_50mv = $&capacity_m3"
+  echo "hold_{$tag}_cb_na_at_50mv = $&capacity_cb"
+end
+alterparam vout_hold=0
+alterparam itest=0
+
 * The same run at 1 mA and at 3 mA of load
 foreach load 1 3
 if $load = 3
   alterparam iload=3m
-  reset
 end
-save all i(VVIN) i(VEN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id]
+reset
+save all i(VVIN) i(VEN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id] @m.xdut.xnmrsw.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 6u
 
 * Precharge current through the output device
@@ -106,17 +462,49 @@ meas tran vout_ready_fall find v(vout) at=t_ready_fall
 meas tran ct_ready find v(ct) at=t_ready_rise
 meas tran cb_ready find v(cb) at=t_ready_rise
 
+* Presets at READY and their release by RUN
+let m1_error = v(m1) - v(xdut.vmid)
+meas tran m1_ready find m1_error at=t_ready_rise
+meas tran t_run_rise when v(run)=0.65 rise=1
+let ct_switch_drive = v(xdut.preset_gate) - v(vout)
+let m1_switch_drive = v(xdut.m1_gate) - v(xdut.vmid)
+meas tran t_ct_off when ct_switch_drive=0 fall=1
+meas tran t_m1_off when m1_switch_drive=0 fall=1
+meas tran t_cb_off when v(xdut.run_b)=0.2 fall=1
+let ct_release_ns = (t_ct_off - t_run_rise) * 1e9
+let m1_release_ns = (t_m1_off - t_run_rise) * 1e9
+let cb_release_ns = (t_cb_off - t_run_rise) * 1e9
+meas tran ct_drive_event max ct_switch_drive from=1.35u to=2.9u
+meas tran m1_drive_event max m1_switch_drive from=1.35u to=2.9u
+meas tran cb_gate_event max v(xdut.run_b) from=1.35u to=2.9u
+
 * M1 after the first P2 edge of the burst, held up by the clamp
 meas tran m1_first find v(m1) at=1.3098u
 let s1a = v(vin) - v(m1)
 meas tran s1a_worst max s1a from=1.3u to=1.5u
 
-* Regulation: en high, done high, VOUT held at 1.3 V
-meas tran vmid_reg avg v(xdut.vmid) from=1.7u to=1.95u
-meas tran iq avg i(VVIN) from=1.7u to=1.95u
-meas tran ien avg i(VEN) from=1.7u to=1.95u
+* Regulation: en high, RUN high, VOUT held at 1.3 V
+meas tran vmid_reg avg v(xdut.vmid) from=2.2u to=2.9u
+meas tran iq avg i(VVIN) from=2.2u to=2.9u
+meas tran ien avg i(VEN) from=2.2u to=2.9u
 let quiescent_ua = -iq * 1e6
 let en_current_ua = -ien * 1e6
+
+* M1 rail before the first event: en high, RUN low, VOUT held at 1.3 V
+meas tran irail avg @m.xdut.xnmrsw.msky130_fd_pr__nfet_01v8[id] from=1.2u to=1.28u
+let rail_ua = irail * 1e6
+
+* Disable: presets engage again while the load empties VOUT
+meas tran t_ct_on when ct_switch_drive=0.6 rise=1 td=3u
+meas tran t_m1_on when m1_switch_drive=0.6 rise=1 td=3u
+let ct_engage_us = (t_ct_on - 3u) * 1e6
+let m1_engage_us = (t_m1_on - 3u) * 1e6
+let s1b = v(m1) - v(ct)
+meas tran s1a_off max s1a from=3u to=6u
+meas tran s1b_off max s1b from=3u to=6u
+meas tran m1_end find m1_error at=5.99u
+meas tran idisabled avg i(VVIN) from=5.5u to=6u
+let disabled_ua = -idisabled * 1e6
 
 * Largest voltage across two terminals of any MOS
 let stress_v = 0
@@ -226,52 +614,142 @@ if s > stress_v
   let stress_v = s
   set worst = xni2
 end
-let s = spread(v(xdut.ramp_on), v(xdut.ramp_done), v(en), v(en))
+let s = spread(v(xdut.run_delayed_b), v(xdut.run_delayed), v(vout), v(vout))
 if s > stress_v
   let stress_v = s
-  set worst = xpl1
+  set worst = xprund
 end
-let s = spread(v(xdut.ramp_on), v(xdut.ramp_done), 0, 0)
+let s = spread(v(xdut.run_delayed_b), v(xdut.run_delayed), 0, 0)
 if s > stress_v
   let stress_v = s
-  set worst = xnl1
+  set worst = xnrund
 end
-let s = spread(v(xdut.ramp_done), v(xdut.ramp_on), v(en), v(en))
+let s = spread(v(xdut.pulse_b), v(run), v(vout), v(vout))
 if s > stress_v
   let stress_v = s
-  set worst = xpl2
+  set worst = xppulsea
 end
-let s = spread(v(xdut.ramp_done), v(xdut.ramp_on), 0, 0)
+let s = spread(v(xdut.pulse_b), v(xdut.run_delayed_b), v(vout), v(vout))
 if s > stress_v
   let stress_v = s
-  set worst = xnl2
+  set worst = xppulseb
 end
-let s = spread(v(xdut.ramp_on), v(xdut.above), 0, 0)
+let s = spread(v(xdut.pulse_b), v(run), v(xdut.pulse_stack), 0)
 if s > stress_v
   let stress_v = s
-  set worst = xnset
+  set worst = xnpulsea
 end
-let s = spread(v(xdut.ramp_gate), v(xdut.ramp_done), v(en), v(en))
+let s = spread(v(xdut.pulse_stack), v(xdut.run_delayed_b), 0, 0)
 if s > stress_v
   let stress_v = s
-  set worst = xprg
+  set worst = xnpulseb
+end
+let s = spread(v(xdut.pulse), v(xdut.pulse_b), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xppulse
+end
+let s = spread(v(xdut.pulse), v(xdut.pulse_b), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnpulse
+end
+let s = spread(v(xdut.run_b), v(run), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xprunb
+end
+let s = spread(v(xdut.run_b), v(run), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnrunb
+end
+let s = spread(v(vout), v(vout), v(xdut.preset_gate), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xnpgfloor
+end
+let s = spread(v(xdut.preset_gate), v(xdut.bias_ref), v(xdut.preset_hold), v(xdut.preset_hold))
+if s > stress_v
+  let stress_v = s
+  set worst = xnpgc
+end
+let s = spread(v(xdut.preset_hold), v(xdut.pulse), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnpgpulse
+end
+let s = spread(v(xdut.preset_hold), v(run), v(xdut.preset_weak), 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnpgweak
+end
+let s = spread(v(vin), v(xdut.vmid), v(xdut.m1_gate), v(xdut.m1_gate))
+if s > stress_v
+  let stress_v = s
+  set worst = xnmgfollow
+end
+let s = spread(v(xdut.m1_gate), v(xdut.bias_high), v(xdut.m1_hold_top), v(xdut.m1_hold_top))
+if s > stress_v
+  let stress_v = s
+  set worst = xnmgc1
+end
+let s = spread(v(xdut.m1_hold_top), v(xdut.bias_ref), v(xdut.m1_hold), v(xdut.m1_hold))
+if s > stress_v
+  let stress_v = s
+  set worst = xnmgc2
+end
+let s = spread(v(xdut.m1_hold), v(xdut.pulse), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnmgpulse
+end
+let s = spread(v(xdut.m1_hold), v(run), v(xdut.m1_weak), 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnmgweak
+end
+let s = spread(v(xdut.m1_lower), v(xdut.vmid), v(xdut.m1_bottom), v(xdut.m1_bottom))
+if s > stress_v
+  let stress_v = s
+  set worst = xnmrcas
+end
+let s = spread(v(xdut.m1_bottom), v(xdut.preset_gate), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xnmrsw
+end
+let s = spread(v(xdut.m1_lower), v(xdut.sink_gate), v(xdut.m1_rail), v(xdut.m1_rail))
+if s > stress_v
+  let stress_v = s
+  set worst = xpmrsink
+end
+let s = spread(v(xdut.sink_gate), v(xdut.sink_gate), v(xdut.m1_upper), v(xdut.m1_upper))
+if s > stress_v
+  let stress_v = s
+  set worst = xpmrrep
+end
+let s = spread(v(xdut.m1_rail), v(xdut.m1_gate), v(m1), v(m1))
+if s > stress_v
+  let stress_v = s
+  set worst = xnm1
 end
 let s = spread(v(ct), v(xdut.vmid), v(xdut.ct_mid), v(xdut.ct_mid))
 if s > stress_v
   let stress_v = s
   set worst = xncta
 end
-let s = spread(v(xdut.ct_mid), v(xdut.ramp_gate), v(vout), v(vout))
+let s = spread(v(xdut.ct_mid), v(xdut.preset_gate), v(vout), v(vout))
 if s > stress_v
   let stress_v = s
   set worst = xnctb
 end
-let s = spread(v(m3), v(xdut.ramp_gate), v(vout), v(vout))
+let s = spread(v(m3), v(xdut.preset_gate), v(vout), v(vout))
 if s > stress_v
   let stress_v = s
   set worst = xnm3
 end
-let s = spread(v(cb), v(xdut.ramp_on), 0, 0)
+let s = spread(v(cb), v(xdut.run_b), 0, 0)
 if s > stress_v
   let stress_v = s
   set worst = xncb
@@ -318,16 +796,32 @@ if $load = 1
   echo "v_ready_fall_v = $&vout_ready_fall"
   echo "ct_at_ready_v = $&ct_ready"
   echo "cb_at_ready_v = $&cb_ready"
+  echo "m1_error_at_ready_v = $&m1_ready"
+  echo "ct_release_ns = $&ct_release_ns"
+  echo "m1_release_ns = $&m1_release_ns"
+  echo "cb_release_ns = $&cb_release_ns"
+  echo "ct_preset_drive_released_v = $&ct_drive_event"
+  echo "m1_preset_drive_released_v = $&m1_drive_event"
+  echo "cb_preset_gate_released_v = $&cb_gate_event"
   echo "m1_first_p2_v = $&m1_first"
   echo "s1a_max_v = $&s1a_worst"
   echo "vmid_v = $&vmid_reg"
   echo "quiescent_ua = $&quiescent_ua"
+  echo "m1_rail_ua = $&rail_ua"
   echo "en_current_ua = $&en_current_ua"
+  echo "ct_engage_us = $&ct_engage_us"
+  echo "m1_engage_us = $&m1_engage_us"
+  echo "s1a_disabled_v = $&s1a_off"
+  echo "s1b_disabled_v = $&s1b_off"
+  echo "m1_error_disabled_v = $&m1_end"
+  echo "disabled_ua = $&disabled_ua"
   echo "stress_v = $&stress_v"
   echo "stress_device = $worst"
 else
   echo "vout_1v3_3ma_us = $&vout_1v3_us"
   echo "precharge_3ma_ma_1v0 = $&precharge_ma_1v0"
+  echo "s1a_disabled_3ma_v = $&s1a_off"
+  echo "s1b_disabled_3ma_v = $&s1b_off"
   echo "stress_3ma_v = $&stress_v"
   echo "stress_3ma_device = $worst"
 end

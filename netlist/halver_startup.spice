@@ -13,7 +13,7 @@ XCM2 vout vmid sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, bottom plate on vout
 XRK1 m1 vmid gnd sky130_fd_pr__res_high_po_0p35 l=2000 ; 2 MOhm, so its P1 current moves VMID by under 40 mV
 XRK3 m3 vout gnd sky130_fd_pr__res_high_po_0p35 l=1000 ; 1 MOhm
 
-* Presets
+* Rest resistors
 XRPT ct vout gnd sky130_fd_pr__res_high_po_0p35 l=1000 ; 1 MOhm, 85 us with CF, slow against VMID
 XRPB cb gnd gnd sky130_fd_pr__res_high_po_0p35 l=1000
 
@@ -82,25 +82,77 @@ XNI1 above sense gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XPI2 below above en en sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNI2 below above gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Ramp latch, set by the first READY of each enable and cleared with en
-* The ramp switches engage once, so a later dip of VOUT under the threshold
-* never closes them onto a running power stage. The skewed pair powers up
-* with ramp_on high.
-XPL1 ramp_on ramp_done en en sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNL1 ramp_on ramp_done gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPL2 ramp_done ramp_on en en sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNL2 ramp_done ramp_on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNSET ramp_on above gnd gnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCRAMPDONE gnd ramp_done sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Release pulse from RUN
+* A strong sink pulls each preset gate off within a few ns of RUN rising, one clock before
+* the first event, and a weak one then holds it off, so the presets cost under 1 uA in regulation.
+XRRUN run run_delayed gnd sky130_fd_pr__res_high_po_0p35 l=400 ; 0.4 MOhm into 0.1 pF, a pulse of about 30 ns
+XCRUN run_delayed gnd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XPRUND run_delayed_b run_delayed vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRUND run_delayed_b run_delayed gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPPULSEA pulse_b run vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPULSEB pulse_b run_delayed_b vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPULSEA pulse_b run pulse_stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPULSEB pulse_stack run_delayed_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPULSE pulse pulse_b vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPULSE pulse pulse_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Ramp switches
-* CT and M3 follow VOUT and CB stays at ground, so CF charges to VOUT before the first event.
-XPRG ramp_gate ramp_done en en sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRRG ramp_gate vout gnd sky130_fd_pr__res_high_po_0p35 l=500
-XNCTA ct vmid ct_mid ct_mid sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNCTB ct_mid ramp_gate vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNM3 m3 ramp_gate vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNCB cb ramp_on gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RUN inverted on VOUT for the CB preset
+XPRUNB run_b run vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRUNB run_b run gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Preset gate of the CT, M3 and M1 rail switches
+* Its own ladder puts it at (VIN + VOUT)/2 while RUN is low, so each switch from VOUT gets
+* (VIN - VOUT)/2 of drive at any VOUT and never more than 1.85 V.
+XRPG1 vin preset_gate gnd sky130_fd_pr__res_high_po_0p35 l=15000 ; 15 MOhm, 0.18 uA at the off level
+XRPG2 preset_gate vout gnd sky130_fd_pr__res_high_po_0p35 l=15000
+* Off at VOUT less a threshold, held by a diode from VOUT. A gate pulled to ground would put
+* 2.1 V between it and the CT cascode node at ff and 3.7 V.
+XNPGFLOOR vout vout preset_gate vout sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNPGC preset_gate bias_ref preset_hold preset_hold sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNPGPULSE preset_hold pulse gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Weak hold, 0.29 to 0.37 uA, twice the ladder's current at the off level
+XNPGWEAK preset_hold run preset_weak gnd sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRPGWEAK preset_weak gnd gnd sky130_fd_pr__res_high_po_0p35 l=1000
+* RUN's edge couples through the long gate, which lifted this floating node to 2.4 V.
+XCPGHOLD preset_hold gnd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
+
+* M1 gate
+* At VIN while RUN is low. Off at VMID less a threshold, held by a follower from VIN, which
+* keeps it within 1.98 V of VIN when S1 lifts M1 there and below M1 when P2 leaves M1 under VMID.
+XRMG vin m1_gate gnd sky130_fd_pr__res_high_po_0p35 l=15000 ; 15 MOhm, 0.13 uA at most at the off level
+XNMGFOLLOW vin vmid m1_gate m1_gate sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; carries the pulse at 0.2 V over threshold
+XNMGC1 m1_gate bias_high m1_hold_top m1_hold_top sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNMGC2 m1_hold_top bias_ref m1_hold m1_hold sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNMGPULSE m1_hold pulse gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Weak hold, 0.17 to 0.23 uA, twice the pull-up's current at the off level
+XNMGWEAK m1_hold run m1_weak gnd sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRMGWEAK m1_weak gnd gnd sky130_fd_pr__res_high_po_0p35 l=2000
+XCMGHOLD m1_hold gnd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF, as XCPGHOLD
+
+* M1 rail
+* A 50 kOhm copy of VMID, on only while RUN is low. The PMOS sink takes the charge that the
+* M1 domain's fill pushes into M1, up to about 1 mA. The replica's source sits 0.25 to 0.35 V
+* above the rail with VOUT at 1.3 V, so the sink idles near 0.1 uA and conducts once the rail
+* rises by that much. Both are L 0.5, because at L 0.15 the sink's 1.8 V of drain lowered its
+* threshold against the replica's and its idle current pulled the rail 0.29 V low at ff 85 C.
+XRMR1 vin m1_upper gnd sky130_fd_pr__res_high_po_0p35 l=67 ; short of 70 kOhm by the replica's current
+XRMR2 m1_upper m1_rail gnd sky130_fd_pr__res_high_po_0p35 l=30
+XRMR3 m1_rail m1_lower gnd sky130_fd_pr__res_high_po_0p35 l=100
+XNMRCAS m1_lower vmid m1_bottom m1_bottom sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNMRSW m1_bottom preset_gate vout vout sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPMRSINK m1_lower sink_gate m1_rail m1_rail sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58.0 as=60.9 pd=411.6 ps=432.18
+XPMRREP sink_gate sink_gate m1_upper m1_upper sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRMRREP sink_gate m1_lower gnd sky130_fd_pr__res_high_po_0p35 l=2000
+XCMRSINK sink_gate vout sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, so the sink's gate charge does not lift its gate during a fill
+
+* Presets
+* Each well is tied to the lower of its channel nodes. M1's preset sits in a well on M1, which
+* never rises above the rail.
+XNM1 m1_rail m1_gate m1 m1 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNCTA ct vmid ct_mid ct_mid sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode, so that neither device sees CT at VIN
+XNCTB ct_mid preset_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNM3 m3 preset_gate vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNCB cb run_b gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; driven from VOUT, which is all that can push CB
 
 * READY output on VOUT, low while en is low
 XPEN en_b en vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
