@@ -571,6 +571,106 @@ def pump_switches(cell, x, y):
     return tracks
 
 
+# Logic block
+# nfets stand in a row on the ground rail and pfets, flipped, in a row below the high rail,
+# with a channel of met3 tracks between them, one track for each net in the order given.
+# Every strap runs only to its own track, nfet straps from below and pfet straps from
+# above, and straps that would meet raise an error so that the offsets can be moved.
+
+def logic_block(cell, x, y, n_devices, p_devices, nets, lvt=False, low="gnd", high="vout"):
+    """A device is (w, l, nf, drain, gate, source); a source on a rail carries the tap.
+
+    Each pfet steps right in 0.1 um steps, at most 400 of them, until none of its straps
+    shares a column with an nfet strap.
+    """
+    taken = []
+    bx = x + 1.8
+    for w, l, nf, drain, gate, source in n_devices:
+        x_end = bx + nf * l + (nf + 1) * 0.28
+        taken += [(bx - 1.8, bx - 0.6), (x_end + 0.4, x_end + 0.9)]
+        bx = x_end + 0.9 + 2.0
+    places = []
+    bx = x + 1.8
+    for w, l, nf, drain, gate, source in p_devices:
+        for _ in range(400):
+            x_end = bx + nf * l + (nf + 1) * 0.28
+            mine = [(bx - 1.8, bx - 0.6), (x_end + 0.4, x_end + 0.9)]
+            if not any(a < d + 0.3 and c < b + 0.3 for a, b in mine for c, d in taken):
+                break
+            bx += 0.1
+        else:
+            raise ValueError("no place for a pfet clear of the nfet straps")
+        places.append(bx)
+        bx = x_end + 0.9 + 2.0
+    return logic_block_at(cell, x, y, n_devices, p_devices, nets, places, lvt, low, high)
+
+
+def logic_block_at(cell, x, y, n_devices, p_devices, nets, places, lvt, low, high):
+    n_width = max(device[0] + (1.0 if device[5] != low else 0.0) for device in n_devices)
+    channel_y0 = y + n_width + 2.4 + 0.6
+    tracks = {net: channel_y0 + 0.8 * k for k, net in enumerate(nets)}
+    channel_y1 = channel_y0 + 0.8 * len(nets)
+    p_y = channel_y1 + 2.1
+    straps = []
+    bx = x + 1.8
+    for w, l, nf, drain, gate, source in n_devices:
+        # an inner source stands clear of the ground rail
+        inner = source != low
+        device = block(cell, bx, y + 1.1 + (1.0 if inner else 0.0), "n", w, l, nf, tap=not inner, lvt=lvt, source_left=inner)
+        straps += [(device["d"], drain, 1, "met2"), (device["g"], gate, 1, "met2")]
+        if inner:
+            straps.append((device["s"], source, 1, "met1"))
+        bx = device["box"][2] + 2.0
+    n_right = bx
+    p_top = 0.0
+    rail_straps = []
+    for (w, l, nf, drain, gate, source), bx in zip(p_devices, places):
+        inner = source != high
+        device = block(cell, bx, p_y, "p", w, l, nf, tap=not inner, lvt=lvt, first=1, source_left=inner)
+        straps += [(device["d"], drain, -1, "met2"), (device["g"], gate, -1, "met2")]
+        if inner:
+            straps.append((device["s"], source, -1, "met1"))
+        else:
+            rail_straps.append(device["s"])
+        bx = device["box"][2] + 2.0
+        p_top = max(p_top, device["box"][3])
+    right = max(n_right, bx)
+    rail = p_top + 0.8
+    for strap in rail_straps:
+        box(cell, "met1", strap[0], strap[3] - 0.1, strap[2], rail + 0.6)
+    spans = []
+    for strap, net, side, layer in straps:
+        ty = tracks[net]
+        y0, y1 = (strap[1], ty + 0.45) if side == 1 else (ty - 0.05, strap[3])
+        box(cell, layer, strap[0], y0, strap[2], y1)
+        spans.append((layer, strap[0], y0, strap[2], y1))
+        if layer == "met1":
+            box(cell, "met2", strap[0], ty - 0.05, strap[2], ty + 0.45)
+            cuts(cell, "via1", strap[0], ty - 0.05, strap[2], ty + 0.45, 0.085, 0.085)
+            spans.append(("met2", strap[0], ty - 0.05, strap[2], ty + 0.45))
+        via2_on(cell, strap[0], strap[2], ty - 0.05, ty + 0.45)
+    for k, a in enumerate(spans):
+        for b in spans[k + 1:]:
+            if a[0] == b[0] and a[1] < b[3] + 0.14 and b[1] < a[3] + 0.14 and a[2] < b[4] + 0.14 and b[2] < a[4] + 0.14:
+                if not (a[1] == b[1] and a[3] == b[3]):
+                    raise ValueError("logic straps meet: %s %s" % (a, b))
+    reach = {}
+    for strap, net, side, layer in straps:
+        lo, hi = reach.get(net, (strap[0], strap[2]))
+        reach[net] = (min(lo, strap[0]), max(hi, strap[2]))
+    for net, (lo, hi) in reach.items():
+        box(cell, "met3", lo, tracks[net], hi, tracks[net] + 0.4)
+    box(cell, "nwell", x - 0.3, channel_y1 + 0.5, right, rail + 0.9)
+    if lvt:
+        box(cell, "lvtn", x - 0.3, y - 0.3, right, rail + 0.9)
+    return {
+        "tracks": {net: (reach[net][0], tracks[net], reach[net][1], tracks[net] + 0.4) for net in reach},
+        "lo": box(cell, "met1", x, y, right, y + 0.6),
+        "hi": box(cell, "met1", x, rail, right, rail + 0.6),
+        "right": right,
+    }
+
+
 # MIM arrays
 # Units sit on a 27.5 um pitch. One met3 plate and one met4 plate cover each array,
 # so the array is a single pair of nets.
@@ -1011,6 +1111,39 @@ def main(path):
     box(top, "met3", balance_m3[0] - MARGIN, s3a["d"][1], balance_m3[0] + 18.0 + MARGIN, balance_m3[1] + 18.0 + MARGIN)
     box(top, "met4", balance_m3[0], s3a["s"][1] - 1.5, balance_m3[0] + 6.0, balance_m3[1] + 5.0)
     box(top, "met4", balance_m3[0], s3a["s"][1] - 1.5, s3a["s"][0] + 1.0, s3a["s"][3] + 1.0)
+
+    # CT refresh command, s3on with its rise delayed by four inverters, above the M3 bootstrap
+    n_devices = [
+        (0.42, 0.3, 1, "d1", "s3on", "gnd"), (0.42, 0.3, 1, "d2", "d1", "gnd"),
+        (0.42, 0.3, 1, "d3", "d2", "gnd"), (0.42, 0.3, 1, "late", "d3", "gnd"),
+        (1.0, 0.15, 1, "cmdb", "s3on", "stack"), (1.0, 0.15, 1, "stack", "late", "gnd"),
+        (1.0, 0.15, 1, "cmd", "cmdb", "gnd"),
+    ]
+    p_devices = [
+        (1.0, 0.3, 1, "d1", "s3on", "vout"), (1.0, 0.3, 1, "d2", "d1", "vout"),
+        (1.0, 0.3, 1, "d3", "d2", "vout"), (1.0, 0.3, 1, "late", "d3", "vout"),
+        (0.75, 0.15, 2, "cmdb", "s3on", "vout"), (0.75, 0.15, 2, "cmdb", "late", "vout"),
+        (1.2, 0.15, 2, "cmd", "cmdb", "vout"),
+    ]
+    command_x, command_y = right_x + 10.0, 565.0
+    logic = logic_block(top, command_x, command_y, n_devices, p_devices,
+                        ["s3on", "d1", "d2", "d3", "late", "stack", "cmdb", "cmd"])
+    cmd_x = 729.0
+    for net, x0 in (("s3on", channel["s3on"]), ("cmd", cmd_x)):
+        track = logic["tracks"][net]
+        box(top, "met3", x0, track[1], track[2], track[3])
+        via2_on(top, x0, x0 + 1.0, track[1] - 0.05, track[3] + 0.05)
+    box(top, "met2", channel["s3on"], high - 1, channel["s3on"] + 1.0, logic["tracks"]["s3on"][3] + 0.05)
+    for rail, net in ((logic["lo"], "gnd"), (logic["hi"], "vout")):
+        x0 = channel[net]
+        box(top, "met1", x0, rail[1], rail[0] + 0.1, rail[3])
+        box(top, "met2", x0, high - 1, x0 + 1.0, rail[3])
+        cuts(top, "via1", x0, rail[1], x0 + 1.0, rail[3], 0.085, 0.085)
+    refresh_ct = tiles["ct"]["shifters"][1]
+    track = refresh_ct["s"]
+    box(top, "met3", track[0], track[1], cmd_x + 1.0, track[3])
+    via2_on(top, cmd_x, cmd_x + 1.0, track[1] - 0.05, track[3] + 0.05)
+    box(top, "met2", cmd_x, track[1] - 0.05, cmd_x + 1.0, logic["tracks"]["cmd"][3] + 0.05)
 
     # logic ports, not yet wired
     for k, name in enumerate(("clk", "ready", "run")):
