@@ -111,6 +111,9 @@ def efficiency(time, vin, iin, vout, iload, command, start, stop, drive_power=No
     power_out = average(time, vout * iload, first, last)
     if power_in <= 0:
         raise MeasureError(f"input power is {power_in:.4g} W; check the sign of the input current")
+    if power_out > power_in:
+        raise MeasureError(f"output power {power_out:.4g} W exceeds input power {power_in:.4g} W; "
+                           "the output is discharging, not in steady regulation")
     result = Efficiency(100 * power_out / power_in, power_in, power_out, len(edges),
                         (len(edges) - 1) / (last - first) * 1e-6, first, last)
     if drive_power is not None:

@@ -103,6 +103,14 @@ def test_efficiency_averages_over_whole_event_periods():
     assert result.efficiency_pct == pytest.approx(50.0, rel=2e-3)
 
 
+def test_efficiency_over_100_percent_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    command = np.where((time % 100e-9) < 5e-9, 1.3, 0.0)
+    ones = np.ones_like(time)
+    with pytest.raises(measure.MeasureError, match="exceeds input"):
+        measure.efficiency(time, 3.3 * ones, 0.1e-3 * ones, 1.3 * ones, 1e-3 * ones, command, 0, 1e-6)
+
+
 def test_efficiency_needs_two_events():
     time, vin, iin, vout, iload, command = converter(0.6)
     with pytest.raises(measure.MeasureError, match="event start"):
