@@ -93,7 +93,12 @@ def eff(plot, options, start, stop):
     if drive is not None:
         periods = result.events - 1
         delivered = -measure.integral(time, core_vout, result.start, result.stop) / periods
-        lines += [f"drive_pj_per_event = {result.drive_pj_per_event:.4f}",
+        core_input = measure.average(time, vin * core_vin, result.start, result.stop)
+        gross = measure.average(time, 2 * vout * core_vin, result.start, result.stop)
+        lines += [f"core_input_uw = {core_input * 1e6:.4f}",
+                  f"ratio_loss_uw = {(core_input - gross) * 1e6:.4f}",
+                  f"drive_uw = {measure.average(time, drive, result.start, result.stop) * 1e6:.4f}",
+                  f"drive_pj_per_event = {result.drive_pj_per_event:.4f}",
                   f"delivered_pc_per_event = {delivered * 1e12:.4f}",
                   f"drive_pj_per_pc = {result.drive_pj_per_event / (delivered * 1e12):.5f}",
                   f"core_input_pc_per_event = {measure.integral(time, core_vin, result.start, result.stop) / periods * 1e12:.4f}"]

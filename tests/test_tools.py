@@ -91,3 +91,6 @@ def test_eff_drive_from_the_core_pins(tmp_path, capsys):
     assert "drive_pj_per_event = 13.0000" in out
     assert "delivered_pc_per_event = 90.0000" in out
     assert "drive_pj_per_pc = 0.14444" in out
+    # 3.3 V x 0.5 mA into the core, of which 2 x 1.3 V x 0.5 mA passes as gross charge
+    assert "core_input_uw = 1650.0000" in out and "ratio_loss_uw = 350.0000" in out
+    assert "drive_uw = 130.0000" in out
