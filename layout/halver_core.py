@@ -580,22 +580,32 @@ def pump_switches(cell, x, y):
 def logic_block(cell, x, y, n_devices, p_devices, nets, lvt=False, low="gnd", high="vout"):
     """A device is (w, l, nf, drain, gate, source); a source on a rail carries the tap.
 
-    Each pfet steps right in 0.1 um steps, at most 400 of them, until none of its straps
-    shares a column with an nfet strap.
+    Each pfet steps right in 0.1 um steps, at most 2000 of them, until none of its straps
+    shares a column with an nfet strap that climbs to the same track or above it.
     """
+    order = {net: k for k, net in enumerate(nets)}
+
+    def columns(bx, device, rail):
+        w, l, nf, drain, gate, source = device[:6]
+        x_end = bx + nf * l + (nf + 1) * 0.28
+        found = [((bx - 1.0, bx - 0.6), order[gate]), ((x_end + 0.4, x_end + 0.9), order[drain])]
+        if source != rail:
+            found.append(((bx - 1.8, bx - 1.4), order[source]))
+        return found, x_end
+
     taken = []
     bx = x + 1.8
-    for w, l, nf, drain, gate, source in n_devices:
-        x_end = bx + nf * l + (nf + 1) * 0.28
-        taken += [(bx - 1.8, bx - 0.6), (x_end + 0.4, x_end + 0.9)]
+    for device in n_devices:
+        found, x_end = columns(bx, device, low)
+        taken += found
         bx = x_end + 0.9 + 2.0
     places = []
     bx = x + 1.8
-    for w, l, nf, drain, gate, source in p_devices:
-        for _ in range(400):
-            x_end = bx + nf * l + (nf + 1) * 0.28
-            mine = [(bx - 1.8, bx - 0.6), (x_end + 0.4, x_end + 0.9)]
-            if not any(a < d + 0.3 and c < b + 0.3 for a, b in mine for c, d in taken):
+    for device in p_devices:
+        for _ in range(2000):
+            mine, x_end = columns(bx, device, high)
+            if not any(a < d + 0.3 and c < b + 0.3 and below >= track
+                       for (a, b), track in mine for (c, d), below in taken):
                 break
             bx += 0.1
         else:
@@ -624,9 +634,11 @@ def logic_block_at(cell, x, y, n_devices, p_devices, nets, places, lvt, low, hig
     n_right = bx
     p_top = 0.0
     rail_straps = []
-    for (w, l, nf, drain, gate, source), bx in zip(p_devices, places):
+    for item, bx in zip(p_devices, places):
+        w, l, nf, drain, gate, source = item[:6]
+        rows = item[6] if len(item) > 6 else 1
         inner = source != high
-        device = block(cell, bx, p_y, "p", w, l, nf, tap=not inner, lvt=lvt, first=1, source_left=inner)
+        device = block(cell, bx, p_y, "p", w, l, nf, rows=rows, tap=not inner, lvt=lvt, first=1, source_left=inner)
         straps += [(device["d"], drain, -1, "met2"), (device["g"], gate, -1, "met2")]
         if inner:
             straps.append((device["s"], source, -1, "met1"))
@@ -1090,9 +1102,53 @@ def main(path):
     command(cb_shifters[1], 450.5, 56.0, 65.5)
     box(top, "met2", 450.5, 65.0, 485.0, 65.5)
     via2_on(top, 484.0, 485.0, 64.95, 65.45)
-    box(top, "met3", 484.0, 65.0, channel["s3on"] + 1.0, 65.4)
-    via2_on(top, channel["s3on"], channel["s3on"] + 1.0, 64.95, 65.45)
-    box(top, "met2", channel["s3on"], 64.95, channel["s3on"] + 1.0, low)
+    box(top, "met3", 484.0, 65.0, 589.0, 65.4)
+    box(top, "met3", 588.6, 65.0, 589.0, 127.4)
+    box(top, "met3", 588.6, 127.0, channel["s3on"] + 1.0, 127.4)
+    via2_on(top, channel["s3on"], channel["s3on"] + 1.0, 126.95, 127.45)
+    box(top, "met2", channel["s3on"], 126.95, channel["s3on"] + 1.0, low)
+
+    # clocked doubler: clock gating, clock buffer and plate drivers under the plates
+    n_devices = [
+        (0.5, 0.15, 1, "readyb", "ready", "gnd"), (0.5, 0.15, 1, "seen", "readyb", "gnd"),
+        (0.5, 0.15, 1, "seen", "seenb", "gnd"), (0.5, 0.15, 1, "seenb", "s1on", "gnd"),
+        (0.5, 0.15, 1, "seenb", "seen", "gnd"), (1.5, 0.15, 1, "clkb", "clk", "st1"),
+        (1.5, 0.15, 1, "st1", "ready", "st2"), (1.5, 0.15, 1, "st2", "seenb", "gnd"),
+        (3.0, 0.15, 1, "pclk", "clkb", "gnd"), (4.0, 0.15, 1, "a0", "pclk", "gnd"),
+        (4.0, 0.15, 1, "b0", "a0", "gnd"), (3.75, 0.15, 4, "plate_a", "a0", "gnd"),
+        (3.75, 0.15, 4, "plate_b", "b0", "gnd"),
+    ]
+    p_devices = [
+        (1.0, 0.15, 1, "readyb", "ready", "vout"), (1.0, 0.15, 1, "seen", "readyb", "sst"),
+        (1.0, 0.15, 1, "sst", "seenb", "vout"), (1.0, 0.15, 1, "seenb", "s1on", "rst"),
+        (1.0, 0.15, 1, "rst", "seen", "vout"), (1.0, 0.15, 1, "clkb", "clk", "vout"),
+        (1.0, 0.15, 1, "clkb", "ready", "vout"), (1.0, 0.15, 1, "clkb", "seenb", "vout"),
+        (1.0, 0.15, 6, "pclk", "clkb", "vout"), (1.0, 0.15, 10, "a0", "pclk", "vout"),
+        (1.0, 0.15, 10, "b0", "a0", "vout"), (1.0, 0.15, 20, "plate_a", "a0", "vout", 2),
+        (1.0, 0.15, 20, "plate_b", "b0", "vout", 2),
+    ]
+    nets = ["clk", "ready", "readyb", "s1on", "seen", "seenb", "sst", "rst", "st1", "st2", "clkb",
+            "pclk", "a0", "b0", "plate_a", "plate_b"]
+    clocked = logic_block(top, 581.0, 28.0, n_devices, p_devices, nets)
+    for net, plate, x0 in (("plate_a", clock_a_bottom, 620.0), ("plate_b", clock_b_bottom, 680.0)):
+        track = clocked["tracks"][net]
+        box(top, "met3", x0, track[1], x0 + 3.0, plate[1] + 1)
+        box(top, "met3", min(x0, track[0]), track[1], max(x0 + 3.0, track[2]), track[3])
+    track = clocked["tracks"]["s1on"]
+    box(top, "met3", track[0], track[1], channel["s1on"] + 1.0, track[3])
+    via2_on(top, channel["s1on"], channel["s1on"] + 1.0, track[1] - 0.05, track[3] + 0.05)
+    box(top, "met2", channel["s1on"], track[1] - 0.05, channel["s1on"] + 1.0, low)
+    for net in ("clk", "ready"):
+        track = clocked["tracks"][net]
+        label(top, "met3", net, track[0] + 0.2, track[1] + 0.2)
+    rail = clocked["lo"]
+    box(top, "met1", rail[0], 2.0, rail[0] + 3.0, rail[3])
+    stack(top, rail[0], 2.0, rail[0] + 3.0, 10.0, "met1", "met5")
+    rail = clocked["hi"]
+    box(top, "met1", rail[2] - 0.1, rail[1], rail[2] + 3.0, rail[3])
+    box(top, "met2", rail[2] + 1.0, 16.0, rail[2] + 3.0, rail[3])
+    cuts(top, "via1", rail[2] + 1.0, rail[1], rail[2] + 3.0, rail[3], 0.085, 0.085)
+    stack(top, rail[2] + 1.0, 16.0, rail[2] + 3.0, 24.0, "met2", "met5")
 
     # midpoint balance, each plate on ct beside its midpoint
     balance_m1 = (548.0, 520.0, 19.6)
@@ -1146,7 +1202,7 @@ def main(path):
     box(top, "met2", cmd_x, track[1] - 0.05, cmd_x + 1.0, logic["tracks"]["cmd"][3] + 0.05)
 
     # logic ports, not yet wired
-    for k, name in enumerate(("clk", "ready", "run")):
+    for k, name in enumerate(("run",)):
         stub = box(top, "met2", 250.0 + 6 * k, 2.0, 252.0 + 6 * k, 6.0)
         label(top, "met2", name, stub[0] + 1, stub[1] + 1)
 
