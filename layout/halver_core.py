@@ -452,7 +452,7 @@ def domain_tile(library, name, shifter, shifter_ports, shifters, refresh=None, i
     # onb of the first latch down to the driver input
     onb = inputs[0]["onb"]
     path_x = 37.0
-    box(cell, "met3", path_x, driver["in"][3] - 0.6, driver["in"][2], driver["in"][3] - 0.2)
+    ports["onb_path"] = box(cell, "met3", path_x, driver["in"][3] - 0.6, driver["in"][2], driver["in"][3] - 0.2)
     via2_on(cell, driver["in"][0], driver["in"][2], driver["in"][3] - 0.65, driver["in"][3] - 0.15)
     box(cell, "met3", path_x, driver["in"][3] - 0.6, path_x + 0.4, onb[1] - 2.5)
     box(cell, "met3", path_x, onb[1] - 2.9, onb[2], onb[1] - 2.5)
@@ -859,7 +859,7 @@ def main(path):
     # floating domain tiles, vin at the top of the stack and vout at the bottom
     shifter, shifter_ports = shifter_cell(library)
     specs = (
-        ("vout", 2, None, 54.0),
+        ("vout", 2, None, 80.0),
         ("m3", 1, (40, 6, 0.15), 0.0),
         ("ct", 2, (40, 6, 0.15), 0.0),
         ("m1", 1, (40, 9, 0.2), 0.0),
@@ -872,6 +872,7 @@ def main(path):
         ports["y"] = snap(ty)
         for key in ("s", "d"):
             ports[key] = placed(ports[key], tiles_x, ty)
+        ports["onb_path"] = placed(ports["onb_path"], tiles_x, ty)
         if "refresh_drain" in ports:
             ports["refresh_drain"] = placed(ports["refresh_drain"], tiles_x, ty)
         ports["shifters"] = [{key: placed(rect, tiles_x, ty) for key, rect in item.items()} for item in ports["shifters"]]
@@ -952,6 +953,40 @@ def main(path):
     cuts(top, "via1", tiles_x, vouth_track[1], tiles_x + 0.8, vouth_track[3], 0.085, 0.04)
     cuts(top, "via2", tiles_x, vouth_track[1], tiles_x + 0.8, vouth_track[3], 0.085, 0.1)
 
+    # gates of the event doubler nfets, vout..vouth, under the doubler switches
+    n_devices = [
+        (2.0, 0.25, 1, "na_gate", "s3b_onb", "vout"), (2.0, 0.25, 1, "na_gate", "a", "vout"),
+        (2.0, 0.25, 1, "nb_gate", "x_onb", "vout"), (2.0, 0.25, 1, "nb_gate", "b", "vout"),
+    ]
+    p_devices = [
+        (1.0, 0.35, 12, "na_gate", "s3b_onb", "pa_stack"), (1.0, 0.35, 12, "pa_stack", "a", "vouth"),
+        (1.0, 0.35, 12, "nb_gate", "x_onb", "pb_stack"), (1.0, 0.35, 12, "pb_stack", "b", "vouth"),
+    ]
+    gate_nets = ["s3b_onb", "a", "na_gate", "pa_stack", "x_onb", "b", "nb_gate", "pb_stack"]
+    gates = logic_block(top, tiles_x + 6.0, s3b["y"] - 78.0, n_devices, p_devices, gate_nets,
+                        lvt=True, low="vout", high="vouth")
+    box(top, "met1", tiles_x, gates["hi"][1], gates["hi"][0] + 0.1, gates["hi"][3])
+    lo = gates["lo"]
+    box(top, "met1", tiles_x + 3.0, lo[1], lo[0] + 0.1, lo[3])
+    stack(top, tiles_x + 3.0, lo[1], tiles_x + 4.0, lo[3], "met1", "met4")
+    box(top, "met4", tiles_x + 3.0, lo[1], tiles_x + 4.0, vout_track[3])
+    cuts(top, "via3", tiles_x + 3.0, vout_track[1], tiles_x + 4.0, vout_track[3], 0.09, 0.1)
+
+    def drop(x0, upper, lower):
+        """met4 from a met3 rectangle above to a met3 track below, at x0."""
+        box(top, "met4", x0, lower[1], x0 + 1.0, upper[3])
+        box(top, "met3", x0, upper[1], x0 + 1.0, upper[3])
+        cuts(top, "via3", x0, upper[1], x0 + 1.0, upper[3], 0.09, 0.1)
+        box(top, "met3", min(x0, lower[0]), lower[1], max(x0 + 1.0, lower[2]), lower[3])
+        cuts(top, "via3", x0, lower[1], x0 + 1.0, lower[3], 0.09, 0.1)
+
+    for net, offset in (("a", 20.0), ("b", 24.0), ("na_gate", 28.0), ("nb_gate", 32.0)):
+        drop(tiles_x + offset, tracks[net], gates["tracks"][net])
+    onb_path = s3b["onb_path"]
+    drop(tiles_x + 40.0, (tiles_x + 40.0, onb_path[1], tiles_x + 41.0, onb_path[3]), gates["tracks"]["s3b_onb"])
+    stub = s3b["shifters"][1]["onb"]
+    drop(stub[0], (stub[0], stub[1], stub[0] + 1.0, stub[3]), gates["tracks"]["x_onb"])
+
     # event doubler plates right of the reservoir, their top plates on met5 to the tracks
     event_a_bottom, event_a_top = mim_array(top, 987.5, 0, 8, 10)
     event_b_bottom, event_b_top = mim_array(top, 987.5, 300, 8, 10)
@@ -968,8 +1003,8 @@ def main(path):
     box(top, "met4", 979.0, 300.0, 990.0, 305.0)
 
     # clocked doubler plates under the VOUTH tile
-    clock_a_bottom, clock_a_top = mim_array(top, tiles_x, 70.0, 2, 2)
-    clock_b_bottom, clock_b_top = mim_array(top, tiles_x + 60.0, 70.0, 2, 2)
+    clock_a_bottom, clock_a_top = mim_array(top, tiles_x, 62.0, 2, 2)
+    clock_b_bottom, clock_b_top = mim_array(top, tiles_x + 60.0, 62.0, 2, 2)
     for net, x0, plate in (("clock_a", tiles_x + 10.0, clock_a_top), ("clock_b", tiles_x + 70.0, clock_b_top)):
         track = tracks[net]
         box(top, "met4", x0, plate[3] - 1, x0 + 3.0, track[3])
