@@ -1013,8 +1013,10 @@ def main(path):
     # event plate drivers right of the plates
     stages = (((4.0, 0.15, 2), (1.0, 0.15, 20)), ((4.0, 0.15, 8), (1.0, 0.15, 40, 2)), ((6.0, 0.15, 20), (1.0, 0.15, 40, 8)))
     box(top, "met3", decap_x - 20, 0.0, decap_x - 12, 12.0)
+    drivers = []
     for index, (chain_y, plate) in enumerate(((30.0, event_a_bottom), (330.0, event_b_bottom))):
         driver = chain(top, 1215.0, chain_y, stages)
+        drivers.append(driver)
         out = driver["out"]
         box(top, "met3", plate[2] - 1, out[1], out[2], out[1] + 3)
         via2_on(top, out[0], out[2], out[1], out[1] + 3)
@@ -1072,7 +1074,7 @@ def main(path):
     # vout: S2 drain, the CB refresh drain and the S4 high rail on one met5 strap
     drain = s2["d"]
     via4_on(top, *drain)
-    box(top, "met5", cb_x + 0.5, 14.0, vout_top[0] + 2, 26.0)
+    box(top, "met5", 0.0, 14.0, vout_top[0] + 2, 26.0)
     landing(top, 14.0, 26.0, decap_x)
     refresh = s2["refresh_drain"]
     box(top, "met2", cb_x + 0.5, refresh[1], refresh[0] + 0.1, refresh[1] + 0.5)
@@ -1084,7 +1086,7 @@ def main(path):
     # gnd: S4 source on met5 to the ground plate's corner
     source = s4["s"]
     via4_on(top, *source)
-    box(top, "met5", 440.0, 0.0, decap_x - 4, 11.0)
+    box(top, "met5", 0.0, 0.0, decap_x - 4, 11.0)
     box(top, "met3", decap_x - 20, 0.0, decap_x, 12.0)
     stack(top, decap_x - 18, 1.0, decap_x - 4, 11.0, "met3", "met5")
 
@@ -1235,6 +1237,62 @@ def main(path):
     box(top, "met3", track[0], track[1], cmd_x + 1.0, track[3])
     via2_on(top, cmd_x, cmd_x + 1.0, track[1] - 0.05, track[3] + 0.05)
     box(top, "met2", cmd_x, track[1] - 0.05, cmd_x + 1.0, logic["tracks"]["cmd"][3] + 0.05)
+
+    # event plate latch, its delays and the plate gates, left of CF; s1on, s3on, a1 and b1 on met5
+    n_devices = [
+        (1.0, 0.15, 1, "q", "s3on", "gnd"), (1.0, 0.15, 1, "q", "qb", "gnd"),
+        (1.0, 0.15, 1, "qb", "s1on", "gnd"), (1.0, 0.15, 1, "qb", "q", "gnd"),
+        (0.5, 0.15, 1, "ad1", "q", "gnd"), (0.5, 0.15, 1, "ad2", "ad1", "gnd"),
+        (0.5, 0.15, 1, "ad3", "ad2", "gnd"), (0.5, 0.15, 1, "alate", "ad3", "gnd"),
+        (0.5, 0.15, 1, "bd1", "qb", "gnd"), (0.5, 0.15, 1, "bd2", "bd1", "gnd"),
+        (0.5, 0.15, 1, "bd3", "bd2", "gnd"), (0.5, 0.15, 1, "blate", "bd3", "gnd"),
+        (2.0, 0.15, 1, "a1", "q", "gnd"), (2.0, 0.15, 1, "a1", "alate", "gnd"),
+        (2.0, 0.15, 1, "b1", "qb", "gnd"), (2.0, 0.15, 1, "b1", "blate", "gnd"),
+    ]
+    p_devices = [
+        (1.0, 0.15, 2, "q", "s3on", "sst"), (1.0, 0.15, 2, "sst", "qb", "vout"),
+        (1.0, 0.15, 2, "qb", "s1on", "rst"), (1.0, 0.15, 2, "rst", "q", "vout"),
+        (1.0, 0.15, 1, "ad1", "q", "vout"), (1.0, 0.15, 1, "ad2", "ad1", "vout"),
+        (1.0, 0.15, 1, "ad3", "ad2", "vout"), (1.0, 0.15, 1, "alate", "ad3", "vout"),
+        (1.0, 0.15, 1, "bd1", "qb", "vout"), (1.0, 0.15, 1, "bd2", "bd1", "vout"),
+        (1.0, 0.15, 1, "bd3", "bd2", "vout"), (1.0, 0.15, 1, "blate", "bd3", "vout"),
+        (1.0, 0.15, 8, "a1", "q", "ast"), (1.0, 0.15, 8, "ast", "alate", "vout"),
+        (1.0, 0.15, 8, "b1", "qb", "bst"), (1.0, 0.15, 8, "bst", "blate", "vout"),
+    ]
+    event_nets = ["s3on", "s1on", "q", "qb", "sst", "rst", "ad1", "ad2", "ad3", "alate",
+                  "bd1", "bd2", "bd3", "blate", "ast", "bst", "a1", "b1"]
+    event = logic_block(top, 20.0, 40.0, n_devices, p_devices, event_nets)
+    rail = event["lo"]
+    box(top, "met1", rail[0], 2.0, rail[0] + 3.0, rail[3])
+    stack(top, rail[0], 2.0, rail[0] + 3.0, 10.0, "met1", "met5")
+    rail = event["hi"]
+    box(top, "met1", rail[2] - 0.1, rail[1], rail[2] + 3.0, rail[3])
+    box(top, "met2", rail[2] + 1.0, 16.0, rail[2] + 3.0, rail[3])
+    cuts(top, "via1", rail[2] + 1.0, rail[1], rail[2] + 3.0, rail[3], 0.085, 0.085)
+    stack(top, rail[2] + 1.0, 16.0, rail[2] + 3.0, 24.0, "met2", "met5")
+
+    def met5_line(track, pad_x, pad_y, x_far, far_y, far_x):
+        """A met3 track out to a met5 pad, met5 to a pad near x_far, and met3 to far_x."""
+        box(top, "met3", min(track[0], pad_x), track[1], max(track[2], pad_x + 3), track[3])
+        box(top, "met3", pad_x, min(pad_y, track[1]), pad_x + 3, max(pad_y + 3, track[3]))
+        via4_on(top, pad_x, pad_y, pad_x + 3, pad_y + 3)
+        box(top, "met5", min(pad_x, x_far), pad_y, max(pad_x, x_far) + 3, pad_y + 3)
+        via4_on(top, x_far, pad_y, x_far + 3, pad_y + 3)
+        return (x_far, pad_y, x_far + 3, pad_y + 3)
+
+    # pads stand so that no track extension crosses another net's riser
+    for net, pad_y, pad_x, column_x in (("s1on", 100.0, 10.0, channel["s1on"]), ("s3on", 130.0, 5.0, channel["s3on"])):
+        track = event["tracks"][net]
+        met5_line(track, pad_x, pad_y, column_x - 1.0, None, None)
+        box(top, "met2", column_x - 1.0, pad_y, column_x + 1.0, pad_y + 3)
+        cuts(top, "via2", column_x - 1.0, pad_y, column_x + 1.0, pad_y + 3, 0.085)
+    for net, pad_y, pad_x, chain_index in (("a1", 75.0, 8.0, 0), ("b1", 300.0, 3.0, 1)):
+        track = event["tracks"][net]
+        met5_line(track, event["right"] + pad_x, pad_y, 1208.0, None, None)
+        driver_in = drivers[chain_index]["in"]
+        box(top, "met2", 1208.0, min(pad_y, driver_in[1] + 1), 1211.0, max(pad_y + 3, driver_in[1] + 1.5))
+        cuts(top, "via2", 1208.0, pad_y, 1211.0, pad_y + 3, 0.085)
+        box(top, "met2", 1208.0, driver_in[1] + 1, driver_in[2], driver_in[1] + 1.5)
 
     # logic ports, not yet wired
     for k, name in enumerate(("run",)):
