@@ -276,25 +276,55 @@ foreach held 0 1.3
     let hold_stress = s
     set hold_worst = xnrunb
   end
+  let s = spread(v(xhold.run_buffer), v(xhold.run_b), v(hold_vout), v(hold_vout))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xprunbuf
+  end
+  let s = spread(v(xhold.run_buffer), v(xhold.run_b), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnrunbuf
+  end
+  let s = spread(v(xhold.run_en_b), v(xhold.run_buffer), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xprunen
+  end
+  let s = spread(v(xhold.run_en_b), v(xhold.run_buffer), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnrunen
+  end
   let s = spread(v(hold_vout), v(hold_vout), v(xhold.preset_gate), v(hold_vout))
   if s > hold_stress
     let hold_stress = s
     set hold_worst = xnpgfloor
   end
-  let s = spread(v(xhold.preset_gate), v(xhold.bias_ref), v(xhold.preset_hold), v(xhold.preset_hold))
+  let s = spread(v(xhold.preset_gate), v(xhold.cascode), v(xhold.preset_hold_top), v(xhold.preset_hold_top))
   if s > hold_stress
     let hold_stress = s
-    set hold_worst = xnpgc
+    set hold_worst = xnpgc1
+  end
+  let s = spread(v(xhold.preset_hold_top), v(xhold.bias_ref), v(xhold.preset_hold), v(xhold.preset_hold))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xnpgc2
   end
   let s = spread(v(xhold.preset_hold), v(xhold.pulse), 0, 0)
   if s > hold_stress
     let hold_stress = s
     set hold_worst = xnpgpulse
   end
-  let s = spread(v(xhold.preset_hold), 0, v(xhold.preset_weak), 0)
+  let s = spread(v(xhold.preset_hold), v(xhold.run_buffer), v(xhold.preset_weak), 0)
   if s > hold_stress
     let hold_stress = s
     set hold_worst = xnpgweak
+  end
+  let s = spread(v(xhold.m1_gate), v(xhold.m1_rail), v(hold_vin), v(hold_vin))
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xpmgup
   end
   let s = spread(v(hold_vin), v(xhold.vmid), v(xhold.m1_gate), v(xhold.m1_gate))
   if s > hold_stress
@@ -316,7 +346,7 @@ foreach held 0 1.3
     let hold_stress = s
     set hold_worst = xnmgpulse
   end
-  let s = spread(v(xhold.m1_hold), 0, v(xhold.m1_weak), 0)
+  let s = spread(v(xhold.m1_hold), v(xhold.run_buffer), v(xhold.m1_weak), 0)
   if s > hold_stress
     let hold_stress = s
     set hold_worst = xnmgweak
@@ -365,6 +395,11 @@ foreach held 0 1.3
   if s > hold_stress
     let hold_stress = s
     set hold_worst = xncb
+  end
+  let s = spread(v(hold_cb), v(xhold.run_en_b), 0, 0)
+  if s > hold_stress
+    let hold_stress = s
+    set hold_worst = xncben
   end
   let s = spread(v(xhold.en_b), 0, v(hold_vout), v(hold_vout))
   if s > hold_stress
@@ -431,7 +466,7 @@ if $load = 3
   alterparam iload=3m
 end
 reset
-save all i(VVIN) i(VEN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id] @m.xdut.xnmrsw.msky130_fd_pr__nfet_01v8[id]
+save all i(VVIN) i(VEN) @m.xdut.xpout.msky130_fd_pr__pfet_01v8[id] @m.xdut.xnmrsw.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.1n 6u
 
 * Precharge current through the output device
@@ -491,7 +526,7 @@ let quiescent_ua = -iq * 1e6
 let en_current_ua = -ien * 1e6
 
 * M1 rail before the first event: en high, RUN low, VOUT held at 1.3 V
-meas tran irail avg @m.xdut.xnmrsw.msky130_fd_pr__nfet_01v8[id] from=1.2u to=1.28u
+meas tran irail avg @m.xdut.xnmrsw.msky130_fd_pr__nfet_01v8_lvt[id] from=1.2u to=1.28u
 let rail_ua = irail * 1e6
 
 * Disable: presets engage again while the load empties VOUT
@@ -664,25 +699,55 @@ if s > stress_v
   let stress_v = s
   set worst = xnrunb
 end
+let s = spread(v(xdut.run_buffer), v(xdut.run_b), v(vout), v(vout))
+if s > stress_v
+  let stress_v = s
+  set worst = xprunbuf
+end
+let s = spread(v(xdut.run_buffer), v(xdut.run_b), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnrunbuf
+end
+let s = spread(v(xdut.run_en_b), v(xdut.run_buffer), v(en), v(en))
+if s > stress_v
+  let stress_v = s
+  set worst = xprunen
+end
+let s = spread(v(xdut.run_en_b), v(xdut.run_buffer), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xnrunen
+end
 let s = spread(v(vout), v(vout), v(xdut.preset_gate), v(vout))
 if s > stress_v
   let stress_v = s
   set worst = xnpgfloor
 end
-let s = spread(v(xdut.preset_gate), v(xdut.bias_ref), v(xdut.preset_hold), v(xdut.preset_hold))
+let s = spread(v(xdut.preset_gate), v(xdut.cascode), v(xdut.preset_hold_top), v(xdut.preset_hold_top))
 if s > stress_v
   let stress_v = s
-  set worst = xnpgc
+  set worst = xnpgc1
+end
+let s = spread(v(xdut.preset_hold_top), v(xdut.bias_ref), v(xdut.preset_hold), v(xdut.preset_hold))
+if s > stress_v
+  let stress_v = s
+  set worst = xnpgc2
 end
 let s = spread(v(xdut.preset_hold), v(xdut.pulse), 0, 0)
 if s > stress_v
   let stress_v = s
   set worst = xnpgpulse
 end
-let s = spread(v(xdut.preset_hold), v(run), v(xdut.preset_weak), 0)
+let s = spread(v(xdut.preset_hold), v(xdut.run_buffer), v(xdut.preset_weak), 0)
 if s > stress_v
   let stress_v = s
   set worst = xnpgweak
+end
+let s = spread(v(xdut.m1_gate), v(xdut.m1_rail), v(vin), v(vin))
+if s > stress_v
+  let stress_v = s
+  set worst = xpmgup
 end
 let s = spread(v(vin), v(xdut.vmid), v(xdut.m1_gate), v(xdut.m1_gate))
 if s > stress_v
@@ -704,7 +769,7 @@ if s > stress_v
   let stress_v = s
   set worst = xnmgpulse
 end
-let s = spread(v(xdut.m1_hold), v(run), v(xdut.m1_weak), 0)
+let s = spread(v(xdut.m1_hold), v(xdut.run_buffer), v(xdut.m1_weak), 0)
 if s > stress_v
   let stress_v = s
   set worst = xnmgweak
@@ -753,6 +818,11 @@ let s = spread(v(cb), v(xdut.run_b), 0, 0)
 if s > stress_v
   let stress_v = s
   set worst = xncb
+end
+let s = spread(v(cb), v(xdut.run_en_b), 0, 0)
+if s > stress_v
+  let stress_v = s
+  set worst = xncben
 end
 let s = spread(v(xdut.en_b), v(en), v(vout), v(vout))
 if s > stress_v

@@ -85,8 +85,10 @@ XNI2 below above gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * Release pulse from RUN
 * A strong sink pulls each preset gate off within a few ns of RUN rising, one clock before
 * the first event, and a weak one then holds it off, so the presets cost under 1 uA in regulation.
-XRRUN run run_delayed gnd sky130_fd_pr__res_high_po_0p35 l=400 ; 0.4 MOhm into 0.1 pF, a pulse of about 30 ns
-XCRUN run_delayed gnd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* The pulse lasts until the M1 rail has risen to VIN and turned the fast pull-ups off, because
+* the preset gate and the rail otherwise hold each other on.
+XRRUN run run_delayed gnd sky130_fd_pr__res_high_po_0p35 l=1000 ; 1 MOhm into 0.5 pF, a pulse of about 0.35 us
+XCRUN run_delayed gnd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XPRUND run_delayed_b run_delayed vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRUND run_delayed_b run_delayed gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPPULSEA pulse_b run vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -96,36 +98,48 @@ XNPULSEB pulse_stack run_delayed_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad
 XPPULSE pulse pulse_b vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPULSE pulse pulse_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* RUN inverted on VOUT for the CB preset
-XPRUNB run_b run vout vout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNRUNB run_b run gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RUN inverted on VOUT and on EN for the CB presets, and buffered for the long gates
+* The 6 um2 gates of the weak holds and the EN inverter hang on run_buffer, because their
+* drains jump with the kicks and pulled RUN 0.1 V under ground through the controller's cell.
+* The EN copy holds CB while the precharge lifts VOUT from empty, where the VOUT copy has
+* no drive, and the VOUT copy holds it after EN falls.
+XPRUNB run_b run vout vout sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives the 3 pF kick in about 4 ns
+XNRUNB run_b run gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRUNBUF run_buffer run_b vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRUNBUF run_buffer run_b gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPRUNEN run_en_b run_buffer en en sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, since RUN high leaves it 0.5 V of drive
+XNRUNEN run_en_b run_buffer gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCRUNEN run_en_b gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, so CB's fall in P2 cannot pull this node under ground
 
 * Preset gate of the CT, M3 and M1 rail switches
 * Its own ladder puts it at (VIN + VOUT)/2 while RUN is low, so each switch from VOUT gets
-* (VIN - VOUT)/2 of drive at any VOUT and never more than 1.85 V.
+* (VIN - VOUT)/2 of drive at any VOUT and never more than 1.85 V. The ladder alone takes about
+* 5 us to engage, so RUN's fall kicks the gate up by about 1 V through the MIM at once.
 XRPG1 vin preset_gate gnd sky130_fd_pr__res_high_po_0p35 l=15000 ; 15 MOhm, 0.18 uA at the off level
 XRPG2 preset_gate vout gnd sky130_fd_pr__res_high_po_0p35 l=15000
+XCPGKICK preset_gate run_b sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 ; 3 pF against about 0.65 pF on the gate
 * Off at VOUT less a threshold, held by a diode from VOUT. A gate pulled to ground would put
 * 2.1 V between it and the CT cascode node at ff and 3.7 V.
 XNPGFLOOR vout vout preset_gate vout sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNPGC preset_gate bias_ref preset_hold preset_hold sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNPGPULSE preset_hold pulse gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Weak hold, 0.29 to 0.37 uA, twice the ladder's current at the off level
-XNPGWEAK preset_hold run preset_weak gnd sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNPGC1 preset_gate cascode preset_hold_top preset_hold_top sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the kick lifts the gate to VIN/2 + VOUT at the end of the precharge
+XNPGC2 preset_hold_top bias_ref preset_hold preset_hold sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNPGPULSE preset_hold pulse gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.3 pC off the gate and its kick in about 3 ns
+* Weak hold, 0.29 to 0.37 uA
+XNPGWEAK preset_hold run_buffer preset_weak gnd sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRPGWEAK preset_weak gnd gnd sky130_fd_pr__res_high_po_0p35 l=1000
 * RUN's edge couples through the long gate, which lifted this floating node to 2.4 V.
 XCPGHOLD preset_hold gnd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
 
 * M1 gate
-* At VIN while RUN is low. Off at VMID less a threshold, held by a follower from VIN, which
+* Pulled to VIN while the M1 rail is low. Off at VMID less a threshold, held by a follower from VIN, which
 * keeps it within 1.98 V of VIN when S1 lifts M1 there and below M1 when P2 leaves M1 under VMID.
-XRMG vin m1_gate gnd sky130_fd_pr__res_high_po_0p35 l=15000 ; 15 MOhm, 0.13 uA at most at the off level
+XPMGUP m1_gate m1_rail vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNMGFOLLOW vin vmid m1_gate m1_gate sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; carries the pulse at 0.2 V over threshold
 XNMGC1 m1_gate bias_high m1_hold_top m1_hold_top sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNMGC2 m1_hold_top bias_ref m1_hold m1_hold sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNMGPULSE m1_hold pulse gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Weak hold, 0.17 to 0.23 uA, twice the pull-up's current at the off level
-XNMGWEAK m1_hold run m1_weak gnd sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Weak hold, 0.17 to 0.23 uA
+XNMGWEAK m1_hold run_buffer m1_weak gnd sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRMGWEAK m1_weak gnd gnd sky130_fd_pr__res_high_po_0p35 l=2000
 XCMGHOLD m1_hold gnd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF, as XCPGHOLD
 
@@ -135,11 +149,11 @@ XCMGHOLD m1_hold gnd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF, as XCPGH
 * above the rail with VOUT at 1.3 V, so the sink idles near 0.1 uA and conducts once the rail
 * rises by that much. Both are L 0.5, because at L 0.15 the sink's 1.8 V of drain lowered its
 * threshold against the replica's and its idle current pulled the rail 0.29 V low at ff 85 C.
-XRMR1 vin m1_upper gnd sky130_fd_pr__res_high_po_0p35 l=67 ; short of 70 kOhm by the replica's current
+XRMR1 vin m1_upper gnd sky130_fd_pr__res_high_po_0p35 l=66 ; short of 70 kOhm by the replica's current
 XRMR2 m1_upper m1_rail gnd sky130_fd_pr__res_high_po_0p35 l=30
 XRMR3 m1_rail m1_lower gnd sky130_fd_pr__res_high_po_0p35 l=100
 XNMRCAS m1_lower vmid m1_bottom m1_bottom sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNMRSW m1_bottom preset_gate vout vout sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNMRSW m1_bottom preset_gate vout vout sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, so the kick starts the rail at ss -40 C
 XPMRSINK m1_lower sink_gate m1_rail m1_rail sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58.0 as=60.9 pd=411.6 ps=432.18
 XPMRREP sink_gate sink_gate m1_upper m1_upper sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRMRREP sink_gate m1_lower gnd sky130_fd_pr__res_high_po_0p35 l=2000
@@ -152,7 +166,8 @@ XNM1 m1_rail m1_gate m1 m1 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 XNCTA ct vmid ct_mid ct_mid sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode, so that neither device sees CT at VIN
 XNCTB ct_mid preset_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNM3 m3 preset_gate vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNCB cb run_b gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; driven from VOUT, which is all that can push CB
+XNCB cb run_b gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNCBEN cb run_en_b gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; small, since its gate sits at EN, 1.89 V at ff, and CB couples into it
 
 * READY output on VOUT, low while en is low
 XPEN en_b en vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
