@@ -939,9 +939,9 @@ def main(path):
     reservoir_bottom, reservoir_top = mim_array(top, right_x, 0, 8, 13)
     box(top, "met3", right_x - 16, vout_y0, right_x, vout_y1)
     via4_on(top, right_x - 14, vout_y0 + 1, right_x - 2, vout_y1 - 1)
-    y1 = ring_top(s3b)
-    stack(top, tiles_x + TILE_WIDTH - 0.8, y1 - 6, tiles_x + TILE_WIDTH, y1 - 0.8, "met1", "met4")
-    box(top, "met4", tiles_x + TILE_WIDTH - 0.8, y1 - 6, right_x + 1, y1 - 0.8)
+    # vouth leaves the ring below the shifters' coupling pairs
+    stack(top, tiles_x + TILE_WIDTH - 0.8, 188.0, tiles_x + TILE_WIDTH, 194.0, "met1", "met4")
+    box(top, "met4", tiles_x + TILE_WIDTH - 0.8, 188.0, right_x + 1, 194.0)
 
     # doubler switches under S3b in the VOUTH tile
     tracks = pump_switches(top, tiles_x + 3.0, s3b["y"] - 51.0)
@@ -1140,10 +1140,10 @@ def main(path):
     box(top, "met2", 450.5, 65.0, 485.0, 65.5)
     via2_on(top, 484.0, 485.0, 64.95, 65.45)
     box(top, "met3", 484.0, 65.0, 589.0, 65.4)
-    box(top, "met3", 588.6, 65.0, 589.0, 127.4)
-    box(top, "met3", 588.6, 127.0, channel["s3on"] + 1.0, 127.4)
-    via2_on(top, channel["s3on"], channel["s3on"] + 1.0, 126.95, 127.45)
-    box(top, "met2", channel["s3on"], 126.95, channel["s3on"] + 1.0, low)
+    box(top, "met3", 588.6, 65.0, 589.0, 117.4)
+    box(top, "met3", 588.6, 117.0, channel["s3on"] + 1.0, 117.4)
+    via2_on(top, channel["s3on"], channel["s3on"] + 1.0, 116.95, 117.45)
+    box(top, "met2", channel["s3on"], 116.95, channel["s3on"] + 1.0, low)
 
     # clocked doubler: clock gating, clock buffer and plate drivers under the plates
     n_devices = [
