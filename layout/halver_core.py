@@ -886,6 +886,7 @@ def main(path):
     box(top, "met3", left, s3b["d"][1], right, s3a["s"][3])
     for rect in (s1b["s"], s3a["d"]):
         box(top, "met3", ct[2] - 1, rect[1], rect[2], rect[3])
+        box(top, "met3", ct[2] - 1, rect[1] - 6, tiles_x + 2.0, rect[3] + 6)
 
     def ring_top(ports):
         return ports["y"] + ports["height"]
@@ -1063,9 +1064,10 @@ def main(path):
     s4_shifters = [{key: placed(rect, s4_x, s4_y) for key, rect in item.items()} for item in s4t["shifters"]]
 
     # cb: S2 source round the tile's left side, S4 drain straight up
-    box(top, "met3", 315.0, s2["s"][1], s2["s"][0] + 1, s2["s"][3])
-    box(top, "met3", 315.0, s2["s"][1], 322.0, cbh_bottom[1] + 12)
-    box(top, "met3", 315.0, cbh_bottom[1] + 5, cbh_bottom[0] + 1, cbh_bottom[1] + 12)
+    box(top, "met3", 300.0, s2["s"][1] - 5, cb_x + 2.0, s2["s"][3] + 3)
+    box(top, "met3", 300.0, s2["s"][1], s2["s"][0] + 1, s2["s"][3])
+    box(top, "met3", 300.0, s2["s"][1] - 5, 325.0, cbh_bottom[1] + 20)
+    box(top, "met3", 300.0, cbh_bottom[1] + 5, cbh_bottom[0] + 1, cbh_bottom[1] + 20)
     box(top, "met3", s4["d"][0], s4["d"][1], s4["d"][2], cbh_bottom[1] + 1)
     y1 = cb_y + cbt["height"]
     stack(top, cb_x + 40, y1 - 0.8, cb_x + 56, y1, "met1", "met4")
