@@ -11,8 +11,8 @@ An asynchronous clear from EN
   drops ARMED at any moment, including the closing edge of the decision latch, which is the hazard
   of a disable in the middle of an event. The controller now has no asynchronous reset. EN and
   READY pass two flip-flops on the rising edge, so arming only changes while the latch is closed,
-  and EN held low for three clocks brings every output low (rtl/tests/reset.sh, 0 unknown outputs
-  in 800 samples).
+  and EN held low for four clocks brings every output low, RUN included (rtl/tests/reset.sh, 0
+  unknown outputs in 800 samples).
 
 DONE stuck high from power-up
   DONE ends the precharge. Held in a plain flip-flop, a power-up value of 1 would stop the

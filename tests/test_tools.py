@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from halver import logic_spice, metered, post
+from halver import logic_spice, merge_fingers, metered, post
 from test_measure import write_ascii_raw
 
 LIBRARY = """\
@@ -94,3 +94,24 @@ def test_eff_drive_from_the_core_pins(tmp_path, capsys):
     # 3.3 V x 0.5 mA into the core, of which 2 x 1.3 V x 0.5 mA passes as gross charge
     assert "core_input_uw = 1650.0000" in out and "ratio_loss_uw = 350.0000" in out
     assert "drive_uw = 130.0000" in out
+
+
+def test_merge_fingers_sums_a_device_in_either_orientation():
+    text = "\n".join([
+        ".subckt flat",
+        "X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.3 pd=1 as=0.2 ps=2 w=1 l=0.15",
+        "X1 s g d b sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.4 ps=4 w=1 l=0.15",
+        "X2 d g s b sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=2 l=0.15",
+        "X3 top bottom sky130_fd_pr__cap_mim_m3_1 l=25 w=25",
+        "C0 d s 1.5f",
+        ".ends"])
+    merged, fingers, devices = merge_fingers.merge(text)
+    assert (fingers, devices) == (3, 2)
+    assert "X0 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.7 as=0.7 pd=5 ps=5" in merged
+    assert "X2 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1" in merged
+    assert "X3 top bottom sky130_fd_pr__cap_mim_m3_1 l=25 w=25" in merged and "C0 d s 1.5f" in merged
+
+
+def test_merge_fingers_refuses_a_multiplier():
+    with pytest.raises(merge_fingers.MergeError, match="multiplier"):
+        merge_fingers.merge("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n")
