@@ -832,7 +832,7 @@ def main(path):
     cf_x, cf_y = 300.0, 210.0
     tiles_x = 600.0
     right_x = 760.0
-    decap_x = 1280.0
+    decap_x = 1000.0
 
     # VOUT and VIN decoupling on one ground plate, VOUT below
     vout_bottom, vout_top = mim_array(top, decap_x, 0, 16, 12)
@@ -988,20 +988,19 @@ def main(path):
     stub = s3b["shifters"][1]["onb"]
     drop(stub[0], (stub[0], stub[1], stub[0] + 1.0, stub[3]), gates["tracks"]["x_onb"])
 
-    # event doubler plates right of the reservoir, their top plates on met5 to the tracks
-    event_a_bottom, event_a_top = mim_array(top, 987.5, 0, 8, 10)
-    event_b_bottom, event_b_top = mim_array(top, 987.5, 300, 8, 10)
-    for net, pad_x, pad_y in (("a", 686.0, 140.0), ("b", 696.0, 150.0)):
+    # event doubler plates left of CF, their top plates on met5 from the tracks
+    event_a_bottom, event_a_top = mim_array(top, 10.0, 150.0, 8, 10)
+    event_b_bottom, event_b_top = mim_array(top, 10.0, 445.0, 8, 10)
+    for net, pad_x, pad_y, riser_x, land_y in (("a", 686.0, 140.0, 240.0, 250.0), ("b", 696.0, 150.0, 250.0, 500.0)):
         track = tracks[net]
         box(top, "met3", track[2] - 0.1, track[1], pad_x + 6, track[3])
         box(top, "met3", pad_x, pad_y, pad_x + 6, track[3])
         via4_on(top, pad_x, pad_y, pad_x + 6, pad_y + 6)
-        box(top, "met5", pad_x, pad_y, 988.0, pad_y + 6)
-    stack(top, 981.0, 140.0, 988.0, 146.0, "met4", "met5")
-    box(top, "met4", 981.0, 140.0, 988.0, 146.0)
-    stack(top, 979.0, 150.0, 985.0, 156.0, "met4", "met5")
-    box(top, "met4", 979.0, 150.0, 985.0, 305.0)
-    box(top, "met4", 979.0, 300.0, 990.0, 305.0)
+        box(top, "met5", riser_x, pad_y, pad_x + 6, pad_y + 6)
+        box(top, "met5", riser_x, pad_y, riser_x + 6, land_y + 6)
+        box(top, "met5", 228.0, land_y, riser_x + 6, land_y + 6)
+        box(top, "met4", 226.0, land_y, 236.0, land_y + 6)
+        stack(top, 228.0, land_y, 236.0, land_y + 6, "met4", "met5")
 
     # clocked doubler plates under the VOUTH tile
     clock_a_bottom, clock_a_top = mim_array(top, tiles_x, 62.0, 2, 2)
@@ -1011,30 +1010,22 @@ def main(path):
         box(top, "met4", x0, plate[3] - 1, x0 + 3.0, track[3])
         cuts(top, "via3", x0, track[1], x0 + 3.0, track[3], 0.09, 0.1)
 
-    # event plate drivers right of the plates
+    # event plate drivers right of the plates, their supplies down to the met5 rails
     stages = (((4.0, 0.15, 2), (1.0, 0.15, 20)), ((4.0, 0.15, 8), (1.0, 0.15, 40, 2)), ((6.0, 0.15, 20), (1.0, 0.15, 40, 8)))
-    box(top, "met3", decap_x - 20, 0.0, decap_x - 12, 12.0)
     drivers = []
-    for index, (chain_y, plate) in enumerate(((30.0, event_a_bottom), (330.0, event_b_bottom))):
-        driver = chain(top, 1215.0, chain_y, stages)
+    for index, (chain_y, plate) in enumerate(((160.0, event_a_bottom), (455.0, event_b_bottom))):
+        driver = chain(top, 238.0, chain_y, stages)
         drivers.append(driver)
         out = driver["out"]
         box(top, "met3", plate[2] - 1, out[1], out[2], out[1] + 3)
         via2_on(top, out[0], out[2], out[1], out[1] + 3)
-        ground_x, vout_x = 1262.0 + 11 * index, 1270.0 + 6 * index
-        if index == 0:
-            box(top, "met1", ground_x, 1.0, ground_x + 2, driver["lo"][3])
-            box(top, "met1", driver["lo"][2] - 0.1, driver["lo"][1], ground_x + 2, driver["lo"][3])
-            stack(top, ground_x, 1.0, ground_x + 2, 11.0, "met1", "met3")
-        else:
-            box(top, "met1", driver["lo"][2] - 0.1, driver["lo"][1], ground_x + 2, driver["lo"][3])
-            box(top, "met2", ground_x, 1.0, ground_x + 1.0, driver["lo"][3])
-            cuts(top, "via1", ground_x, driver["lo"][1], ground_x + 1.0, driver["lo"][3], 0.085, 0.085)
-            stack(top, ground_x, 1.0, ground_x + 1.0, 11.0, "met2", "met3")
-        box(top, "met1", driver["hi"][2] - 0.1, driver["hi"][1], vout_x + 1.0, driver["hi"][3])
-        box(top, "met2", vout_x, 15.0, vout_x + 1.0, driver["hi"][3])
-        cuts(top, "via1", vout_x, driver["hi"][1], vout_x + 1.0, driver["hi"][3], 0.085, 0.085)
-        stack(top, vout_x - 0.5, 15.0, vout_x + 1.5, 25.0, "met2", "met4")
+        ground_x, vout_x = 291.0 + 4 * index, 293.0 + 4 * index
+        for rail, x0, y0 in ((driver["lo"], ground_x, 2.0), (driver["hi"], vout_x, 16.0)):
+            box(top, "met1", rail[2] - 0.1, rail[1], x0 + 1.0, rail[3])
+            box(top, "met2", x0, y0, x0 + 1.0, rail[3])
+            cuts(top, "via1", x0, rail[1], x0 + 1.0, rail[3], 0.085, 0.085)
+        stack(top, ground_x - 0.3, 2.0, ground_x + 1.3, 10.0, "met2", "met5")
+        stack(top, vout_x - 0.3, 16.0, vout_x + 1.3, 24.0, "met2", "met5")
 
     # M3 bootstrap above the reservoir; m3 and m3h up the right channel
     m3h_bottom, m3h_top = mim_array(top, right_x, 380.0, 8, 6)
@@ -1283,18 +1274,29 @@ def main(path):
         return (x_far, pad_y, x_far + 3, pad_y + 3)
 
     # pads stand so that no track extension crosses another net's riser
-    for net, pad_y, pad_x, column_x in (("s1on", 100.0, 10.0, channel["s1on"]), ("s3on", 130.0, 5.0, channel["s3on"])):
+    for net, pad_y, pad_x, column_x in (("s1on", 100.0, 13.0, channel["s1on"]), ("s3on", 130.0, 18.0, channel["s3on"])):
         track = event["tracks"][net]
-        met5_line(track, pad_x, pad_y, column_x - 1.0, None, None)
+        met5_line(track, event["right"] + pad_x, pad_y, column_x - 1.0, None, None)
         box(top, "met2", column_x - 1.0, pad_y, column_x + 1.0, pad_y + 3)
         cuts(top, "via2", column_x - 1.0, pad_y, column_x + 1.0, pad_y + 3, 0.085)
-    for net, pad_y, pad_x, chain_index in (("a1", 75.0, 8.0, 0), ("b1", 300.0, 3.0, 1)):
+    for net, pad_y, pad_x, land_x, land_y, chain_index in (("a1", 75.0, 8.0, 231.0, 75.0, 0), ("b1", 85.0, 3.0, 231.0, 456.0, 1)):
         track = event["tracks"][net]
-        met5_line(track, event["right"] + pad_x, pad_y, 1208.0, None, None)
+        if land_y == pad_y:
+            met5_line(track, event["right"] + pad_x, pad_y, land_x, None, None)
+        else:
+            box(top, "met3", track[0], track[1], event["right"] + pad_x + 3, track[3])
+            box(top, "met3", event["right"] + pad_x, track[1], event["right"] + pad_x + 3, pad_y + 3)
+            via4_on(top, event["right"] + pad_x, pad_y, event["right"] + pad_x + 3, pad_y + 3)
+            # up over the doubler plates, west of the command lines
+            riser = event["right"] + pad_x
+            box(top, "met5", riser, pad_y, riser + 3, land_y + 3)
+            box(top, "met5", riser, land_y, land_x + 3, land_y + 3)
+            via4_on(top, land_x, land_y, land_x + 3, land_y + 3)
         driver_in = drivers[chain_index]["in"]
-        box(top, "met2", 1208.0, min(pad_y, driver_in[1] + 1), 1211.0, max(pad_y + 3, driver_in[1] + 1.5))
-        cuts(top, "via2", 1208.0, pad_y, 1211.0, pad_y + 3, 0.085)
-        box(top, "met2", 1208.0, driver_in[1] + 1, driver_in[2], driver_in[1] + 1.5)
+        box(top, "met2", land_x, min(land_y, driver_in[1] + 1), land_x + 1.0, max(land_y + 3, driver_in[1] + 1.5))
+        box(top, "met2", land_x, land_y, land_x + 3.0, land_y + 3)
+        cuts(top, "via2", land_x, land_y, land_x + 3.0, land_y + 3, 0.085)
+        box(top, "met2", land_x, driver_in[1] + 1, driver_in[2], driver_in[1] + 1.5)
 
     # logic ports, not yet wired
     for k, name in enumerate(("run",)):

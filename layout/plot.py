@@ -5,7 +5,7 @@ import pya
 
 gds = globals().get("gds", "build/gds/halver_core.gds")
 png = globals().get("png", "doc/layout_core.png")
-size = int(globals().get("size", "900"))
+width = int(globals().get("width", "1200"))
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -14,5 +14,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
-view.zoom_fit()
-view.save_image(png, size, size)
+frame = view.active_cellview().layout().top_cell().dbbox().enlarged(10, 10)
+view.zoom_box(frame)
+view.save_image(png, width, int(width * frame.height() / frame.width()))
