@@ -7,8 +7,8 @@ LAYER = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
     "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
 }
 LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
@@ -1264,25 +1264,24 @@ def main(path):
     cuts(top, "via1", rail[2] + 1.0, rail[1], rail[2] + 3.0, rail[3], 0.085, 0.085)
     stack(top, rail[2] + 1.0, 16.0, rail[2] + 3.0, 24.0, "met2", "met5")
 
-    def met5_line(track, pad_x, pad_y, x_far, far_y, far_x):
-        """A met3 track out to a met5 pad, met5 to a pad near x_far, and met3 to far_x."""
+    def met5_line(track, pad_x, pad_y, x_far):
+        """A met3 track out to a met5 pad at pad_x, and met5 to a second pad at x_far."""
         box(top, "met3", min(track[0], pad_x), track[1], max(track[2], pad_x + 3), track[3])
         box(top, "met3", pad_x, min(pad_y, track[1]), pad_x + 3, max(pad_y + 3, track[3]))
         via4_on(top, pad_x, pad_y, pad_x + 3, pad_y + 3)
         box(top, "met5", min(pad_x, x_far), pad_y, max(pad_x, x_far) + 3, pad_y + 3)
         via4_on(top, x_far, pad_y, x_far + 3, pad_y + 3)
-        return (x_far, pad_y, x_far + 3, pad_y + 3)
 
     # pads stand so that no track extension crosses another net's riser
     for net, pad_y, pad_x, column_x in (("s1on", 100.0, 13.0, channel["s1on"]), ("s3on", 130.0, 18.0, channel["s3on"])):
         track = event["tracks"][net]
-        met5_line(track, event["right"] + pad_x, pad_y, column_x - 1.0, None, None)
+        met5_line(track, event["right"] + pad_x, pad_y, column_x - 1.0)
         box(top, "met2", column_x - 1.0, pad_y, column_x + 1.0, pad_y + 3)
         cuts(top, "via2", column_x - 1.0, pad_y, column_x + 1.0, pad_y + 3, 0.085)
     for net, pad_y, pad_x, land_x, land_y, chain_index in (("a1", 75.0, 8.0, 231.0, 75.0, 0), ("b1", 85.0, 3.0, 231.0, 456.0, 1)):
         track = event["tracks"][net]
         if land_y == pad_y:
-            met5_line(track, event["right"] + pad_x, pad_y, land_x, None, None)
+            met5_line(track, event["right"] + pad_x, pad_y, land_x)
         else:
             box(top, "met3", track[0], track[1], event["right"] + pad_x + 3, track[3])
             box(top, "met3", event["right"] + pad_x, track[1], event["right"] + pad_x + 3, pad_y + 3)
