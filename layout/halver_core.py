@@ -1,4 +1,5 @@
 # Layout of halver_core on sky130A
+import datetime
 import sys
 
 import gdstk
@@ -1302,7 +1303,8 @@ def main(path):
         stub = box(top, "met2", 250.0 + 6 * k, 2.0, 252.0 + 6 * k, 6.0)
         label(top, "met2", name, stub[0] + 1, stub[1] + 1)
 
-    library.write_gds(path)
+    # a fixed header time keeps the GDS identical from run to run
+    library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
 
 
 if __name__ == "__main__":
