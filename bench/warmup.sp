@@ -6,8 +6,9 @@ VEN en_source 0 {vio}
 REN en_source en 1k
 ILOAD load 0 1m
 * Plates, midpoints, domain rails and shifter latches between events, from the core's ladder
-* bench at typical; every other node starts from the operating point. The domains are set
-* full because the power stage does not yet fill an empty M1 or CT domain by itself.
+* bench at typical; every other node starts from the operating point. The domain rails and
+* latches stay set by hand until the core's fill paths are in the committed netlist, since
+* without them an empty M1 or CT domain never reaches its VB.
 .ic v(vout)=1.3 v(xdut.ct)=1.33 v(xdut.cb)=0 v(xdut.m1)=2.23 v(xdut.m3)=1.32
 .ic v(xdut.xcore.vouth)=2.52 v(xdut.xcore.cbh)=1.32 v(xdut.xcore.m3h)=2.49
 .ic v(xdut.xcore.cth)=2.46 v(xdut.xcore.m1h)=3.26 v(xdut.xstartup.vmid)=2.3

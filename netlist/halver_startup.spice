@@ -131,8 +131,9 @@ XRPGWEAK preset_weak gnd gnd sky130_fd_pr__res_high_po_0p35 l=1000
 XCPGHOLD preset_hold gnd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF
 
 * M1 gate
-* Pulled to VIN while the M1 rail is low. Off at VMID less a threshold, held by a follower from VIN, which
-* keeps it within 1.98 V of VIN when S1 lifts M1 there and below M1 when P2 leaves M1 under VMID.
+* Pulled to VIN while the M1 rail is low. Off at VMID less a threshold, held by a follower
+* from VIN, which keeps it within 1.98 V of VIN when S1 lifts M1 there and under M1 when P2
+* leaves M1 below VMID.
 XPMGUP m1_gate m1_rail vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNMGFOLLOW vin vmid m1_gate m1_gate sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; carries the pulse at 0.2 V over threshold
 XNMGC1 m1_gate bias_high m1_hold_top m1_hold_top sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -149,7 +150,7 @@ XCMGHOLD m1_hold gnd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 ; 0.3 pF, as XCPGH
 * above the rail with VOUT at 1.3 V, so the sink idles near 0.1 uA and conducts once the rail
 * rises by that much. Both are L 0.5, because at L 0.15 the sink's 1.8 V of drain lowered its
 * threshold against the replica's and its idle current pulled the rail 0.29 V low at ff 85 C.
-XRMR1 vin m1_upper gnd sky130_fd_pr__res_high_po_0p35 l=66 ; short of 70 kOhm by the replica's current
+XRMR1 vin m1_upper gnd sky130_fd_pr__res_high_po_0p35 l=66 ; 4 kOhm short, for the replica's current
 XRMR2 m1_upper m1_rail gnd sky130_fd_pr__res_high_po_0p35 l=30
 XRMR3 m1_rail m1_lower gnd sky130_fd_pr__res_high_po_0p35 l=100
 XNMRCAS m1_lower vmid m1_bottom m1_bottom sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -160,8 +161,8 @@ XRMRREP sink_gate m1_lower gnd sky130_fd_pr__res_high_po_0p35 l=2000
 XCMRSINK sink_gate vout sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, so the sink's gate charge does not lift its gate during a fill
 
 * Presets
-* Each well is tied to the lower of its channel nodes. M1's preset sits in a well on M1, which
-* never rises above the rail.
+* Each well is tied to the lower of its channel nodes. With RUN high the M1 rail sits at VIN,
+* above M1, so M1's preset sits in a well on M1.
 XNM1 m1_rail m1_gate m1 m1 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNCTA ct vmid ct_mid ct_mid sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; cascode, so that neither device sees CT at VIN
 XNCTB ct_mid preset_gate vout vout sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
