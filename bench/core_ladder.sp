@@ -9,7 +9,7 @@
 .param isolated=300
 .param spacing=4
 .param gap=5u
-.param first=10n
+.param first=20n
 .param iso_start={first + back*10n + 30n}
 .param gap_event={iso_start + (isolated - 1)*spacing*10n + 10n + gap}
 .param stop_time={gap_event + 12n}
@@ -25,6 +25,9 @@ LVIN vin_wire vin 0.5n
 VVOUT vout_source 0 {vout_level}
 RVOUT vout_source vout 0.1
 VREADY ready 0 {vout_level}
+
+* RUN rises one clock before the first event, as from the controller
+VRUN run 0 PWL(0 0 {first - 10n} 0 {first - 9.9n} {vout_level})
 
 * clock pin, 100 MHz through 50 Ohm
 VCLK clk_source 0 PULSE(0 {vio} {first - 50p} 100p 100p 4.9n 10n)
@@ -53,7 +56,7 @@ RKEEP_M3 m3 vout 1Meg
 RPRESET_CT ct vout 1Meg
 RPRESET_CB cb 0 1Meg
 
-XCORE vin vout 0 ct cb m1 m3 clk ready ready s1on s2on s3on s4on halver_core
+XCORE vin vout 0 ct cb m1 m3 clk ready run s1on s2on s3on s4on halver_core
 
 * rest state between events
 .ic v(ct)={vout_level} v(cb)=0 v(m1)={vmid} v(m3)={vout_level}
@@ -382,7 +385,8 @@ let d = (t_g_s4_off - t_s3_off) * 1e12
 echo "delay_s4_off_ps = $&d"
 
 * drive: 20 back-to-back events with VIN at 2 VOUT, where CF moves no charge, so that VOUT
-* supplies only the drivers, shifters, refresh, pump and the CB plate
+* supplies only the drivers, shifters, refresh, pump and the CB plate. What VIN gives there
+* is mostly the plate and well parasitics of CT and M1 that S1 charges in each P1.
 set charge_net = $&charge_pc
 let vin_drive = vout_level * 2
 let vmid_drive = vout_level * 1.5
@@ -393,9 +397,9 @@ tran 100p 240n
 meas tran q_drive integ i(vvout) from=40n to=240n
 meas tran q_drive_in integ i(vvin) from=40n to=240n
 let drive_pj = -q_drive / 20 * vout_level * 1e12
-let drive_in_pj = -q_drive_in / 20 * $vin_drive_v * 1e12
+let vin_energy_pj = -q_drive_in / 20 * $vin_drive_v * 1e12
 echo "drive_pj_per_event = $&drive_pj"
-echo "drive_from_vin_pj_per_event = $&drive_in_pj"
+echo "vin_energy_at_2vout_pj_per_event = $&vin_energy_pj"
 let gross_pc = $charge_net - q_drive / 20 * 1e12
 echo "charge_gross_per_event_pc = $&gross_pc"
 .endc

@@ -1,12 +1,20 @@
 * halver_core: 2:1 power stage, floating drivers, shifters, VOUTH pump and decoupling
 
 * Floating logic
-* The latch, driver and refresh-gate stages of every floating domain are lvt, so that
-* each keeps 0.3 V of overdrive at VB 1.0 V at ss -40 C (vth 0.68 V for nfet_01v8_lvt at
-* L 0.25, 0.61 V for pfet_01v8_lvt at L 1). A PMOS that is off between events leaks from
-* its bootstrap, and pfet_01v8_lvt leaks 300 nA/um at L 0.35 and 4.8 nA/um at L 1 at ff
-* 85 C, so those pull-ups are L 1 and the fast L 0.35 PMOS are only the ones that conduct
-* between events. NMOS are L 0.25, which leaks 0.03 nA/um against 0.21 at L 0.15.
+* Every NMOS of a floating domain, and every PMOS that conducts between events, is lvt,
+* which keeps 0.3 V of overdrive down to VB 1.05 V at ss -40 C (vth 0.74 V for
+* nfet_01v8_lvt at L 0.15, 0.54 V for pfet_01v8_lvt at L 0.35). At L 0.25 the NMOS would
+* hold 0.3 V down to 1.0 V, but it is weaker than nfet_01v8 at L 0.15 once VB is above
+* 1.2 V, and slowed the make of S2 from 0.94 to 1.26 ns (core_ladder, ss_m40c_3v0). The break of each switch runs through these
+* alone. A PMOS that is off between events leaks from its bootstrap for the whole gap,
+* and at ff 85 C pfet_01v8_lvt leaks 300 nA/um at L 0.35, 50 at L 0.5 and 4.8 at L 1, so
+* the make, the latch pull-ups and the refresh-gate pull-up stay pfet_01v8 at L 0.15 with
+* narrow fingers. With lvt pull-ups at L 0.5 to 1 the latches lost their state in the jumps
+* of P1 and S1a turned on 2.2 ns after its command (core_ladder, ss_m40c_3v0).
+
+* Narrow PMOS fingers
+* At ss -40 C the narrow-width effect gives pfet_01v8 1.3 times the current of 7 um fingers
+* at 1.1 V of gate drive and twice at 1.0 V (width sweep at ss_m40c_3v0).
 
 * MIM tile, eight 25 x 25 um units of cap_mim_m3_1 (1.25 pF each)
 * c1 is the met3 bottom plate, with 0.012 fF/um2 of plate to substrate.
@@ -25,8 +33,6 @@ CBOTTOM bottom sub 60f ; estimate, 5000 um2 of plate
 * Capacitive level shifter into the domain x..xh
 * The input side runs from vout. A coupling pair sets and resets the latch, whose
 * two nodes carry equal loads so that a jump of the domain moves them alike.
-* onb falls on the set kick through an NMOS and feeds the switch driver. on rises
-* through the L 1 pull-up and feeds the refresh gate, so the refresh opens late.
 .subckt halver_core_shifter s vout gnd x xh on onb
 
 * input drive, 0..vout
@@ -37,47 +43,58 @@ XSETP set sb vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 p
 XRESETN reset s gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRESETP reset s vout vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
-* coupling pair, 120 fF each, bottom plates on the driven side
-* A latch node carries about 60 fF, so the kick is about 0.85 V at VOUT 1.3 V.
-XCSET p set sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-XCRESET n reset sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
+* coupling pair, 80 fF each, bottom plates on the driven side
+XCSET p set sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+XCRESET n reset sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 
 * latch
-* The pull-ups are equal, because a jump of the domain kicks both nodes towards x and the
-* latch must recover to its own state. A p-side pull-up stronger than the n-side one
-* turned S1b off in the CT jump at ss -40 C. Power-up is skewed instead by a gate
-* capacitor from n to xh and one from p to x, so an empty domain comes up with n high.
-XLATCHPN p n x x sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLATCHNN n p x x sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XLATCHNP n p xh xh sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XLATCHPP p n xh xh sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; off between events
-XSKEWN x p x x sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSKEWP xh n xh xh sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLATCHPN p n x x sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLATCHPP p n xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=6 ad=0.725 as=0.9667 pd=6.74 ps=8.987
+XLATCHNN n p x x sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XLATCHNP n p xh xh sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=6 ad=0.725 as=0.9667 pd=6.74 ps=8.987
 
-* outputs, about 6 um2 of gate on each latch node
-XONN on n x x sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XONP on n xh xh sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; off between events
-XONBN onb p x x sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XONBP onb p xh xh sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+* outputs, one equal load on each latch node
+XONN on n x x sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONP on n xh xh sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
+XONBN onb p x x sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XONBP onb p xh xh sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 .ends halver_core_shifter
 
-* Gate driver of one power switch, a single stage on the shifter's onb
-* The break runs through the 16 um NMOS. The make runs through the L 1 pull-up, whose
-* 28 um leak about 135 nA at ff 85 C.
-.subckt halver_core_driver onb gate x xh
-XDN gate onb x x sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XDP gate onb xh xh sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; off between events
+* Gate driver of one power switch, fan-out about 4 a stage
+* The last stage drives 300 um of gate (about 0.35 pF). Its PMOS is wide for the
+* turn-on at ss -40 C, where VB of the upper domains sits near 1.1 V.
+.subckt halver_core_driver on gate x xh
+XD1N d1 on x x sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD1P d1 on xh xh sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; as strong at VB 1.0 V as 12 um of pfet_01v8, with the same gate area
+XD2N gate d1 x x sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XD2P gate d1 xh xh sky130_fd_pr__pfet_01v8 w=66 l=0.15 nf=66 ad=9.57 as=9.86 pd=85.14 ps=87.72
 .ends halver_core_driver
 
-* Gate driver of a refresh PMOS, low while the channel is set, a single stage on the
-* shifter's on
-* Sized for the 0.6 pF gate of the M1 refresh.
-.subckt halver_core_refresh_gate on gate x xh
-XRN gate on x x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRP gate on xh xh sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=24 ad=3.48 as=3.77 pd=30.96 ps=33.54
+* Gate driver of a refresh PMOS, low while the channel is set
+* It takes the shifter's onb, one stage ahead of on, so that the refresh closes before the
+* switch that joins its two references opens. The close runs through lvt devices. The
+* open stays on the slower nfet_01v8 pull-down: with an lvt one the M1 refresh opened
+* before S1b had made and emptied 40 mV of M1H into CTH in each P1 (core_ladder,
+* ss_m40c_3v0).
+.subckt halver_core_refresh_gate onb gate x xh
+XR1N r1 onb x x sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1P r1 onb xh xh sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XR2N gate r1 x x sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; not lvt, see below
+XR2P gate r1 xh xh sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 ; as strong at VB 1.0 V as 40 um of pfet_01v8
 .ends halver_core_refresh_gate
 
 .subckt halver_core vin vout gnd ct cb m1 m3 clk ready run s1on s2on s3on s4on
+
+* Gate presets
+* Each floating gate rests at its source through 100 kOhm while its domain is empty, in
+* place of the 2 MOhm rest leakers across the domains. In an event each costs 13 uA for
+* 4.4 ns.
+XHOLD_S1A g1a m1 m1 sky130_fd_pr__res_high_po_0p35 l=108
+XHOLD_S1B g1b ct ct sky130_fd_pr__res_high_po_0p35 l=108
+XHOLD_S2 g2 cb cb sky130_fd_pr__res_high_po_0p35 l=108
+XHOLD_S3A g3a m3 m3 sky130_fd_pr__res_high_po_0p35 l=108
+XHOLD_S3B g3b vout vout sky130_fd_pr__res_high_po_0p35 l=108
+XHOLD_S4 g4 gnd gnd sky130_fd_pr__res_high_po_0p35 l=108
 
 * Power switches
 * nfet_01v8 at L 0.15 and 1.3 V drive is about 1.15 kOhm um at tt and 1.26 at ff 85 C,
@@ -104,7 +121,7 @@ XCF7 ct cb gnd halver_core_mim8
 * Midpoint balance
 * Each midpoint has about 0.65 pF to ac ground (well, wiring, shifter pair, S1a or S3b
 * junctions), so an equal MIM from ct sets a division near 0.5.
-XBALANCE_M1 m1 ct sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6 ; 0.77 pF, M1 also carries the 0.12 pF bottom plate of its bootstrap
+XBALANCE_M1 m1 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF
 XBALANCE_M3 m3 ct sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 0.65 pF
 CBALANCE_M1 ct gnd 4f ; estimate, bottom plate
 CBALANCE_M3 ct gnd 4f ; estimate, bottom plate
@@ -127,25 +144,22 @@ CDNW_VOUTH vouth gnd 0.3p ; estimate, S3b tile and pump switches
 
 * S4, domain gnd..vout
 XS4_SHIFT s4on vout gnd gnd vout s4_on s4_onb halver_core_shifter
-XS4_DRIVE s4_onb g4 gnd vout halver_core_driver
+XS4_DRIVE s4_on g4 gnd vout halver_core_driver
 
 * S2, domain cb..cbh, refreshed from vout in P2
 * CBH is refreshed on the S3 command, one dead time after S4 has taken cb to ground,
 * because a refresh that opened with cb still at vout would empty CBH into vout.
-* 40 pF, so that the 0.2 uA that the domain leaks at ff 85 C costs under 5% of VB in 6 us
-XBOOT_CB0 cbh cb gnd halver_core_mim8
+XBOOT_CB0 cbh cb gnd halver_core_mim8 ; 20 pF: S2 drive 0.6 pC plus 0.7 pC of well and shifter lift at the P1 jump
 XBOOT_CB1 cbh cb gnd halver_core_mim8
-XBOOT_CB2 cbh cb gnd halver_core_mim8
-XBOOT_CB3 cbh cb gnd halver_core_mim8
 XS2_SHIFT s2on vout gnd cb cbh s2_on s2_onb halver_core_shifter
-XS2_DRIVE s2_onb g2 cb cbh halver_core_driver
+XS2_DRIVE s2_on g2 cb cbh halver_core_driver
 XREFRESH_CB_SHIFT s3on vout gnd cb cbh cb_refresh_on cb_refresh_onb halver_core_shifter
-XREFRESH_CB_GATE cb_refresh_on cb_refresh cb cbh halver_core_refresh_gate
+XREFRESH_CB_GATE cb_refresh_onb cb_refresh cb cbh halver_core_refresh_gate
 XREFRESH_CB vout cb_refresh cbh cbh sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=60 ad=8.7 as=8.99 pd=77.4 ps=79.98 ; 100 Ohm, from a stiff rail
 
 * S3b, domain vout..vouth
 XS3B_SHIFT s3on vout gnd vout vouth s3b_on s3b_onb halver_core_shifter
-XS3B_DRIVE s3b_onb g3b vout vouth halver_core_driver
+XS3B_DRIVE s3b_on g3b vout vouth halver_core_driver
 
 * S3a, domain m3..m3h, refreshed from vouth in P2
 XBOOT_M3_0 m3h m3 gnd halver_core_mim8 ; 60 pF: M3H passes the CT domain's 2 pC as well as its own 1 pC
@@ -155,12 +169,13 @@ XBOOT_M3_3 m3h m3 gnd halver_core_mim8
 XBOOT_M3_4 m3h m3 gnd halver_core_mim8
 XBOOT_M3_5 m3h m3 gnd halver_core_mim8
 XS3A_SHIFT s3on vout gnd m3 m3h s3a_on s3a_onb halver_core_shifter
-XS3A_DRIVE s3a_onb g3a m3 m3h halver_core_driver
-XREFRESH_M3_GATE s3a_on m3_refresh m3 m3h halver_core_refresh_gate
+XS3A_DRIVE s3a_on g3a m3 m3h halver_core_driver
+XREFRESH_M3_GATE s3a_onb m3_refresh m3 m3h halver_core_refresh_gate
 XREFRESH_M3 vouth m3_refresh m3h m3h sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; pfet_01v8 at 1.3 V is 5.9 kOhm um at tt, 8.1 at ss -40 C, so 25 to 34 Ohm
 
 * S1b, domain ct..cth, refreshed from vouth through m3h in P2
-* CTH also refills M1H in P1, so it holds 80 pF, which keeps its droop in P1 near 25 mV.
+* CTH also refills M1H in P1, so it holds 80 pF, four times the M1H plate, which keeps its
+* droop in P1 near 25 mV.
 XBOOT_CT0 cth ct gnd halver_core_mim8
 XBOOT_CT1 cth ct gnd halver_core_mim8
 XBOOT_CT2 cth ct gnd halver_core_mim8
@@ -170,7 +185,7 @@ XBOOT_CT5 cth ct gnd halver_core_mim8
 XBOOT_CT6 cth ct gnd halver_core_mim8
 XBOOT_CT7 cth ct gnd halver_core_mim8
 XS1B_SHIFT s1on vout gnd ct cth s1b_on s1b_onb halver_core_shifter
-XS1B_DRIVE s1b_onb g1b ct cth halver_core_driver
+XS1B_DRIVE s1b_on g1b ct cth halver_core_driver
 * CT refresh command, s3on with its rise delayed by four inverters
 * The set edge must reach the latch after CT has fallen. A set that lands during the jump
 * of CT is lost (two inverters were too few at ss -40 C).
@@ -192,19 +207,16 @@ XREFRESH_CT_ANDP2 ct_refresh_cmdb ct_refresh_late vout vout sky130_fd_pr__pfet_0
 XREFRESH_CT_CMDN ct_refresh_cmd ct_refresh_cmdb gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREFRESH_CT_CMDP ct_refresh_cmd ct_refresh_cmdb vout vout sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 XREFRESH_CT_SHIFT ct_refresh_cmd vout gnd ct cth ct_refresh_on ct_refresh_onb halver_core_shifter
-XREFRESH_CT_GATE ct_refresh_on ct_refresh ct cth halver_core_refresh_gate
+XREFRESH_CT_GATE ct_refresh_onb ct_refresh ct cth halver_core_refresh_gate
 XREFRESH_CT m3h ct_refresh cth cth sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.2 ; 25 Ohm at tt, in series with XREFRESH_M3
 
 * S1a, domain m1..m1h, refreshed from cth in P1 while S1b conducts
-* 40 pF, for the same leakage budget as CBH
 XBOOT_M1_0 m1h m1 gnd halver_core_mim8
 XBOOT_M1_1 m1h m1 gnd halver_core_mim8
-XBOOT_M1_2 m1h m1 gnd halver_core_mim8
-XBOOT_M1_3 m1h m1 gnd halver_core_mim8
 XS1A_SHIFT s1on vout gnd m1 m1h s1a_on s1a_onb halver_core_shifter
-XS1A_DRIVE s1a_onb g1a m1 m1h halver_core_driver
-XREFRESH_M1_GATE s1a_on m1_refresh m1 m1h halver_core_refresh_gate
-XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=360 l=0.2 nf=360 ad=52.2 as=52.49 pd=464.4 ps=466.98 ; L 0.2: between events it holds (VIN - VOUT)/2 off, where L 0.15 leaks 10 nA/um at ff 85 C and L 0.2 0.06
+XS1A_DRIVE s1a_on g1a m1 m1h halver_core_driver
+XREFRESH_M1_GATE s1a_onb m1_refresh m1 m1h halver_core_refresh_gate
+XREFRESH_M1 cth m1_refresh m1h m1h sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=300 ad=43.5 as=43.79 pd=387.0 ps=389.58 ; L 0.18: between events it holds (VIN - VOUT)/2 off, where 240 um at L 0.15 leak about 2.5 uA at ff 85 C and 300 um at L 0.18 about 230 nA
 
 * VOUTH doublers
 * The clocked doubler runs on clk from ready until the first event and fills the reservoir.
@@ -261,8 +273,8 @@ XPUMP_CLOCK_FLY_B3 pump_clock_b pump_clock_plate_b sky130_fd_pr__cap_mim_m3_1 w=
 CPUMP_CLOCK_PLATE_B pump_clock_plate_b gnd 30f ; estimate, bottom plate
 XPUMP_CLOCK_NA pump_clock_a pump_clock_b vout vout sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XPUMP_CLOCK_NB pump_clock_b pump_clock_a vout vout sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=48 ad=6.96 as=7.25 pd=61.92 ps=64.5
-XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=48 ad=6.96 as=7.25 pd=61.92 ps=64.5
+XPUMP_CLOCK_PA pump_clock_a pump_clock_b vouth vouth sky130_fd_pr__pfet_01v8 w=64 l=0.2 nf=64 ad=9.28 as=9.57 pd=82.56 ps=85.14
+XPUMP_CLOCK_PB pump_clock_b pump_clock_a vouth vouth sky130_fd_pr__pfet_01v8 w=64 l=0.2 nf=64 ad=9.28 as=9.57 pd=82.56 ps=85.14
 
 * event plate latch, set by s1on and reset by s3on
 XPUMP_EVENT_SETN1 pump_event_q s3on gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -315,14 +327,14 @@ XPUMP_EVENT_B4P pump_event_plate_b pump_event_b3 vout vout sky130_fd_pr__pfet_01
 
 * NMOS gates in the vouth domain, NB in P1 and NA in P2, each held off until its own
 * flying node has come down, so that it never opens against a rising plate
-XPUMP_EVENT_NB_GATEN1 pump_event_nb_gate pump_event_x_onb vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NB_GATEN2 pump_event_nb_gate pump_event_b vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NB_GATEP1 pump_event_nb_gate pump_event_x_onb xpump_event_nb_gate_stack vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XPUMP_EVENT_NB_GATEP2 xpump_event_nb_gate_stack pump_event_b vouth vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XPUMP_EVENT_NA_GATEN1 pump_event_na_gate s3b_onb vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NA_GATEN2 pump_event_na_gate pump_event_a vout vout sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPUMP_EVENT_NA_GATEP1 pump_event_na_gate s3b_onb xpump_event_na_gate_stack vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XPUMP_EVENT_NA_GATEP2 xpump_event_na_gate_stack pump_event_a vouth vouth sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NB_GATEN1 pump_event_nb_gate pump_event_x_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NB_GATEN2 pump_event_nb_gate pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NB_GATEP1 pump_event_nb_gate pump_event_x_onb xpump_event_nb_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NB_GATEP2 xpump_event_nb_gate_stack pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NA_GATEN1 pump_event_na_gate s3b_onb vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NA_GATEN2 pump_event_na_gate pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPUMP_EVENT_NA_GATEP1 pump_event_na_gate s3b_onb xpump_event_na_gate_stack vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XPUMP_EVENT_NA_GATEP2 xpump_event_na_gate_stack pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 XPUMP_EVENT_SHIFT s1on vout gnd vout vouth pump_event_x_on pump_event_x_onb halver_core_shifter
 
 * event doubler, 100 pF a side
@@ -353,8 +365,8 @@ XPUMP_EVENT_NB pump_event_b pump_event_nb_gate vout vout sky130_fd_pr__nfet_01v8
 * stalled near 0.7 V of VB at ss -40 C. This small cross-coupled pair lets it climb alone.
 XPUMP_EVENT_NA_START pump_event_a pump_event_b vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XPUMP_EVENT_NB_START pump_event_b pump_event_a vout vout sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=360 ad=52.2 as=52.49 pd=464.4 ps=467 ; about 30 Ohm at ss -40 C
-XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=360 ad=52.2 as=52.49 pd=464.4 ps=467
+XPUMP_EVENT_PA pump_event_a pump_event_b vouth vouth sky130_fd_pr__pfet_01v8 w=500 l=0.2 nf=500 ad=72.5 as=72.79 pd=645.0 ps=647.58 ; L 0.2: off between events with VB across it, where 360 um at L 0.15 leaked 3.3 uA from vouth at ff 85 C (core_ladder, ff_85c_3v6)
+XPUMP_EVENT_PB pump_event_b pump_event_a vouth vouth sky130_fd_pr__pfet_01v8 w=500 l=0.2 nf=500 ad=72.5 as=72.79 pd=645.0 ps=647.58
 
 * reservoir, 130 pF from vouth to vout, about 36 times the 3.6 pC an event takes
 XPUMP_RESERVOIR0 vouth vout gnd halver_core_mim8
