@@ -927,15 +927,16 @@ def main(path):
     # vin, S1a drain up to met5 and across to the VIN plate
     drain = s1a["d"]
     via4_on(top, *drain)
-    box(top, "met5", drain[0], drain[1] - 5, vin_top[0] + 2, drain[3] + 5)
-    landing(top, drain[1] - 5, drain[3] + 5, decap_x)
+    box(top, "met5", drain[0], drain[1] - 25, vin_top[0] + 2, drain[3] + 25)
+    landing(top, drain[1] - 25, drain[3] + 25, decap_x)
 
     # vout, S3b source up to met5 and across to the VOUT plate
     source = s3b["s"]
     via4_on(top, *source)
     vout_y0, vout_y1 = source[1] - 6, source[3] + 6
     box(top, "met5", source[0], vout_y0, vout_top[0] + 2, vout_y1)
-    landing(top, vout_y0, vout_y1, decap_x)
+    box(top, "met5", source[0], 165.0, vout_top[0] + 2, 245.0)
+    landing(top, 165.0, 245.0, decap_x)
 
     # VOUTH reservoir right of the VOUTH tile, its vout plate joined to the vout strap
     reservoir_bottom, reservoir_top = mim_array(top, right_x, 0, 8, 13)
@@ -1069,7 +1070,8 @@ def main(path):
     drain = s2["d"]
     via4_on(top, *drain)
     box(top, "met5", 0.0, 14.0, vout_top[0] + 2, 26.0)
-    landing(top, 14.0, 26.0, decap_x)
+    box(top, "met5", cb_x + 0.5, 14.0, vout_top[0] + 2, 95.0)
+    landing(top, 14.0, 95.0, decap_x)
     refresh = s2["refresh_drain"]
     box(top, "met2", cb_x + 0.5, refresh[1], refresh[0] + 0.1, refresh[1] + 0.5)
     box(top, "met2", cb_x + 0.5, 16.0, cb_x + 2.5, refresh[1] + 0.5)
@@ -1081,8 +1083,9 @@ def main(path):
     source = s4["s"]
     via4_on(top, *source)
     box(top, "met5", 0.0, 0.0, decap_x - 4, 11.0)
-    box(top, "met3", decap_x - 20, 0.0, decap_x, 12.0)
-    stack(top, decap_x - 18, 1.0, decap_x - 4, 11.0, "met3", "met5")
+    box(top, "met5", 440.0, -40.0, decap_x - 4, 11.0)
+    box(top, "met3", decap_x - 20, -40.0, decap_x, 12.0)
+    stack(top, decap_x - 18, -39.0, decap_x - 4, 11.0, "met3", "met5")
 
     # shifter supplies and commands down the right channel
     channel = {"gnd": 719.0, "vout": 721.5, "s1on": 724.0, "s3on": 726.5}
