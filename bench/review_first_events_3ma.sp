@@ -59,5 +59,28 @@ while event <= 10
 end
 echo "s1a_first_events_v = $&s1a_worst"
 echo "ready_us = $&ready_time"
+
+* VB of each domain at the first command of its switch after READY
+let vb_m1 = v(xdut.xcore.m1h) - v(xdut.m1)
+let vb_ct = v(xdut.xcore.cth) - v(xdut.ct)
+let vb_cb = v(xdut.xcore.cbh) - v(xdut.cb)
+let vb_m3 = v(xdut.xcore.m3h) - v(xdut.m3)
+let vb_vouth = v(xdut.xcore.vouth) - v(vout)
+meas tran first_p1 when v(xdut.s1on)=0.65 rise=1 td=$&ready_time
+meas tran first_p2 when v(xdut.s3on)=0.65 rise=1 td=$&ready_time
+meas tran vb_m1_first find vb_m1 at=$&first_p1
+meas tran vb_ct_first find vb_ct at=$&first_p1
+meas tran vb_cb_first find vb_cb at=$&first_p1
+meas tran vb_m3_first find vb_m3 at=$&first_p2
+meas tran vb_vouth_first find vb_vouth at=$&first_p2
+meas tran vout_first find v(vout) at=$&first_p1
+let first_event_us = first_p1 * 1e6
+echo "first_event_us = $&first_event_us"
+echo "vout_first_event_v = $&vout_first"
+echo "vb_m1_first_v = $&vb_m1_first"
+echo "vb_ct_first_v = $&vb_ct_first"
+echo "vb_cb_first_v = $&vb_cb_first"
+echo "vb_m3_first_v = $&vb_m3_first"
+echo "vb_vouth_first_v = $&vb_vouth_first"
 .endc
 .end
