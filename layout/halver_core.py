@@ -735,7 +735,7 @@ def flying_capacitor(cell, x, y):
     def at(x0, y0, x1, y1):
         return x + x0, y + y0, x + x1, y + y1
 
-    # cb: inner plate, bottom row and left column
+    # cb plate with the bottom row and left column
     cb = box(cell, "met3", *at(UNIT - MARGIN, UNIT - MARGIN, UNIT + inner + MARGIN, UNIT + inner + MARGIN))
     box(cell, "met3", *at(-MARGIN, -MARGIN, span + MARGIN, PLATE + MARGIN))
     box(cell, "met3", *at(-MARGIN, -MARGIN, PLATE + MARGIN, 9 * UNIT - UNIT + PLATE + MARGIN))
@@ -744,7 +744,7 @@ def flying_capacitor(cell, x, y):
     box(cell, "met4", *at(0, 0, span, PLATE))
     box(cell, "met4", *at(0, 0, PLATE, 8 * UNIT + PLATE))
 
-    # ct: inner top plate, top row and right column
+    # ct plate with the top row and right column
     ct = box(cell, "met4", *at(UNIT, UNIT, span, span))
     box(cell, "met4", *at(0, 9 * UNIT, span, span))
     box(cell, "met3", *at(-MARGIN, 9 * UNIT - MARGIN, span + MARGIN, span + MARGIN))
@@ -882,7 +882,7 @@ def main(path):
     s1a, s1b, s3a, s3b = (tiles[name] for name in ("m1", "ct", "m3", "vout"))
     left, right = s1a["s"][0], s1a["s"][2]
 
-    # chain straps: m1 through the CT tile, m3 through the VOUTH tile, ct into CF
+    # chain straps, m1 through the CT tile, m3 through the VOUTH tile, ct into CF
     box(top, "met3", left, s1b["d"][1], right, s1a["s"][3])
     box(top, "met3", left, s3b["d"][1], right, s3a["s"][3])
     for rect in (s1b["s"], s3a["d"]):
@@ -1029,7 +1029,7 @@ def main(path):
         stack(top, ground_x - 0.3, 2.0, ground_x + 1.3, 10.0, "met2", "met5")
         stack(top, vout_x - 0.3, 16.0, vout_x + 1.3, 24.0, "met2", "met5")
 
-    # M3 bootstrap above the reservoir; m3 and m3h up the right channel
+    # M3 bootstrap above the reservoir, m3 and m3h up the right channel
     m3h_bottom, m3h_top = mim_array(top, right_x, 380.0, 8, 6)
     source = s3a["s"]
     stack(top, source[0], source[1], source[2], source[3], "met3", "met4")
@@ -1056,7 +1056,7 @@ def main(path):
     cb_shifters = [{key: placed(rect, cb_x, cb_y) for key, rect in item.items()} for item in cbt["shifters"]]
     s4_shifters = [{key: placed(rect, s4_x, s4_y) for key, rect in item.items()} for item in s4t["shifters"]]
 
-    # cb: S2 source round the tile's left side, S4 drain straight up
+    # cb from S2 round the tile's left side and from S4 straight up
     box(top, "met3", 300.0, s2["s"][1] - 5, cb_x + 2.0, s2["s"][3] + 3)
     box(top, "met3", 300.0, s2["s"][1], s2["s"][0] + 1, s2["s"][3])
     box(top, "met3", 300.0, s2["s"][1] - 5, 325.0, cbh_bottom[1] + 20)
@@ -1066,7 +1066,7 @@ def main(path):
     stack(top, cb_x + 40, y1 - 0.8, cb_x + 56, y1, "met1", "met4")
     box(top, "met4", cb_x + 40, y1 - 0.8, cb_x + 56, cbh_top[1] + 1)
 
-    # vout: S2 drain, the CB refresh drain and the S4 high rail on one met5 strap
+    # S2 drain, CB refresh drain and S4 high rail on the vout strap
     drain = s2["d"]
     via4_on(top, *drain)
     box(top, "met5", 0.0, 14.0, vout_top[0] + 2, 26.0)
@@ -1079,7 +1079,7 @@ def main(path):
     box(top, "met1", s4_x + TILE_WIDTH - 2.8, 14.0, s4_x + TILE_WIDTH, 26.0)
     stack(top, s4_x + TILE_WIDTH - 2.8, 14.0, s4_x + TILE_WIDTH, 26.0, "met1", "met5")
 
-    # gnd: S4 source on met5 to the ground plate's corner
+    # S4 source on the ground strap to the ground plate's corner
     source = s4["s"]
     via4_on(top, *source)
     box(top, "met5", 0.0, 0.0, decap_x - 4, 11.0)
@@ -1109,7 +1109,7 @@ def main(path):
                 box(top, "met3", track[0], track[1], x0 + 1.0, track[3])
                 via2_on(top, x0, x0 + 1.0, track[1] - 0.05, track[3] + 0.05)
 
-    # bottom row shifters: supplies beside each, s3on along y = 65 from the right channel
+    # bottom row shifter supplies and commands
     def supplies(item, ground_x, vout_x):
         for rail, x0 in ((item["gnd"], ground_x), (item["vout"], vout_x)):
             box(top, "met1", rail[2] - 0.1, rail[1], x0 + 1.0, rail[3])
@@ -1235,7 +1235,7 @@ def main(path):
     via2_on(top, cmd_x, cmd_x + 1.0, track[1] - 0.05, track[3] + 0.05)
     box(top, "met2", cmd_x, track[1] - 0.05, cmd_x + 1.0, logic["tracks"]["cmd"][3] + 0.05)
 
-    # event plate latch, its delays and the plate gates, left of CF; s1on, s3on, a1 and b1 on met5
+    # event plate latch, delays and plate gates left of CF, joined on met5
     n_devices = [
         (1.0, 0.15, 1, "q", "s3on", "gnd"), (1.0, 0.15, 1, "q", "qb", "gnd"),
         (1.0, 0.15, 1, "qb", "s1on", "gnd"), (1.0, 0.15, 1, "qb", "q", "gnd"),
@@ -1301,10 +1301,9 @@ def main(path):
         cuts(top, "via2", land_x, land_y, land_x + 3.0, land_y + 3, 0.085)
         box(top, "met2", land_x, driver_in[1] + 1, driver_in[2], driver_in[1] + 1.5)
 
-    # logic ports, not yet wired
-    for k, name in enumerate(("run",)):
-        stub = box(top, "met2", 250.0 + 6 * k, 2.0, 252.0 + 6 * k, 6.0)
-        label(top, "met2", name, stub[0] + 1, stub[1] + 1)
+    # run reaches no device of the core yet, so its label sits on a stub
+    stub = box(top, "met2", 250.0, 2.0, 252.0, 6.0)
+    label(top, "met2", "run", stub[0] + 1, stub[1] + 1)
 
     # a fixed header time keeps the GDS identical from run to run
     library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
