@@ -52,3 +52,16 @@ a event from VOUT, of which 10.9 pC go to the event doubler's plate drivers.
 
 With an ideal doubler the floor is about 7.4 pC from VOUT (9.6 pJ), because the four floating
 switches' gate charge passes through the doubler and costs twice its value.
+
+Efficiency at 2 mA and 3.3 V (at least 63% on the schematic)
+------------------------------------------------------------
+
+Figures from the eff bench at tt_27c_3v3 (schematic, signoff sim at commit 872ce86, starting state
+rebuilt). The loss table is doc/losses.rst.
+
+1. lvt logic in the floating domains and the rest leakers replaced by gate presets. 61.2%, 25.0
+   events per us, 29.1 pJ of drive and plate charge an event for 81.9 pC delivered.
+2. CF from 80 to 120 pF with the VOUT decoupling from 1.5 to 2.9 nF, switches unchanged. 62.8%,
+   20.8 events per us, 30.3 pJ for 98.5 pC. The charge per event grew by a fifth, not a half,
+   because the series time constant grows with CF and the events settle less. Not taken into the
+   tree: it misses 63% at typical, and the larger decoupling slows the precharge ramp by half.
