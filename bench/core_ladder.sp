@@ -173,11 +173,12 @@ meas tran vb_m1_after_gap find vb_m1 when s1on=0.65 rise=$&k
 meas tran vb_vouth_after_gap find vb_vouth when s3on=0.65 rise=$&k
 
 * leakage of each domain over the gap, from the droop of VB and the nominal bootstrap
+* (CBH and M1H 20 pF, M3H 60, CTH 80, VOUTH 130)
 let t_a = t_gap - gap + 100n
 let t_b = t_gap - 10n
 meas tran gap_a_cb find vb_cb at=$&t_a
 meas tran gap_b_cb find vb_cb at=$&t_b
-let leak_cb_na = (gap_a_cb - gap_b_cb) * 4e-11 / (t_b - t_a) * 1e9
+let leak_cb_na = (gap_a_cb - gap_b_cb) * 2e-11 / (t_b - t_a) * 1e9
 echo "leak_cb_na = $&leak_cb_na"
 meas tran gap_a_m3 find vb_m3 at=$&t_a
 meas tran gap_b_m3 find vb_m3 at=$&t_b
@@ -189,7 +190,7 @@ let leak_ct_na = (gap_a_ct - gap_b_ct) * 8e-11 / (t_b - t_a) * 1e9
 echo "leak_ct_na = $&leak_ct_na"
 meas tran gap_a_m1 find vb_m1 at=$&t_a
 meas tran gap_b_m1 find vb_m1 at=$&t_b
-let leak_m1_na = (gap_a_m1 - gap_b_m1) * 4e-11 / (t_b - t_a) * 1e9
+let leak_m1_na = (gap_a_m1 - gap_b_m1) * 2e-11 / (t_b - t_a) * 1e9
 echo "leak_m1_na = $&leak_m1_na"
 meas tran gap_a_vouth find vb_vouth at=$&t_a
 meas tran gap_b_vouth find vb_vouth at=$&t_b
