@@ -65,3 +65,40 @@ rebuilt). The loss table is doc/losses.rst.
    20.8 events per us, 30.3 pJ for 98.5 pC. The charge per event grew by a fifth, not a half,
    because the series time constant grows with CF and the events settle less. Not taken into the
    tree: it misses 63% at typical, and the larger decoupling slows the precharge ramp by half.
+
+VB at every turn-on with lvt logic (budget 0.95 VOUT, 1.235 V)
+-------------------------------------------------------------
+
+From the ladder bench's 300 back-to-back and 300 isolated events (schematic, signoff sim of
+review/ladder.toml at commit 872ce86).
+
+5. lvt for every device of a floating domain. The charge collapsed at ss (-4.1 pC net an event over
+   300 events, VB of M1 0.995 V) and at ff (-19.9 pC, VB of M1 0.77 V).
+6. lvt only where a device conducts between events, 100 kOhm gate presets in place of the 2 MOhm
+   leakers, the M1 refresh at 300 um and L 0.18. S1a breaks 1.11 ns after its command at ss and
+   3.0 V (1.88 ns before). VB at turn-on at ss and 3.0 V: CB 1.300, M3 1.169, CT 1.124, M1 1.032 V,
+   VOUTH 1.247 V; at ff: M1 0.996 V; at ss and 3.6 V: M1 0.989 V. Net charge at ss and 3.0 V is
+   39.3 pC back-to-back (45.8 pC before), because S1a no longer stays on into P2.
+7. pfet_01v8 at L 0.18 for every PMOS that is off between events. Leakage fell, but at ss S1a made in
+   2.38 ns and the charge fell to 21 pC. Rejected.
+
+The chain's loss, step by step, doubler / VOUTH to M3H / M3H to CTH / CTH to M1H: 49 / 76 / 46 / 86 mV
+at ss before the change and 53 / 78 / 45 / 92 mV after; at ff 54 / 97 / 49 / 104 mV; at ss and 3.6 V
+53 / 79 / 45 / 135 mV. The last step is the largest. lvt logic does not close the chain, and the
+remaining lever is a higher VOUTH, which changes the plan and waits for its own review.
+
+Leakage of each domain at ff and 85 C (budget 0.05 VOUT x C_boot / 6 us)
+--------------------------------------------------------------------------
+
+From the droop of each bootstrap over the ladder bench's 5 us gap at ff_85c_3v6 (schematic).
+
+1. First cut, 2 MOhm leakers and pfet_01v8 at L 0.15: CB 1314, M1 1291, M3 1387, CT 1208 and VOUTH
+   3104 nA.
+2. Leakers removed, gate presets, doubler PMOS at L 0.2: CB 881 (budget 217), M1 634 (217), M3 747
+   (650), CT 662 (867) and VOUTH 741 nA (1408). VB of M1 at the first turn-on after the gap is
+   0.845 V (0.689 V before).
+3. Only the driver's final pull-up at L 0.18, 92 um. CB about 434 and M1 about 288 nA, but at ss S1a
+   made in 2.18 ns and the charge fell to 31 pC. Rejected.
+
+The CB, M1 and M3 domains stay over budget. The leakage is that of the pfet_01v8 at L 0.15 that are
+off between events, and a longer L costs the make at ss.

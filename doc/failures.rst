@@ -212,3 +212,25 @@ A precharge left on through the domain fill
   tt, schematic, signoff sim). While the domains fill, DONE now follows the comparator clock by
   clock, so the precharge holds VOUT at the threshold; once the controller is armed DONE is sticky
   as before.
+
+lvt pull-ups that leak and load
+  The first cut put every stage of the floating logic in lvt. At ff and 85 C pfet_01v8_lvt leaks
+  300 nA/um at L 0.35 (50 at L 0.5, 4.8 at L 1), and at L 1 it is no stronger at VB 1.05 V and ss
+  than pfet_01v8 at L 0.18, with about five times the gate. The shifter latches lost their state in
+  the P1 jumps, S1a made 2.2 ns after its command, and over 60 back-to-back events at ss the charge
+  fell from 60 to 24 pC and then below zero (core_ladder). lvt now stands only where a device
+  conducts between events, so every break runs through lvt devices and the pull-ups that are off
+  between events stay pfet_01v8.
+
+Unequal latch pull-ups for the power-up skew
+  A p-side pull-up stronger than the n-side one, meant to bring an empty domain up with its switch
+  off, turned S1b off in the CT jump at ss and -40 C. The pull-ups are equal again and small gate
+  capacitors from the latch nodes skew the power-up.
+
+nfet_01v8_lvt at L 0.25
+  Above 1.2 V of VB it is weaker than nfet_01v8 at L 0.15, and S2's make slowed from 0.94 to
+  1.26 ns. The lvt NMOS are at L 0.15.
+
+A VOUTH rail leaking through the doubler
+  The event doubler's 360 um PMOS at L 0.15 leaked 3.3 uA from VOUTH at ff and 85 C. They are 500 um
+  at L 0.2 now, and VOUTH leaks 0.74 uA (core_ladder, 5 us gap).
