@@ -70,7 +70,7 @@ VB at every turn-on with lvt logic (budget 0.95 VOUT, 1.235 V)
 -------------------------------------------------------------
 
 From the ladder bench's 300 back-to-back and 300 isolated events (schematic, signoff sim of
-review/ladder.toml at commit 872ce86).
+review/ladder.toml; attempt 5 at commit c332d1c, 6 at 872ce86).
 
 5. lvt for every device of a floating domain. The charge collapsed at ss (-4.1 pC net an event over
    300 events, VB of M1 0.995 V) and at ff (-19.9 pC, VB of M1 0.77 V).
