@@ -223,9 +223,11 @@ def tied(cell, x, y, kind, w, l, flip=False, lvt=False):
 # flipped under a common high rail, so that both rails run straight across the row.
 
 def inverter(cell, x, y, n, p, p_y, lvt=False):
+    """lvt is one flag for both devices or a pair, nfet first."""
+    n_lvt, p_lvt = lvt if isinstance(lvt, tuple) else (lvt, lvt)
     width = max(n[2] * n[1] + (n[2] + 1) * 0.28, p[2] * p[1] + (p[2] + 1) * 0.28)
-    nb = block(cell, x, y + 1.1, "n", *n, lvt=lvt, right=x + width)
-    pb = block(cell, x, p_y, "p", *p, lvt=lvt, right=x + width, first=1)
+    nb = block(cell, x, y + 1.1, "n", *n, lvt=n_lvt, right=x + width)
+    pb = block(cell, x, p_y, "p", *p, lvt=p_lvt, right=x + width, first=1)
     box(cell, "met2", nb["g"][0], nb["g"][1], nb["g"][2], pb["g"][3])
     box(cell, "met2", nb["d"][0], nb["d"][1], nb["d"][2], pb["d"][3])
     return {
@@ -236,12 +238,16 @@ def inverter(cell, x, y, n, p, p_y, lvt=False):
 
 
 def chain(cell, x, y, stages, lvt=False):
-    """Inverters left to right, each output on the next input, on one ground and one high rail."""
-    n_top, p_rel = row_heights(max(n[0] for n, _ in stages))
+    """Inverters left to right, each output on the next input, on one ground and one high rail.
+
+    A stage is (n, p) or (n, p, lvt) with lvt as inverter takes it.
+    """
+    n_top, p_rel = row_heights(max(stage[0][0] for stage in stages))
     invs = []
     left = x
-    for n, p in stages:
-        inv = inverter(cell, x, y, n, p, y + p_rel, lvt)
+    for stage in stages:
+        n, p = stage[:2]
+        inv = inverter(cell, x, y, n, p, y + p_rel, stage[2] if len(stage) > 2 else lvt)
         invs.append(inv)
         x = inv["right"] + 1.6
     for a, b in zip(invs, invs[1:]):
@@ -252,9 +258,10 @@ def chain(cell, x, y, stages, lvt=False):
     right = invs[-1]["right"]
     box(cell, "nwell", left - 0.3, y + p_rel - 1.6, right + 0.3, rail + 0.9)
     return {
-        "in": invs[0]["in"], "out": invs[-1]["out"], "stages": invs,
+        "in": invs[0]["in"], "out": invs[-1]["out"], "stages": invs, "right": right,
         "lo": box(cell, "met1", left - 1.0, y, right, y + 0.6),
         "hi": box(cell, "met1", left - 1.0, rail, right, rail + 0.6),
+        "line": y + n_top + 0.2,
     }
 
 
@@ -283,7 +290,7 @@ def track(cell, x0, x1, y, straps):
 # above reset. Plates of unrelated nets keep 1.2 um apart, which sets the detours of the
 # reset wire and of the top-plate wires.
 
-SHIFT_CAP = 7.75
+SHIFT_CAP = 6.3
 
 def shifter_cell(library):
     cell = library.new_cell("halver_core_shifter")
@@ -324,40 +331,37 @@ def shifter_cell(library):
     box(cell, "met3", cap_x - 2.9, reset_y + 2.0, cap_x - 2.5, middle + 0.4)
     box(cell, "met3", cap_x - 2.9, reset_y + 2.0, cap_x, reset_y + 2.6)
 
-    # latch side
-    n_top, p_y = row_heights(4.0)
+    # latch side, lvt nfets with standard pull-ups but the onb pull-up
+    n_top, p_y = row_heights(1.5)
     x = plate_right + 8.0
     ports["edge"] = x - 4.0
-    gate_n, rail = tied(cell, x, 1.1, "n", 2.0, 1.0, lvt=True)
-    x += 3.0
-    latch_p = inverter(cell, x, 0, (1.5, 0.25, 1), (1.0, 1.0, 3), p_y, lvt=True)
-    latch_n = inverter(cell, latch_p["right"] + 1.6, 0, (1.5, 0.25, 1), (1.0, 1.0, 3), p_y, lvt=True)
-    on = inverter(cell, latch_n["right"] + 1.6, 0, (2.0, 0.25, 1), (1.0, 1.0, 4), p_y, lvt=True)
-    onb = inverter(cell, on["right"] + 1.6, 0, (4.0, 0.25, 1), (1.0, 0.35, 12), p_y, lvt=True)
-    x = onb["right"] + 1.6
-    gate_p, _ = tied(cell, x, p_y - 1.0, "p", 2.0, 1.0, flip=True, lvt=True)
-    right = x + 1.56 + 0.9
-    box(cell, "nwell", plate_right + 7.0, p_y - 1.6, right, p_y + 2.4)
-    box(cell, "lvtn", plate_right + 7.0, -0.3, right, p_y + 2.4)
+    latch_p = inverter(cell, x, 0, (1.5, 0.15, 1), (0.835, 0.15, 6), p_y, lvt=(True, False))
+    latch_n = inverter(cell, latch_p["right"] + 1.6, 0, (1.5, 0.15, 1), (0.835, 0.15, 6), p_y, lvt=(True, False))
+    on = inverter(cell, latch_n["right"] + 1.6, 0, (1.0, 0.15, 1), (1.2, 0.15, 2), p_y, lvt=(True, False))
+    onb = inverter(cell, on["right"] + 1.6, 0, (1.0, 0.15, 1), (1.0, 0.35, 2), p_y, lvt=True)
+    right = onb["right"]
+    rail = max(inv["top"] for inv in (latch_p, latch_n, on, onb)) + 0.8
+    for inv in (latch_p, latch_n, on, onb):
+        box(cell, "met1", inv["hi"][0], inv["hi"][3] - 0.1, inv["hi"][2], rail + 0.6)
+    box(cell, "nwell", plate_right + 7.0, p_y - 1.6, right + 0.3, rail + 0.9)
     ports["x"] = box(cell, "met1", plate_right + 7.0, 0, right, 0.6)
-    ports["xh"] = box(cell, "met1", plate_right + 7.0, p_y + 1.5, right, p_y + 2.1)
+    ports["xh"] = box(cell, "met1", plate_right + 7.0, rail, right, rail + 0.6)
     n_low, p_high = n_top - 0.4, n_top + 0.4
-    box(cell, "met2", gate_n[0], gate_n[1], gate_n[2], p_high + 0.45)
-    box(cell, "met2", gate_p[0], n_low - 0.05, gate_p[2], gate_p[3])
     land_n, land_p = plate_right + 1.5, plate_right + 3.0
-    track(cell, land_n, gate_p[2], n_low, [latch_n["out"], latch_p["in"], on["in"], gate_p])
-    track(cell, land_p, onb["in"][2], p_high, [gate_n, latch_p["out"], latch_n["in"], onb["in"]])
+    track(cell, land_n, on["in"][2], n_low, [latch_n["out"], latch_p["in"], on["in"]])
+    track(cell, land_p, onb["in"][2], p_high, [latch_p["out"], latch_n["in"], onb["in"]])
     for name, strap in (("on", on["out"]), ("onb", onb["out"])):
         box(cell, "met2", strap[0], 1.2, strap[2], strap[3])
         via2_on(cell, strap[0], strap[2], 1.2, 1.7)
         ports[name] = (strap[0], 1.2, strap[2], 1.7)
-    box(cell, "met1", ports["edge"], p_y + 1.5, plate_right + 7.0, p_y + 2.1)
+    box(cell, "met1", ports["edge"], rail, plate_right + 7.0, rail + 0.6)
 
     # top plates to the latch, n from below and p from above
     box(cell, "met4", cap_x, reset_y + 2.0, land_n + 0.4, reset_y + 2.6)
-    box(cell, "met4", land_n, reset_y + 2.0, land_n + 0.4, n_low + 0.4)
+    box(cell, "met4", land_n, reset_y + 2.0, land_n + 0.4, n_low + 0.37)
     box(cell, "via3", land_n + 0.1, n_low + 0.1, land_n + 0.3, n_low + 0.3)
-    box(cell, "met4", cap_x, p_high - 0.05, land_p + 0.4, p_high + 0.45)
+    box(cell, "met4", cap_x, p_high, land_p + 0.4, p_high + 0.5)
+    box(cell, "met4", cap_x, p_high, cap_x + 1.0, set_y + 1.0)
     box(cell, "via3", land_p + 0.1, p_high + 0.1, land_p + 0.3, p_high + 0.3)
     ports["box"] = (-0.5, reset_y - MARGIN, right, set_y + SHIFT_CAP + MARGIN)
     return cell, ports
@@ -383,20 +387,15 @@ def put_mirrored(cell, child, ox, oy):
     cell.add(gdstk.Reference(child, (snap(ox), snap(oy)), rotation=3.141592653589793, x_reflection=True))
 
 
-def right_aligned(cell, y, n, p):
-    n_top, p_y = row_heights(n[0])
-    width = max(n[2] * n[1] + (n[2] + 1) * 0.28, p[2] * p[1] + (p[2] + 1) * 0.28)
-    x = TILE_WIDTH - 4.0 - width - 0.9
-    inv = inverter(cell, x, y, n, p, y + p_y, lvt=True)
-    top = y + p_y + p[0] + 1.1
-    box(cell, "nwell", x - 0.3, y + p_y - 1.6, TILE_WIDTH - 1.2, top + 0.3)
-    box(cell, "lvtn", x - 1.3, y - 0.3, TILE_WIDTH - 2.0, top + 0.3)
-    box(cell, "met1", inv["hi"][0], top - 0.6, TILE_WIDTH, top)
-    box(cell, "met1", SPINE, y, x, y + 0.6)
+def right_aligned(cell, y, stages):
+    """A chain whose last stage ends at the ring, its high rail run into the ring."""
+    scratch = gdstk.Cell("scratch")
+    width = chain(scratch, 0.0, y, stages)["right"]
+    inv = chain(cell, TILE_WIDTH - 4.0 - width, y, stages)
+    box(cell, "met1", inv["hi"][0], inv["hi"][1], TILE_WIDTH, inv["hi"][3])
+    box(cell, "met1", SPINE, y, inv["lo"][0] + 0.1, y + 0.6)
     inv["rail"] = y
-    inv["top"] = top
-    # output line height, between the two gate bars
-    inv["line"] = y + n[0] + 1.1 + 1.0
+    inv["top"] = inv["hi"][3]
     return inv
 
 
@@ -429,9 +428,10 @@ def domain_tile(library, name, shifter, shifter_ports, shifters, refresh=None, i
     stack(cell, *switch["d"], "met2", "met3")
     box(cell, "met2", switch["s"][2] - 0.1, switch["s"][1], SPINE + 0.6, switch["s"][3])
 
-    # driver, its output straight to the switch gate
-    driver = right_aligned(cell, 6.5, (4.0, 0.25, 4), (4.0, 1.0, 7))
+    # driver in two stages, its output straight to the switch gate
     gate = switch["g"]
+    stages = (((3.0, 0.15, 1), (1.0, 0.35, 6), True), ((7.0, 0.15, 4), (1.0, 0.15, 33, 2), (True, False)))
+    driver = right_aligned(cell, gate[1] - 9.6, stages)
     driver["line"] = gate[1]
     output_line(cell, driver, gate[2] - 0.1)
     rails = [driver["rail"]]
@@ -450,27 +450,28 @@ def domain_tile(library, name, shifter, shifter_ports, shifters, refresh=None, i
         y += 21.0
     ports["shifters"] = inputs
 
-    # onb of the first latch down to the driver input
-    onb = inputs[0]["onb"]
+    # on of the first latch down to the driver input
+    on = inputs[0]["on"]
     path_x = 37.0
-    ports["onb_path"] = box(cell, "met3", path_x, driver["in"][3] - 0.6, driver["in"][2], driver["in"][3] - 0.2)
+    box(cell, "met3", path_x, driver["in"][3] - 0.6, driver["in"][2], driver["in"][3] - 0.2)
     via2_on(cell, driver["in"][0], driver["in"][2], driver["in"][3] - 0.65, driver["in"][3] - 0.15)
-    box(cell, "met3", path_x, driver["in"][3] - 0.6, path_x + 0.4, onb[1] - 2.5)
-    box(cell, "met3", path_x, onb[1] - 2.9, onb[2], onb[1] - 2.5)
-    box(cell, "met3", onb[0], onb[1] - 2.9, onb[2], onb[3])
+    box(cell, "met3", path_x, driver["in"][3] - 0.6, path_x + 0.4, on[1] - 2.5)
+    box(cell, "met3", path_x, on[1] - 2.9, on[2], on[1] - 2.5)
+    box(cell, "met3", on[0], on[1] - 2.9, on[2], on[3])
 
-    # refresh gate above the latches, fed from on of the last latch
+    # refresh gate in two stages above the latches, fed from onb of the last latch
     top = y - 21.0 + 14.5
     if refresh is not None:
-        gate_inv = right_aligned(cell, y - 21.0 + 17.0, (4.0, 0.25, 2), (1.0, 0.35, 24))
+        stages = (((4.0, 0.15, 1), (1.0, 0.15, 10), (True, False)), ((4.0, 0.15, 4), (1.0, 0.35, 20), (False, True)))
+        gate_inv = right_aligned(cell, y - 21.0 + 17.0, stages)
         rails.append(gate_inv["rail"])
-        on = inputs[-1]["on"]
+        onb = inputs[-1]["onb"]
         # met4 over the latch tracks
         path_x = gate_inv["in"][0] - 1.5
         rise = gate_inv["in"][1] + 0.15
-        box(cell, "met3", min(on[0], path_x - 0.2), on[1], max(on[2], path_x + 0.5), on[3])
-        box(cell, "met4", path_x - 0.2, on[1] - 0.1, path_x + 0.5, rise + 0.6)
-        cuts(cell, "via3", path_x - 0.2, on[1], path_x + 0.5, on[3], 0.09)
+        cuts(cell, "via3", onb[0], onb[1], onb[2], onb[3], 0.09, 0.09)
+        box(cell, "met4", onb[0], onb[1], onb[2], rise + 0.6)
+        box(cell, "met4", min(onb[0], path_x - 0.2), rise - 0.1, max(onb[2], path_x + 0.5), rise + 0.6)
         box(cell, "met3", path_x - 0.2, rise - 0.1, gate_inv["in"][2], rise + 0.6)
         cuts(cell, "via3", path_x - 0.2, rise - 0.1, path_x + 0.5, rise + 0.6, 0.09)
         via2_on(cell, gate_inv["in"][0], gate_inv["in"][2], rise, rise + 0.5)
@@ -515,12 +516,26 @@ PUMP_TRACKS = ("na_gate", "nb_gate", "clock_a", "clock_b", "a", "b", "vouth", "v
 
 
 def pump_switches(cell, x, y):
-    """x, y is the lower left corner of the region; returns the tracks."""
+    """x, y is the lower left corner of the region; returns the tracks.
+
+    The pfet row starts 0.1 um further right at each try, at most 100 tries, until no
+    strap meets another.
+    """
+    for step in range(100):
+        try:
+            pump_switches_at(gdstk.Cell("scratch"), x, y, step * 0.1)
+        except ValueError:
+            continue
+        return pump_switches_at(cell, x, y, step * 0.1)
+    raise ValueError("no offset keeps the pump straps apart")
+
+
+def pump_switches_at(cell, x, y, offset):
     p_devices = (
-        ("pa", (1.0, 0.15, 40, 9), "a", "b"),
-        ("pb", (1.0, 0.15, 40, 9), "b", "a"),
-        ("clock_pa", (1.0, 0.15, 24, 2), "clock_a", "clock_b"),
-        ("clock_pb", (1.0, 0.15, 24, 2), "clock_b", "clock_a"),
+        ("pa", (1.0, 0.2, 25, 20), "a", "b"),
+        ("pb", (1.0, 0.2, 25, 20), "b", "a"),
+        ("clock_pa", (1.0, 0.2, 32, 2), "clock_a", "clock_b"),
+        ("clock_pb", (1.0, 0.2, 32, 2), "clock_b", "clock_a"),
     )
     n_devices = (
         ("na", (6.0, 0.15, 10), "a", "na_gate"),
@@ -538,7 +553,7 @@ def pump_switches(cell, x, y):
         device = block(cell, bx, y + 1.1, "n", *size, source_left=True)
         straps += [(device["d"], drain, 1), (device["g"], gate, 1), (device["s"], "vout", 1)]
         bx = device["box"][2] + 3.2
-    bx = x + 4.9
+    bx = x + 1.8 + offset
     p_top = 0.0
     for name, size, drain, gate in p_devices:
         device = block(cell, bx, channel_y1 + 2.4, "p", *size, source_left=True)
@@ -546,7 +561,8 @@ def pump_switches(cell, x, y):
         bx = device["box"][2] + 3.2
         p_top = max(p_top, device["box"][3])
     right = bx
-    box(cell, "nwell", x, channel_y1 + 0.6, right - 2.9, p_top + 0.3)
+    # the pfet well runs into the tile's ring
+    box(cell, "nwell", x, channel_y1 + 0.6, x + TILE_WIDTH - 3.0, p_top + 0.3)
     tracks = {}
     for k, name in enumerate(PUMP_TRACKS):
         ty = channel_y0 + 0.8 * k
@@ -558,6 +574,8 @@ def pump_switches(cell, x, y):
         low, high = (strap[1], ty + 0.45) if side == 1 else (ty - 0.05, strap[3])
         box(cell, layer, strap[0], low, strap[2], high)
         spans.append((layer, strap[0], low, strap[2], high))
+        if layer == "met1":
+            spans.append(("met2", strap[0], ty - 0.05, strap[2], ty + 0.45))
     for k, a in enumerate(spans):
         for b in spans[k + 1:]:
             if a[0] == b[0] and a[1] < b[3] + 0.3 and b[1] < a[3] + 0.3 and a[2] < b[4] + 0.3 and b[2] < a[4] + 0.3:
@@ -850,7 +868,7 @@ def main(path):
 
     # CF with the CB bootstrap below and the CT bootstrap above
     cb, ct = flying_capacitor(top, cf_x, cf_y)
-    cbh_bottom, cbh_top = mim_array(top, cf_x + UNIT, cf_y - 4 * UNIT, 8, 4)
+    cbh_bottom, cbh_top = mim_array(top, cf_x + UNIT, cf_y - 2 * UNIT, 8, 2)
     box(top, "met3", cbh_bottom[0], cbh_bottom[3] - 1, cbh_bottom[2], cf_y)
     cth_bottom, cth_top = mim_array(top, cf_x + UNIT, cf_y + 10 * UNIT, 8, 8)
     box(top, "met3", cth_bottom[0], cf_y + 10 * UNIT - 3.5, cth_bottom[2], cth_bottom[1] + 1)
@@ -860,20 +878,19 @@ def main(path):
     # floating domain tiles, vin at the top of the stack and vout at the bottom
     shifter, shifter_ports = shifter_cell(library)
     specs = (
-        ("vout", 2, None, 80.0),
+        ("vout", 2, None, 109.0),
         ("m3", 1, (40, 6, 0.15), 0.0),
         ("ct", 2, (40, 6, 0.15), 0.0),
-        ("m1", 1, (40, 9, 0.2), 0.0),
+        ("m1", 1, (30, 10, 0.18), 0.0),
     )
     tiles = {}
-    ty = 200.0
+    ty = 230.0
     for name, shifters, refresh, below in specs:
         cell, ports = domain_tile(library, "halver_core_tile_" + name, shifter, shifter_ports, shifters, refresh, below=below)
         top.add(gdstk.Reference(cell, (tiles_x, snap(ty))))
         ports["y"] = snap(ty)
         for key in ("s", "d"):
             ports[key] = placed(ports[key], tiles_x, ty)
-        ports["onb_path"] = placed(ports["onb_path"], tiles_x, ty)
         if "refresh_drain" in ports:
             ports["refresh_drain"] = placed(ports["refresh_drain"], tiles_x, ty)
         ports["shifters"] = [{key: placed(rect, tiles_x, ty) for key, rect in item.items()} for item in ports["shifters"]]
@@ -908,7 +925,7 @@ def main(path):
         cuts(top, "via1", x0, y1 - 0.8, x0 + 0.5, y1, 0.085, 0.085)
 
     # M1 bootstrap above the M1 tile, m1 up the left channel
-    m1h_bottom, m1h_top = mim_array(top, tiles_x, ring_top(s1a) + 15.0, 4, 8)
+    m1h_bottom, m1h_top = mim_array(top, tiles_x, ring_top(s1a) + 15.0, 4, 4)
     patch = ring_via(s1a, tiles_x + 40, tiles_x + 56)
     box(top, "met4", patch[0], patch[1], patch[2], m1h_top[1] + 1)
     box(top, "met3", 588.0, s1a["s"][1], left, s1a["s"][3])
@@ -947,7 +964,7 @@ def main(path):
     box(top, "met4", tiles_x + TILE_WIDTH - 0.8, 188.0, right_x + 1, 194.0)
 
     # doubler switches under S3b in the VOUTH tile
-    tracks = pump_switches(top, tiles_x + 3.0, s3b["y"] - 51.0)
+    tracks = pump_switches(top, tiles_x + 3.0, s3b["y"] - 79.0)
     vout_track = tracks["vout"]
     box(top, "met3", tiles_x + 3.0, vout_track[1], tiles_x + 5.0, s3b["s"][3])
     vouth_track = tracks["vouth"]
@@ -958,16 +975,16 @@ def main(path):
 
     # gates of the event doubler nfets, vout..vouth, under the doubler switches
     n_devices = [
-        (2.0, 0.25, 1, "na_gate", "s3b_onb", "vout"), (2.0, 0.25, 1, "na_gate", "a", "vout"),
-        (2.0, 0.25, 1, "nb_gate", "x_onb", "vout"), (2.0, 0.25, 1, "nb_gate", "b", "vout"),
+        (2.0, 0.15, 1, "na_gate", "s3b_onb", "vout"), (2.0, 0.15, 1, "na_gate", "a", "vout"),
+        (2.0, 0.15, 1, "nb_gate", "x_onb", "vout"), (2.0, 0.15, 1, "nb_gate", "b", "vout"),
     ]
     p_devices = [
-        (1.0, 0.35, 12, "na_gate", "s3b_onb", "pa_stack"), (1.0, 0.35, 12, "pa_stack", "a", "vouth"),
-        (1.0, 0.35, 12, "nb_gate", "x_onb", "pb_stack"), (1.0, 0.35, 12, "pb_stack", "b", "vouth"),
+        (1.0, 0.15, 12, "na_gate", "s3b_onb", "pa_stack"), (1.0, 0.15, 12, "pa_stack", "a", "vouth"),
+        (1.0, 0.15, 12, "nb_gate", "x_onb", "pb_stack"), (1.0, 0.15, 12, "pb_stack", "b", "vouth"),
     ]
     gate_nets = ["s3b_onb", "a", "na_gate", "pa_stack", "x_onb", "b", "nb_gate", "pb_stack"]
-    gates = logic_block(top, tiles_x + 6.0, s3b["y"] - 78.0, n_devices, p_devices, gate_nets,
-                        lvt=True, low="vout", high="vouth")
+    gates = logic_block(top, tiles_x + 6.0, s3b["y"] - 106.0, n_devices, p_devices, gate_nets,
+                        low="vout", high="vouth")
     box(top, "met1", tiles_x, gates["hi"][1], gates["hi"][0] + 0.1, gates["hi"][3])
     lo = gates["lo"]
     box(top, "met1", tiles_x + 3.0, lo[1], lo[0] + 0.1, lo[3])
@@ -985,8 +1002,9 @@ def main(path):
 
     for net, offset in (("a", 20.0), ("b", 24.0), ("na_gate", 28.0), ("nb_gate", 32.0)):
         drop(tiles_x + offset, tracks[net], gates["tracks"][net])
-    onb_path = s3b["onb_path"]
-    drop(tiles_x + 40.0, (tiles_x + 40.0, onb_path[1], tiles_x + 41.0, onb_path[3]), gates["tracks"]["s3b_onb"])
+    stub = s3b["shifters"][0]["onb"]
+    box(top, "met3", stub[0] - 2.0, stub[1], stub[2], stub[3])
+    drop(stub[0] - 2.0, (stub[0] - 2.0, stub[1], stub[0] - 1.0, stub[3]), gates["tracks"]["s3b_onb"])
     stub = s3b["shifters"][1]["onb"]
     drop(stub[0], (stub[0], stub[1], stub[0] + 1.0, stub[3]), gates["tracks"]["x_onb"])
 
@@ -1185,8 +1203,8 @@ def main(path):
     stack(top, rail[2] + 1.0, 16.0, rail[2] + 3.0, 24.0, "met2", "met5")
 
     # midpoint balance, each plate on ct beside its midpoint
-    balance_m1 = (548.0, 520.0, 19.6)
-    balance_m3 = (575.5, 300.0, 18.0)
+    balance_m1 = (548.0, 520.0, 18.0)
+    balance_m3 = (575.5, s3a["d"][3] + 10.0, 18.0)
     for (bx, by, size), net in ((balance_m1, "m1"), (balance_m3, "m3")):
         box(top, "capm", bx, by, bx + size, by + size)
         box(top, "met4", bx, by, bx + size, by + size)
@@ -1194,7 +1212,7 @@ def main(path):
             for b in range(4):
                 vx, vy = bx + 2.0 + a * size / 4, by + 2.0 + b * size / 4
                 box(top, "via3", vx, vy, vx + 0.2, vy + 0.2)
-    box(top, "met3", cth_bottom[2] - 1, balance_m1[1] - MARGIN, balance_m1[0] + 19.6 + MARGIN, balance_m1[1] + 19.6 + MARGIN)
+    box(top, "met3", cth_bottom[2] - 1, balance_m1[1] - MARGIN, balance_m1[0] + 18.0 + MARGIN, balance_m1[1] + 18.0 + MARGIN)
     box(top, "met3", 588.0, s1a["s"][1], 598.0, balance_m1[1] + 18.0)
     box(top, "met4", balance_m1[0] + 5, balance_m1[1] + 5, 598.0, balance_m1[1] + 15.0)
     cuts(top, "via3", 588.0, balance_m1[1] + 5, 598.0, balance_m1[1] + 15.0, 0.09)
