@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the halver was read against the specification before any circuit was drawn,
-in three rounds of hand calculation. The converter runs named below are in
+in three rounds of hand calculation, and again after the first whole-converter runs. The converter runs named below are in
 review/review.toml (make review, outside CI) and their figures come from signoff sim on the
 schematic; the other figures name their run. Run E is `signoff run signoff/halver.toml` at commit
 99f1cf1 (schematic). Each finding below gives the case that failed, how
@@ -205,3 +205,88 @@ Third round
      - The reservoir sits between VOUTH and VOUT.
      - review_disable_p1 and review_disable_p2 at all three corners
      - met for S3b (1.37 to 1.43 V), other devices as in finding 16
+
+Fourth round
+------------
+
+The first whole-converter runs, at the three corners on the schematic, gave findings 21 to 26;
+one more reading of the revised plan by hand calculation gave 27 to 29. The status column's
+efficiency figures come from `signoff sim` of the eff bench at commit 872ce86 with its starting
+state rebuilt, the core's from core_ladder (review/ladder.toml, 300 back-to-back and 300 isolated
+events) and the presets' from the startup_block bench in signoff/blocks.toml, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 21
+     - At ss and -40 C the refresh chain leaves the M1 domain 1.06 to 1.08 V of VB, and its logic switches
+       with 0.1 V of overdrive. S1a breaks late, M1 stays near VIN into P2 and S1b sees 2.35 V in the
+       trim checks; efficiency is 48%.
+     - Breaks trimmed, efficiency and their stress rows at ss
+     - Floating-domain logic in nfet_01v8_lvt and pfet_01v8_lvt with 0.3 V of overdrive at the lowest VB;
+       the chain's loss measured step by step.
+     - trim and eff benches at ss_m40c_3v0 and 3.3 V; core_ladder at 300 back-to-back and 300 isolated
+       events (review/ladder.toml)
+     - open: S1a breaks 1.11 ns after its command at ss and 3.0 V (1.88 ns before), and the efficiency run at ss keeps S1b at 1.76 V (1.80 V stress, was 2.01 V), but VB of M1 is 1.03 V at ss and 0.99 V at ff against 1.235 V (core_ladder, doc/attempts.rst); efficiency at ss 50.0%
+   * - 22
+     - An empty M1, CT or M3 domain fills only through body diodes, so a cold start at ss stalls at 0.9 V,
+       and every bench but start-up begins from domains set full by hand.
+     - Breaks startup at ss and hides every cold case
+     - Every domain fills in the preset state before the first event, which waits 32 clocks after READY.
+     - startup bench from empty domains at every corner; the warm-up without domains set full
+     - open: the fill paths were drawn up but left CT at 0.49 V and M1 at 0.33 V at ss and are not in the core; the controller waits 32 clocks and DONE holds VOUT at the threshold meanwhile; a cold start at ss ends at 0.855 V; the warm-up still sets the domains full
+   * - 23
+     - With EN low at ff, 85 C and 3.6 V, leakage beats the 2 MOhm keepers, M1 rests at 1.43 V and S1a
+       sees 2.59 V before the first event.
+     - Breaks startup_stress at ff
+     - Presets hold M1 at VMID, CT and M3 at VOUT, CB at ground and each floating gate at its source,
+       ten times stiffer than the worst off leakage, released by RUN.
+     - review run with EN held low for 20 us at ff, 85 C and 3.7 V; the start-up bench at ff
+     - met on the start-up block: with EN and RUN low at the 3.7 V crest M1 sits 3 to 13 mV from VMID and S1a sees at most 1.85 V at ff (startup_block, rows m1_preset_empty and m1_preset_full); the 20 us hold at ff on the whole converter is review_hold_low
+   * - 24
+     - After a disable at ff S1b reaches 2.27 V, and a re-enable 2.09 V.
+     - Breaks the stress limit on disable and re-enable
+     - The presets engage two clocks after the last P2 and every domain is emptied together.
+     - review runs of disable in P1 and P2 and of re-enable
+     - the presets engage within 20 ns of RUN falling (startup_block); emptying every domain together is not built (signoff/pending, domain_empty)
+   * - 25
+     - Drive takes 18.3 pJ an event against 9 pJ, and with about 450 uW of other losses the first cut
+       gives 60.5% at tt and 48.3% at ss.
+     - Leaves under a point of margin at tt before extraction
+     - Budgets from a measured loss table; at least 63% on the schematic at every corner.
+     - the loss table of doc/losses.rst; eff bench printing drive per event and per delivered pC
+     - open: the loss table is doc/losses.rst; 61.2% at tt, 50.0% at ss and 58.8% at ff on the schematic; CF at 120 pF gave 62.8% at tt (doc/attempts.rst)
+   * - 26
+     - A whole CI run took about 86 minutes on 8 cores, and CI stops at 120 minutes.
+     - Blocks every later landing
+     - Windows as long as their measurements need, the long configuration started first with the
+       others beside it.
+     - the clean-clone .ci/run, with each bench's CPU time in the README
+     - see the README for the clean-clone run and each bench's CPU time
+   * - 27
+     - The 2 MOhm leakers take 0.65 uA from each bootstrap, and over a 5 us gap VB falls 0.16 V, so S1a
+       turns on near 0.9 V at ss and 3.6 V.
+     - Breaks the bootstrap budget at ff and ss
+     - Leakers removed (none under 20 MOhm); each domain's leakage at ff and 85 C within 0.05 VOUT C_boot / 6 us.
+     - core_ladder: VB at the first turn-on after a 5 us gap at ff and 85 C and at ss and 3.6 V
+     - open: leakers removed, 100 kOhm gate presets; leakage at ff is 881, 634 and 747 nA in CB, M1 and M3 against 217, 217 and 650 nA, and VB of M1 after a 5 us gap at ff is 0.845 V (0.689 V before)
+   * - 28
+     - The planned start-up's third P1 had S1b on and S1a off, and S1a saw about 2.1 V at 3.6 V.
+     - Breaks startup_stress at ss, and at ff at the tone's crest
+     - Domains full before the first event, so S1a and S1b make together from the first P1.
+     - review cold starts at ss and ff, 1 and 3 mA, printing S1a's largest voltage in each of the first ten events
+     - open: waits for the fill (finding 22)
+   * - 29
+     - Domains drain at unequal rates after a disable, so a re-enable 30 to 150 us later finds M1 and CB
+       dead while CT is live, and S1a sees 2.0 to 2.3 V.
+     - Breaks the stress limit on re-enable
+     - Every domain is emptied together at disable.
+     - re-enable after 1, 10, 50 and 200 us low at ss and ff
+     - open: the domains are not emptied together (signoff/pending, domain_empty)
