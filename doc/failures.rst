@@ -234,3 +234,58 @@ nfet_01v8_lvt at L 0.25
 A VOUTH rail leaking through the doubler
   The event doubler's 360 um PMOS at L 0.15 leaked 3.3 uA from VOUTH at ff and 85 C. They are 500 um
   at L 0.2 now, and VOUTH leaks 0.74 uA (core_ladder, 5 us gap).
+
+Start-up block
+--------------
+
+A preset gate clamped by its own floor diode
+  With EN low at ff the floor diode of the preset gate had its well on its source, which
+  forward-biased into VOUT and held the gate at 0.55 V. The well is on VOUT now.
+
+A preset gate that crept on in regulation
+  At ff the weak hold lost to the 5 MOhm ladder and the preset gate crept to 1.63 V with RUN high.
+  The ladder is 15 MOhm and the hold 0.3 uA.
+
+An M1 rail pulled low by a short sink
+  The rail's sink at L 0.15 lowered its threshold under 1.8 V of drain, and its idle current pulled
+  the rail 287 mV low at ff with VOUT at 0, so S1a saw 2.14 V. The sink and its replica are at L 0.5,
+  and the rail resistor is trimmed to cancel the replica's current.
+
+Long-channel holds in series
+  Stacks of 20 um long devices spiked to 29 V in transient and broke the operating point at ss.
+  Each hold is one 15 um long device with a source resistor.
+
+Hold nodes lifted by RUN's edge
+  RUN's edge coupled floating hold nodes up to 2.8 V, which put up to 3.2 V across a pulse sink.
+  Each hold node carries 0.3 pF.
+
+A slow re-engage
+  With 15 MOhm ladders the presets came back about 5 us after RUN fell. In a 3 mA disable at ss the
+  CT preset came on late and hard, CB went to -0.35 V and S1b reached 1.864 V. A 3 pF kick on the
+  preset gate and rail-driven pull-ups bring CT back in 3 to 7 ns and M1 in 13 ns at ff.
+
+A bistable preset ladder
+  A positive-feedback ladder with a weak starter came up released at ss with EN low, and CT sat at
+  0.35 V at READY. It was taken out.
+
+CB lifted with CT during the precharge
+  At ss CB followed CT to 0.5 V while the precharge lifted VOUT, because CB's preset ran from VOUT.
+  A small CB preset driven from EN holds it from the start.
+
+The EN inverter kicked below ground
+  Kicked nodes pulled the EN inverter's gate and output below ground, and it saw 1.985 V at ff. The
+  long gates take a buffered copy of RUN, the inverter's output carries 0.2 pF and the EN-driven
+  preset is smaller.
+
+A sink cascode gate too high
+  With its gate at 0.7 VIN the sink's cascode saw 1.91 V from gate to source while off. Its gate is
+  on the 0.53 VIN tap, with two cascodes.
+
+A starting state out of date
+  The committed starting state named nodes that a changed netlist no longer had, and every warm
+  bench stopped on ngspice's warning. CI builds the starting state from the warm-up before the
+  converter's benches, and the committed copy is regenerated with each netlist change.
+
+A held-low review run with the clock running
+  EN held low for 20 us with CLK toggling took over 17 CPU minutes. The clock pin is held low in
+  that run, since nothing clocks while the macro is disabled.
