@@ -249,13 +249,13 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - Presets hold M1 at VMID, CT and M3 at VOUT, CB at ground and each floating gate at its source,
        ten times stiffer than the worst off leakage, released by RUN.
      - review run with EN held low for 20 us at ff, 85 C and 3.7 V; the start-up bench at ff
-     - met on the start-up block: with EN and RUN low at the 3.7 V crest M1 sits 3 to 13 mV from VMID and S1a sees at most 1.85 V at ff (startup_block, rows m1_preset_empty and m1_preset_full); the 20 us hold at ff on the whole converter is review_hold_low
+     - open: with EN and RUN low at the 3.7 V crest M1 sits 3 to 13 mV from VMID and S1a sees at most 1.85 V at ff (startup_block, rows m1_preset_empty and m1_preset_full); on the whole converter held low for 20 us at ff and 3.7 V S1a sees 1.871 V and S1b 1.818 V (review_hold_low), but M1's preset carries 311 nA of leakage and gives only 3.8 times that at 50 mV of error, against ten
    * - 24
      - After a disable at ff S1b reaches 2.27 V, and a re-enable 2.09 V.
      - Breaks the stress limit on disable and re-enable
      - The presets engage two clocks after the last P2 and every domain is emptied together.
      - review runs of disable in P1 and P2 and of re-enable
-     - the presets engage within 20 ns of RUN falling (startup_block); emptying every domain together is not built (signoff/pending, domain_empty)
+     - open: the presets engage 3 to 13 ns after RUN falls at ff (startup_block); EN falling in P1 and in P2 at ff leaves S1a at 1.854 V and S1b at 1.738 V (review_disable_p1 and _p2), but the phase generator's clock input sees 2.013 V once VOUT has emptied with CLK still running; emptying every domain together is not built (domain_empty); the re-enable runs at ss and the 10 and 50 us runs were not made
    * - 25
      - Drive takes 18.3 pJ an event against 9 pJ, and with about 450 uW of other losses the first cut
        gives 60.5% at tt and 48.3% at ss.
