@@ -5,7 +5,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out signoff/halver.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all ctrl steady tables test signoff review clean
+.PHONY: all ctrl steady tables test signoff review drawn clean
 
 all: ctrl layout
 
@@ -63,6 +63,11 @@ signoff: ctrl
 # the design review's converter runs, too long for CI (18 runs of 2 to 15 minutes each); results in doc/design_review.rst
 review: ctrl
 	signoff run review/review.toml
+
+# the core's drawn checks (DRC, LVS, extraction) and its bench on the extraction, outside CI
+# Magic warns that an open-file limit above 1024 can upset Tcl 8, so the limit is lowered here.
+drawn: layout
+	ulimit -n 1024 && signoff run review/core.toml
 
 clean:
 	rm -rf build netlist/halver_ctrl.spice
