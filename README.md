@@ -23,61 +23,26 @@ Every switch is an nfet_01v8 in its own isolated p-well, driven by an inverter c
 | Cell | File | Contents |
 |---|---|---|
 | halver | netlist/halver.spice | top level, included by the benches |
-| halver_core | netlist/halver_core.spice | switches, CF array, balance capacitors, drivers, bootstraps, refresh PMOS, shifters, VOUTH pump, decoupling |
-| halver_startup | netlist/halver_startup.spice | ladder, VMID, keepers, presets, M1 clamp, precharge, READY |
+| halver_core | netlist/halver_core.spice | switches, CF array, balance capacitors, drivers with lvt where they conduct between events, gate presets, bootstraps, refresh PMOS, shifters, VOUTH pump, decoupling; drawn by layout/halver_core.py |
+| halver_startup | netlist/halver_startup.spice | ladder, VMID, keepers, presets of M1, CT, M3 and CB held while RUN is low, M1 clamp, precharge, READY |
 | halver_divider | netlist/halver_divider.spice | trimmed res_high_po divider and its tap tree |
 | halver_comparator | netlist/halver_comparator.spice | StrongARM latch and SR stage |
 | halver_phasegen | netlist/halver_phasegen.spice | metastability filter, P2 hold, starved-inverter non-overlap, strobe delay |
-| halver_ctrl | rtl/halver_ctrl.sv | decision latch, synchronisers, start-up handshake; synthesised to sky130_fd_sc_hd by `make ctrl` |
+| halver_ctrl | rtl/halver_ctrl.sv | decision latch, synchronisers, domain-fill wait, RUN and the start-up handshake; synthesised to sky130_fd_sc_hd by `make ctrl` |
+
+The controller raises RUN 32 clocks after READY, one clock before its first event can fire, and drops it two clocks after the last event once EN has fallen. While RUN is low the start-up block holds M1 at VMID, CT and M3 at VOUT and CB at ground, and each floating gate rests at its source through 100 kOhm. While the domains fill, DONE follows the comparator clock by clock, so the precharge holds VOUT at the threshold.
 
 ## Results
 
-The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every figure below is schematic, because no layout is drawn yet. Figures marked E come from `signoff run signoff/halver.toml` at commit 99f1cf1, except the no-load row, which comes from `signoff sim signoff/halver.toml idle --corner tt_27c_3v3` at the same commit. Figures marked B come from `signoff run signoff/blocks.toml` in the clean-clone run at commit 72ab914 (the blocks have not changed since), and figures marked C from the `signoff sim` runs named in doc/design_review.rst and doc/attempts.rst. The clean-clone `.ci/run` at commit 7b717b4 gave the same figures for every row. The rows that are not met stand in signoff/pending with their reasons.
+@@RESULTS@@
 
-| Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
-|---|---|---|---|---|---|
-| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 1.308 V | 1.321 V | E |
-| Largest error after trim, 3.0 to 3.6 V, -40 to 85 C | at most 40 mV | 19.3 mV | 93.4 mV | 11.8 mV | E |
-| Largest error after trim, four mismatch samples at tt | at most 40 mV | 7.9 to 17.7 mV | | | E |
-| Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 60.5% | 48.3% | 59.8% | E |
-| Ripple at 3 mA | at most 90 mV | 59.9 mV | 46.0 mV | 76.8 mV | E |
-| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 20.5 mV | 30.7 mV | 17.7 mV | E |
-| 2 MHz tone at 3 mA | at most -20 dB | -24.5 dB | -37.0 dB | -49.7 dB | E |
-| Start-up to 95% at 1 mA | at most 2 us | 0.66 us | ends at 0.897 V | 0.48 us | E |
-| Input current with no load | at most 80 uA | 26.3 uA | | | E |
-| Controller outputs unknown after reset | 0 | 0 | | | E |
+## Layout
 
-The largest voltage on any 1.8 V device, per run (limit 1.98 V):
+layout/halver_core.py (gdstk) draws halver_core alone, 1438 x 758 um, and `make layout` writes build/gds/halver_core.gds. Each floating domain is one deep n-well tile with its switch, shifters, driver, refresh gate, refresh PMOS and bootstrap. The tiles of each stack (M1 over CT, M3 over VOUTH) are drawn alike. CF is 64 units of cap_mim_m3_1 in a ring of 36 dummies, the VOUT decoupling is 2500 nfet fingers under its MIM, and the P1 and P2 paths run on straps as wide as the switches, with VIN, VOUT and ground on met5.
 
-| Run | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 |
-|---|---|---|---|
-| Regulation | 1.84 V | 1.80 V | 1.92 V |
-| Trim checks | 1.981 V | 2.35 V | 1.93 V |
-| Efficiency | 1.84 V | 2.01 V | 1.92 V |
-| Ripple | 1.84 V | 1.80 V | 1.94 V |
-| Load step | 1.84 V | 1.80 V | 1.93 V |
-| Supply tone | 1.84 V | 1.80 V | 1.95 V |
-| Start-up | 1.92 V | no figure | 2.59 V |
-| No load | 1.84 V | | |
+![Core layout](doc/layout_core.png)
 
-At 27 C every typical run stays under 1.98 V. The trim checks at tt reach 1.981 V on S1b at -40 C, and the slow corner loses gate drive in the M1 domain at -40 C, which costs efficiency, the trimmed error at 3.3 V and S1b's stress. The start-up at ss stalls at 0.9 V because empty floating domains do not fill, and at ff leakage pulls M1 low at rest, so S1a sees 2.59 V before the first event. The benches other than start-up begin from a warm-up whose floating domains are set full (bench/warmup.sp).
-
-| Block figure | Budget | Result | Run |
-|---|---|---|---|
-| Divider taps, codes 0, 8, 15 | -75, +5, +75 mV around 1.3 V | 1.2248, 1.3048 to 1.3052, 1.3745 to 1.3757 V | B |
-| Precharge into VOUT, 0 to 1.3 V | 3.5 to 7 mA | 4.10 to 6.14 mA | B |
-| READY threshold | 0.95 to 1.2 V | 1.036 to 1.172 V | B |
-| Comparator decision on 1 mV | at most 2.5 ns | at most 1.53 ns (ss, VOUT 1.24 V) | B |
-| Dead times, conduction windows | 0.15 to 0.4 ns, at least 4.2 ns | 0.17 to 0.39 ns, at least 4.30 ns | B |
-| Charge per event, ss, VIN 2.9 V | at least 46 pC | 47.7 pC gross, 33.6 pC net | C (core_ladder) |
-| VB at turn-on | at least 1.235 V | 1.06 V (M1) to 1.32 V (CB) at tt | C (core_ladder) |
-| Gate drive per event | at most 9 pJ | 18.3 pJ at tt | C (core_ladder) |
-
-![Regulation at typical](doc/regulation_tt.png)
-
-The plot is the reg bench at tt_27c_3v3 (schematic, signoff sim), made by doc/plot_regulation.py.
-
-CPU time: a converter bench takes about 3 CPU minutes per simulated microsecond at typical. In run E every bench but the no-load one had finished after 48 minutes on 8 cores, and the 14 us no-load run, which signoff starts last, takes about 35 minutes more on its own. That is over the 30-minute aim, and it stands in signoff/pending.
+The core's drawn checks are review/core.toml, run by `make drawn`. In the clean-clone run at commit 4204ab7 the extraction (pex) passed with 9.19e4 fF of wiring, Magic's DRC crashed with signal 11 just after loading its CIF style, and an earlier run of the same GDS (commit 2c0af90) gave 0 DRC errors in both KLayout and Magic. Because that crash can fail a clean layout, the drawn checks run outside CI (signoff/pending, core_drawn_checks). LVS does not match yet: the schematic still carries its 121 ideal wire-load estimates, and the six 100 kOhm gate presets are not drawn; against the core at commit c332d1c every other device and net matched. The extracted high rails carry 0.6 to 1.7 pF to ground against the schematic's 0.2 to 0.3 pF estimates. Magic extracts each finger as a device (6,197 transistor fingers in an extraction made while drawing), which would make every converter bench several times slower, so halver/merge_fingers.py folds the fingers of each device back into one (277 transistors there) before a converter bench simulates the extraction. The converter's rows are therefore still judged on the schematic.
 
 ## Use
 
@@ -90,11 +55,11 @@ Run the tests and the whole sign-off, as CI does:
 
     bash .ci/run
 
-The test command is `make test signoff`: pytest on the measurement code, then `signoff run` on each configuration in signoff/, whole. The design review's longer converter runs are `make review` (review/review.toml), outside CI.
+The test command is `make test signoff`: pytest on the measurement code, then `signoff run` on each configuration in signoff/, whole. signoff/halver.toml starts first, after the warm-up that builds its starting state, and signoff/blocks.toml runs beside it. Outside CI, `make review` runs the design review's converter runs (review/review.toml), `make drawn` the core's drawn checks (review/core.toml), and `signoff run review/ladder.toml` the core's ladder bench at 300 back-to-back and 300 isolated events.
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command of this machine (`signoff help`). signoff judges every row of the specification from the project's benches. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
+The project needs ngspice, Yosys (with read_slang), Icarus Verilog, Magic, netgen and KLayout (for the drawn checks), gdstk (from PyPI, in requirements.txt), the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command of this machine (`signoff help`). signoff judges every row of the specification from the project's benches. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
 ## Layout of the tree
 
@@ -102,10 +67,11 @@ The project needs ngspice, Yosys (with read_slang), Icarus Verilog, the sky130A 
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top level |
 | rtl/ | the controller, its synthesis script and its reset test |
-| bench/ | plain ngspice decks, one per row of the specification, and block benches |
-| halver/ | measurements (efficiency, tone, ripple, undershoot, start-up, stress), the trim search and the netlist writers |
+| bench/ | plain ngspice decks, one per row of the specification, block benches, and the metered top level of the efficiency run (bench/metered.inc, written by halver/metered.py) |
+| halver/ | measurements (efficiency, tone, ripple, undershoot, start-up, stress), the trim search, the netlist writers and the finger merge of the extracted core |
+| layout/ | the core's gdstk script and its picture |
 | sizing/ | device sweeps and the switch-width sweep, with their generated tables |
 | signoff/ | the sign-off configuration, the locked rows and corners, and the pending list |
-| doc/ | the design review table, the attempts at missed limits and the record of design failures |
-| review/ | the design review's converter runs, run by make review |
-| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| doc/ | the design review table, the loss table, the attempts at missed limits and the record of design failures |
+| review/ | the design review's converter runs (make review), the core's drawn checks (make drawn) and its ladder bench |
+| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
