@@ -80,7 +80,7 @@ First round
      - Benches start near steady state, the trim search is one reading and six checks, mismatch is four
        samples.
      - the whole sign-off in CI, with the CPU time of each bench in the README
-     - open: over an hour on 8 cores, most of it the trim search and the no-load run (signoff/pending)
+     - open: about 87 minutes on 8 cores in the clean-clone run at commit 4204ab7, most of it the trim search and the no-load run, which signoff starts last (signoff/pending, ci_time)
    * - 8
      - Sixteen 10 mV steps from code 8 reached -80 and +70 mV.
      - Minor
@@ -241,7 +241,7 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - Breaks startup at ss and hides every cold case
      - Every domain fills in the preset state before the first event, which waits 32 clocks after READY.
      - startup bench from empty domains at every corner; the warm-up without domains set full
-     - open: the fill paths were drawn up but left CT at 0.49 V and M1 at 0.33 V at ss and are not in the core; the controller waits 32 clocks and DONE holds VOUT at the threshold meanwhile; a cold start at ss ends at 0.855 V; the warm-up still sets the domains full
+     - open: the fill paths were drawn up but left CT at 0.49 V and M1 at 0.33 V at ss and are not in the core; the controller waits 32 clocks and DONE holds VOUT at the threshold meanwhile; in the clean-clone run at commit 4204ab7 the cold start ends at 1.126 V at tt and 0.855 V at ss (it handed over in 0.66 us at tt in run E) and takes 0.48 us at ff; the warm-up still sets the domains full
    * - 23
      - With EN low at ff, 85 C and 3.6 V, leakage beats the 2 MOhm keepers, M1 rests at 1.43 V and S1a
        sees 2.59 V before the first event.
@@ -269,7 +269,7 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - Windows as long as their measurements need, the long configuration started first with the
        others beside it.
      - the clean-clone .ci/run, with each bench's CPU time in the README
-     - see the README for the clean-clone run and each bench's CPU time
+     - open: the regulation, efficiency and ripple windows are shorter, regulation and the trim checks average over whole event periods, and signoff/blocks.toml runs beside the converter's configuration; the clean-clone run at commit 4204ab7 took about 87 minutes, because the no-load run starts last (README, signoff/pending ci_time)
    * - 27
      - The 2 MOhm leakers take 0.65 uA from each bootstrap, and over a 5 us gap VB falls 0.16 V, so S1a
        turns on near 0.9 V at ss and 3.6 V.

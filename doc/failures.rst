@@ -289,3 +289,11 @@ A starting state out of date
 A held-low review run with the clock running
   EN held low for 20 us with CLK toggling took over 17 CPU minutes. The clock pin is held low in
   that run, since nothing clocks while the macro is disabled.
+
+A cold start at typical that no longer hands over
+  With the lvt floating logic, the gate presets in place of the rest leakers and the presets
+  released by RUN, the cold start at tt ends at 1.126 V and does not come into regulation (start-up
+  bench, clean-clone run at commit 4204ab7); it handed over in 0.66 us at tt before. The domains
+  start empty and fill only in the first events, through body diodes, and the fill paths that
+  would fill them before the first event are not in the core yet. The cause of the stall at tt
+  was not traced further in this run.

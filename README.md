@@ -34,7 +34,67 @@ The controller raises RUN 32 clocks after READY, one clock before its first even
 
 ## Results
 
-@@RESULTS@@
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic: the core is drawn but its layout does not match its netlist yet, so no row is judged on the extraction. Figures marked F come from run F, `bash .ci/run` from a clean clone at commit 4204ab7 with an empty HOME (signoff run of signoff/halver.toml and signoff/blocks.toml); the commits after it change documents, the pending list and the core's drawn configuration only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
+
+| Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
+|---|---|---|---|---|---|
+| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 1.307 V | 1.321 V | F |
+| Largest error after trim, 3.0 to 3.6 V, -40 to 85 C | at most 40 mV | 16.2 mV | 14.5 mV | 11.9 mV | F |
+| Largest error after trim, four mismatch samples at tt | at most 40 mV | 8.9 to 16.1 mV | | | F |
+| Error before trim, 3.3 V and 27 C (four samples 15.4 to 20.9 mV) | printed | 13.5 mV | 19.7 mV | 14.6 mV | F |
+| Spread of the trimmed VOUT at 3.3 V alone | printed | 3.3 mV | 13.3 mV | 2.1 mV | F |
+| Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 61.2% | 50.0% | 58.8% | F |
+| Ripple at 3 mA | at most 90 mV | 58.8 mV | 44.2 mV | 71.6 mV | F |
+| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 20.3 mV | 37.4 mV | 18.3 mV | F |
+| 2 MHz tone at 3 mA | at most -20 dB | -25.6 dB | -27.0 dB | -43.5 dB | F |
+| Start-up to 95% at 1 mA | at most 2 us | ends at 1.126 V | ends at 0.855 V | 0.48 us | F |
+| Input current with no load | at most 80 uA | 27.7 uA | | | F |
+| Controller outputs unknown after reset | 0 | 0 | | | F |
+
+The start-up fails at tt and ss: an empty floating domain does not fill before the first event, and the cold start stalls below the regulation band. Efficiency fails at ss and ff. The M1 domain turns S1a on with about 1.0 V of VB, so at ss each event moves about half the charge that it moves at tt (44.5 against 81.9 pC) for the same drive.
+
+The largest voltage on any 1.8 V device, per run (limit 1.98 V, run F):
+
+| Run | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 |
+|---|---|---|---|
+| Regulation | 1.842 V | 1.797 V | 1.917 V |
+| Trim checks | 1.866 V | 1.889 V | 1.937 V |
+| Efficiency | 1.841 V | 1.797 V | 1.917 V |
+| Ripple | 1.841 V | 1.797 V | 1.938 V |
+| Load step | 1.842 V | 1.797 V | 1.930 V |
+| Supply tone | 1.842 V | 1.797 V | 1.953 V |
+| Start-up | no figure | no figure | 1.984 V (S1a) |
+| No load | 1.840 V | | |
+
+Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.889 V. At ff the cold start puts 1.984 V across S1a while the domains fill in the first events. The benches other than start-up begin from a warm-up whose floating domains are set full (bench/warmup.sp).
+
+The efficiency run meters each block's rails (bench/metered.inc), so its losses are measured by share. At 2 mA and 3.3 V, run F:
+
+| Share | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 |
+|---|---|---|---|
+| Ratio loss, (VIN - 2 VOUT) times the core's VIN charge | 865 uW | 1082 uW | 898 uW |
+| Drive and plate charge from VOUT | 727 uW | 1405 uW | 859 uW |
+| Drive per event, and per delivered pC | 29.1 pJ, 0.355 pJ/pC | 30.0 pJ, 0.673 pJ/pC | 30.7 pJ, 0.420 pJ/pC |
+| Control from VOUT | 63 uW | 70 uW | 63 uW |
+| VIN bias and ladder | 12 uW | 11 uW | 27 uW |
+
+doc/losses.rst gives the table at typical against the plan's allocation.
+
+| Block figure | Budget | Result | Run |
+|---|---|---|---|
+| Divider taps, codes 0, 8, 15 | -75, +5, +75 mV around 1.3 V | within a quarter step at every corner | F |
+| Precharge, READY, comparator, dead times and windows | the block rows of signoff/blocks.toml | all 20 rows met, SIGNOFF PASS | F |
+| M1 less VMID while RUN is low, VIN 3.7 V | within 50 mV | 2.7 to 12.9 mV | F |
+| VB at turn-on after 300 events, M1 / CT / M3 at ss | at least 1.235 V | 1.032 / 1.124 / 1.169 V | L |
+| VB of M1 after a 5 us gap at ff | at least 1.235 V | 0.845 V | L |
+| Leakage of the CB / M1 / M3 domains at ff | 217 / 217 / 650 nA | 881 / 634 / 747 nA | L |
+| Gate drive, refresh and pump per event (VOUT held) | at most 9 pJ | 17.4 pJ at ss, 20.1 pJ at ff | L |
+
+![Regulation at typical](doc/regulation_tt.png)
+
+The plot is the reg bench at tt_27c_3v3 from an earlier commit (schematic, signoff sim), made by doc/plot_regulation.py.
+
+CPU time: each converter run is one single-threaded ngspice. In run F, with eight runs at once on 8 cores, a run took (minutes, per corner tt / ss / ff): reg 5.6 / 6.3 / 5.4, eff 7.0 / 8.2 / 7.3, ripple 9.2 / 10.3 / 7.6, loadstep 7.0 / 8.1 / 7.0, psrr 10.6 / 12.3 / 9.9, startup 9.2 / 6.7 / 8.6, the trim bench 30 to 32 at each corner and sample (seven simulations one after another), and the 14 us no-load run 39 at tt. signoff starts its runs in the order of the locked rows, so the no-load run, whose rows come last, starts last and ends the run. Run F took 87 minutes in all, against the aim of 30 and the 90-minute bound (signoff/pending, ci_time).
 
 ## Layout
 
