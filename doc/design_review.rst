@@ -5,7 +5,7 @@ The plan of the halver was read against the specification before any circuit was
 in three rounds of hand calculation, and again after the first whole-converter runs. The converter runs named below are in
 review/review.toml (make review, outside CI) and their figures come from signoff sim on the
 schematic; the other figures name their run. Run E is `signoff run signoff/halver.toml` at commit
-99f1cf1 (schematic). Each finding below gives the case that failed, how
+99f1cf1 (schematic). Run F is `bash .ci/run` from a clean clone at commit 4204ab7 (schematic). Each finding below gives the case that failed, how
 serious it is, what the plan does about it, and the run that shows the fix. The status
 column says what that run gives today.
 
@@ -28,34 +28,34 @@ First round
      - Breaks every row at ss
      - VOUTH is a static rail from a clocked doubler with a reservoir. CBH refreshes from VOUT, M3H and CTH
        from VOUTH in P2. Only CTH to M1H is shared (40 and 20 times the gate charge of S1a).
-     - core_ladder bench (block, outside CI): VB at every turn-on, back-to-back and one event in four,
-       40 events at tt, ss_m40c_3v0 (VIN 2.9 V) and ff; the 300-event runs are not made
-     - open: VB 1.06 to 1.32 V at tt against 1.235 V (M1 lowest), no collapse at ss
-       (doc/attempts.rst)
+     - core_ladder bench (review/ladder.toml, outside CI): VB at every turn-on over 300 back-to-back and
+       300 isolated events at ss_m40c_3v0, ff_85c_3v6 and ss at 3.6 V
+     - open: no collapse at any corner, but VB of M1 is 1.03 V at ss and 0.99 V at ff against 1.235 V
+       (core_ladder at commit 872ce86, doc/attempts.rst)
    * - 2
      - A refresh PMOS timed by its own domain's command conducts outside its phase in the CB and CT domains
        and ties two rails with different references.
      - Breaks rows
      - The CB and CT domains take both phase commands (seven shifter channels).
      - core_ladder bench, and every refresh PMOS named in stress_v
-     - done in the netlist (nine shifter channels); refresh devices at most 1.49 V in the ladder
-       bench and 1.75 V in the converter runs at tt (run E)
+     - done in the netlist (nine shifter channels); refresh devices at most 1.79 V in the converter
+       runs at every corner (run F)
    * - 3
      - Left alone, M1 and M3 follow CT by 15 to 26%, so S1b and S3a see 1.70 to 1.92 V at ff and 3.7 V, and
        more with larger bootstrap plates.
      - Risks the stress rows
      - MIM balance capacitors from CT to each midpoint, sized to its ground load.
      - stress_v with S1a, S1b, S3a, S3b named, in the ripple and loadstep benches at ff_85c_3v6
-     - open: the switches stay under 1.75 V in regulation at tt and ff (run E); at ss and -40 C S1b
-       reaches 2.01 V in the efficiency run and 2.35 V in the trim checks from the weak M1 domain, and at
-       ff it reaches 2.28 V after a disable (review_disable_p1 and p2)
+     - met in regulation: S1a, S1b, S3a and S3b stay at or under 1.77 V in the regulation, efficiency,
+       ripple, load-step and tone runs at every corner (run F), and the trim checks reach 1.889 V at ss
+       (2.35 V before); after a disable at ff S1b stays at 1.738 V (review_disable_p1 and p2)
    * - 4
      - A strobe at the falling edge sees only P1 of the running event and fires a second event back to back
        half the time at ff, 3.6 V and 3 mA.
      - Breaks ripple
      - Strobe about 2 ns after the falling edge, more VOUT decoupling, CF sized against both ends.
      - ripple bench at ff_85c_3v6 with the count of back-to-back events
-     - met at every corner in run E: 59.9, 46.0 and 76.8 mV at tt, ss and ff, with 36, 131 and 26
+     - met at every corner in run F: 58.8, 44.2 and 71.6 mV at tt, ss and ff, with 28, 108 and 21
        back-to-back events
    * - 5
      - Three dead times in series and a flip-flop's clock-to-output at 1.28 V left P1 1.7 to 3.2 ns at ss.
@@ -71,9 +71,9 @@ First round
      - The precharge stays on until the comparator first reports VOUT high. READY has hysteresis, latches
        power up off, and no event runs below 0.95 V.
      - startup bench at ff_85c_3v6 and ss_m40c_3v0: lowest VOUT after READY, stress_v with S1a named
-     - open: at tt the start-up hands over in 0.66 us, with 1.016 V the lowest VOUT after READY and
-       1.92 V the largest stress (run E); at ss a cold start stalls at 0.897 V because empty domains do
-       not fill, and at ff leakage pulls M1 to 1.43 V at rest, so S1a sees 2.59 V (signoff/pending)
+     - open: at ff the start-up hands over in 0.48 us with 1.078 V the lowest VOUT after READY, but
+       S1a sees 1.984 V; at tt and ss the cold start from empty domains ends at 1.126 and 0.855 V
+       (run F, signoff/pending)
    * - 7
      - The planned runs came to about 490 CPU minutes.
      - Makes the plan unverifiable in CI
@@ -100,7 +100,8 @@ First round
      - Budgets restated (9 pJ a event after the third round), wires sized for the peak current, and the
        shifter capacitors' rating quoted in the datasheet.
      - eff bench printing efficiency; gate-drive energy per event from core_ladder
-     - open: 18.3 pJ per event at tt (doc/attempts.rst)
+     - open: the core's drive is 17.4 pJ an event at ss and 20.1 pJ at ff (core_ladder), and drive
+       with plate charge 29.1 pJ at tt in the converter (run F, doc/losses.rst)
    * - 11
      - "Conduction loss equals drive loss" has no balance point in pulse skipping.
      - Minor
@@ -130,17 +131,16 @@ Second round
      - Precharge 3.5 to 7 mA at every corner.
      - startup_block bench at 3 mA at every corner (signoff/blocks.toml rows precharge_empty,
        precharge_full, precharge_3ma, startup_3ma); the whole converter's run is review_startup_3ma
-     - precharge 4.10 to 6.14 mA, VOUT reaches 1.3 V with 3 mA in 1.06 to 2.52 us on the block bench
-       (schematic, signoff run of signoff/blocks.toml); on the whole converter VOUT holds 1.315 V
-       at tt and 1.322 V at ff with 433 Ohm, but stress failed from S1a's gate at rest, in runs made
-       before the rest leakers were added
+     - met on the block: precharge 4.10 to 6.14 mA, VOUT reaches 1.3 V with 3 mA in 1.06 to 2.51 us
+       (schematic, run F, signoff/blocks.toml); review_startup_3ma on the whole converter was not run
+       with the present core and start-up block (signoff/pending, review_runs)
    * - 13
      - At 2.9 V in, a 36 pF event carries 22 pC against 33 pC a clock, the loop saturates and passes the tone
        at about -10 dB.
      - Breaks supply rejection
      - CF 80 pF (after the third round), 1.5 nF of VOUT decoupling, the tone bench at 3 mA.
      - psrr bench at 3 mA at every corner; ripple bench at ff_85c_3v6
-     - met at every corner in run E: -24.5, -37.0 and -49.7 dB at tt, ss and ff
+     - met at every corner in run F: -25.6, -27.0 and -43.5 dB at tt, ss and ff
    * - 14
      - A decision resolving as the decision latch closes gives a runt P1 that the shifters need not agree on.
      - Breaks the stress limit, rarely
@@ -161,8 +161,10 @@ Second round
      - Breaks the stress limit on disable
      - EN is synchronised and acts only between events.
      - review_disable_p1 and review_disable_p2 (make review)
-     - open: the started event completes and S3b stays at 1.39 to 1.43 V at every corner, but S1b
-       reaches 2.27 to 2.28 V at ff (signoff sim, schematic)
+     - open: at ff the started event completes with S1a at 1.854 V and S1b at 1.738 V in P1 and in P2
+       (2.27 to 2.28 V before the presets), and at ss in P1 S1b stays at 1.71 V, but once VOUT has emptied
+       a running CLK puts 2.013 V on the phase generator's input (review_disable_p1 and p2, signoff sim,
+       schematic); the disables at tt and in P2 at ss were not run
 
 Third round
 -----------
@@ -183,9 +185,8 @@ Third round
      - Breaks startup_stress at ff
      - A diode clamp from VMID holds M1 at VMID less a threshold.
      - review_first_events_1ma and review_first_events_3ma (make review)
-     - open: S1a 1.89 to 1.91 V in the first events at ff, under the limit but over the 1.85 V
-       target; with the rest leakers the start-up bench gives S1a 1.92 V at most at tt, and 2.59 V
-       at ff before the first event (run E)
+     - open: at ff and 1 mA S1a's largest voltage in the first ten events is 1.18 to 1.89 V
+       (review_first_events_1ma, signoff sim); the start-up bench at ff reaches 1.984 V on S1a (run F)
    * - 18
      - A plain cross-coupled shifter for S3b swings 0 to 2 VOUT across its devices.
      - Breaks every stress row
@@ -198,13 +199,16 @@ Third round
      - Breaks startup_stress and any re-enable
      - CT is preset to VOUT through a slow resistor.
      - review_reenable (make review)
-     - open: re-enable hands over at tt (stress 1.83 V) but reaches 2.09 V at ff
+     - open: CT's preset is now a switch to VOUT released by RUN; a re-enable after 1 us low at ff
+       ends at 1.310 V with S1a at 1.854 V and S1b at 1.736 V, but the phase generator's clock input sees
+       2.013 V (review_reenable_1us); the re-enables at ss were not run
    * - 20
      - VOUTH's reservoir to ground holds VOUTH near 2.3 V while a disabled macro's load empties VOUT.
      - Breaks the stress limit on disable
      - The reservoir sits between VOUTH and VOUT.
      - review_disable_p1 and review_disable_p2 at all three corners
-     - met for S3b (1.37 to 1.43 V), other devices as in finding 16
+     - met for S3b (1.37 to 1.43 V in the disable runs made before this round); other devices as in
+       finding 16
 
 Fourth round
 ------------

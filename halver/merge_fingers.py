@@ -5,11 +5,20 @@ import re
 import sys
 from pathlib import Path
 
+from .spice import number as spice_number
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
 
 class MergeError(Exception):
     """An extracted netlist that can't be merged safely."""
+
+
+def number(text):
+    try:
+        return spice_number(text)
+    except ValueError as error:
+        raise MergeError(str(error)) from None
 
 
 def parameters(words, where):
@@ -20,13 +29,6 @@ def parameters(words, where):
             raise MergeError(f"{where}: expected name=value, got {word!r}")
         values[name.lower()] = value
     return values
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(k|u|n|p|f|m)?", text.lower())
-    if not match:
-        raise MergeError(f"not a number: {text!r}")
-    return float(match[1]) * {"k": 1e3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, None: 1}[match[2]]
 
 
 def merge(text):

@@ -1,7 +1,6 @@
 """Write the top level with 0 V meters in series with each block's VIN and VOUT pins."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ RAILS = ("vin", "vout")
 
 def metered(text):
     """The halver subcircuit with each instance's rail pins on a net of its own, metered from the rail."""
-    lines = [f"* halver with metered block rails, written by halver/metered.py from netlist/halver.spice; do not edit"]
+    lines = ["* halver with metered block rails, written by halver/metered.py from netlist/halver.spice; do not edit"]
     inside = False
     for line in text.splitlines():
         words = line.split()

@@ -92,7 +92,7 @@ doc/losses.rst gives the table at typical against the plan's allocation.
 
 ![Regulation at typical](doc/regulation_tt.png)
 
-The plot is the reg bench at tt_27c_3v3 from an earlier commit (schematic, signoff sim), made by doc/plot_regulation.py.
+The plot is the reg bench at tt_27c_3v3 at commit 4681904 (schematic, signoff sim), made by doc/plot_regulation.py; it predates the present core.
 
 CPU time: each converter run is one single-threaded ngspice. In run F, with eight runs at once on 8 cores, a run took (minutes, per corner tt / ss / ff): reg 5.6 / 6.3 / 5.4, eff 7.0 / 8.2 / 7.3, ripple 9.2 / 10.3 / 7.6, loadstep 7.0 / 8.1 / 7.0, psrr 10.6 / 12.3 / 9.9, startup 9.2 / 6.7 / 8.6, the trim bench 30 to 32 at each corner and sample (seven simulations one after another), and the 14 us no-load run 39 at tt. signoff starts its runs in the order of the locked rows, so the no-load run, whose rows come last, starts last and ends the run. Run F took 87 minutes in all, against the aim of 30 and the 90-minute bound (signoff/pending, ci_time).
 
