@@ -297,3 +297,26 @@ A cold start at typical that no longer hands over
   start empty and fill only in the first events, through body diodes, and the fill paths that
   would fill them before the first event are not in the core yet. The cause of the stall at tt
   was not traced further in this run.
+
+Measurement
+-----------
+
+An efficiency measured on a discharging output
+  A warm bench started from a state that no longer matched the core ran with its power stage moving
+  no charge, and the efficiency run printed 4317% from the decoupling's discharge. An efficiency
+  above 100% now fails the measurement.
+
+A coarser time step for CI
+  With `.tran 250p` the regulation run took 28% less time than with 100p, but a latch node inside a
+  kit cell swung to -1.16 V and the stress check reported 2.54 V (2.84 V in the efficiency run),
+  where the 100 ps run gave 1.84 V (reg and eff benches at tt, signoff sim at commit 3aa8363). The
+  benches keep 100 ps, and CI time is cut by shorter windows instead.
+
+Extracted core
+--------------
+
+One device a finger
+  Magic extracts each finger of a transistor as a device of its own, 6,197 in an extraction of the
+  core made while drawing against the schematic's few hundred, which would make every converter run
+  several times slower. halver/merge_fingers.py folds the fingers that share all four nets, model,
+  length and finger width back into one device with nf, as the schematic draws it.
