@@ -294,3 +294,26 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - Every domain is emptied together at disable.
      - re-enable after 1, 10, 50 and 200 us low at ss and ff
      - open: the domains are not emptied together (signoff/pending, domain_empty)
+
+Later findings
+--------------
+
+Findings from the converter's own runs after the fourth round, kept here with the run that shows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The extracted core in the converter: S3b's shifter misses P2 in some events at every corner.
+       A cold start at tt puts over 1.98 V across S1b.
+     - Breaks trim, efficiency, stress
+     - None yet
+     - signoff/pending core_extracted, startup_stress
+     - open

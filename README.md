@@ -34,7 +34,7 @@ The controller raises RUN 32 clocks after READY, one clock before its first even
 
 ## Results
 
-The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic: the core is drawn but its layout does not match its netlist yet, so no row is judged on the extraction. Figures marked F come from run F, `bash .ci/run` from a clean clone at commit 4204ab7 with an empty HOME (signoff run of signoff/halver.toml and signoff/blocks.toml); the commits after it change documents, the pending list and the core's drawn configuration only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked F come from run F, `bash .ci/run` from a clean clone at commit 4204ab7 with an empty HOME (signoff run of signoff/halver.toml and signoff/blocks.toml); the commits after it change documents, the pending list and the core's drawn configuration only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The largest voltage on any 1.8 V device, per run (limit 1.98 V, run F):
 | Ripple | 1.841 V | 1.797 V | 1.938 V |
 | Load step | 1.842 V | 1.797 V | 1.930 V |
 | Supply tone | 1.842 V | 1.797 V | 1.953 V |
-| Start-up | no figure | no figure | 1.984 V (S1a) |
+| Start-up | over 1.98 V (S1b), fails | no figure | 1.984 V (S1a) |
 | No load | 1.840 V | | |
 
 Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.889 V. At ff the cold start puts 1.984 V across S1a while the domains fill in the first events. The benches other than start-up begin from a warm-up whose floating domains are set full (bench/warmup.sp).
@@ -102,7 +102,7 @@ layout/halver_core.py (gdstk) draws halver_core alone, 1438 x 758 um, and `make 
 
 ![Core layout](doc/layout_core.png)
 
-The core's drawn checks are review/core.toml, run by `make drawn`. In the clean-clone run at commit 4204ab7 the extraction (pex) passed with 9.19e4 fF of wiring, Magic's DRC crashed with signal 11 just after loading its CIF style, and an earlier run of the same GDS (commit 2c0af90) gave 0 DRC errors in both KLayout and Magic. Because that crash can fail a clean layout, the drawn checks run outside CI (signoff/pending, core_drawn_checks). LVS does not match yet: the schematic still carries its 121 ideal wire-load estimates, and the six 100 kOhm gate presets are not drawn; against the core at commit c332d1c every other device and net matched. The extracted high rails carry 0.6 to 1.7 pF to ground against the schematic's 0.2 to 0.3 pF estimates. Magic extracts each finger as a device (6,197 transistor fingers in an extraction made while drawing), which would make every converter bench several times slower, so halver/merge_fingers.py folds the fingers of each device back into one (277 transistors there) before a converter bench simulates the extraction. The converter's rows are therefore still judged on the schematic.
+The core's drawn checks are review/core.toml, run by `make drawn`. In the clean-clone run at commit 4204ab7 the extraction (pex) passed with 9.19e4 fF of wiring, Magic's DRC crashed with signal 11 just after loading its CIF style, and an earlier run of the same GDS (commit 2c0af90) gave 0 DRC errors in both KLayout and Magic. Because that crash can fail a clean layout, the drawn checks run outside CI (signoff/pending, core_drawn_checks). LVS does not match yet: the schematic still carries its 121 ideal wire-load estimates, and the six 100 kOhm gate presets are not drawn; against the core at commit c332d1c every other device and net matched. The extracted high rails carry 0.6 to 1.7 pF to ground against the schematic's 0.2 to 0.3 pF estimates. Magic extracts each finger as a device (6,197 transistor fingers in an extraction made while drawing), which would make every converter bench several times slower, so halver/merge_fingers.py folds the fingers of each device back into one (277 transistors there) before a converter bench simulates the extraction. The converter's rows are still judged on the schematic (Results).
 
 ## Use
 
