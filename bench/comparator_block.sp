@@ -16,14 +16,19 @@ RREF vref_pin vrefi 1k
 CREF vrefi 0 10p ; MIM filter, estimate
 
 * Feedback input
-* The tap is held by the divider's 2.9 pF and reaches the comparator through about 40 kOhm of
-* tap tree, so the tap is a stiff source here. The input steps once a clock, 0.5 ns after the
-* strobe falls: +5, -1, -5, +1, -5 mV, then a ramp from ramp_start in ramp_step a clock.
+* vfb is held by the divider's compensation pair (2.0 pF from VOUT, 0.86 pF to ground), which
+* carries each step at once, and reaches the tap through about 40 kOhm of tap tree for the DC
+* level. Both paths are driven from the tap's level, the pair through VOUT's copy at the code-8
+* ratio. The input steps once a clock, 0.5 ns after the strobe falls: +5, -1, -5, +1, -5 mV,
+* then a ramp from ramp_start in ramp_step a clock.
 .param ramp_start=-0.01 ramp_step=0.00025
 BTAP tap 0 V = {vref} + ((time-0.5n)/10n < 1 ? 0.005 : (time-0.5n)/10n < 2 ? -0.001 :
 + (time-0.5n)/10n < 3 ? -0.005 : (time-0.5n)/10n < 4 ? 0.001 : (time-0.5n)/10n < 5 ? -0.005 :
 + ramp_start + ramp_step * floor((time-0.5n)/10n - 4))
 RTREE tap vfb 40k ; tap tree, from the divider
+BSENSE sense 0 V = v(tap) / 0.6897
+CTOP sense vfb 2.0p ; compensation pair, as in the divider
+CBOT vfb 0 0.86p
 CVFB vfb 0 20f ; wiring, estimate
 
 XCMP vout 0 vfb vrefi strobe low halver_comparator

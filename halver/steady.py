@@ -25,8 +25,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_START_S, CLOCK_PERIOD_S = 2e-9, 10e-9
 TYPICAL = {"process": "tt", "temp": 27, "vdd": 3.3, "vio": 1.8, "vref": 0.9}
 
-# Nodes inside the kit's device models are left free
-SKIPPED = re.compile(r"#\w")
+# Nodes inside the kit's device models are left free, and so are the divider's tap tree and
+# its output: their levels follow the trim code, so the operating point sets them for the
+# code of each run instead of leaving vfb to settle from code 8 through the tree.
+SKIPPED = re.compile(r"#\w|^xdut\.vfb$|^xdut\.xdiv\.l\d+_\d+$")
 
 
 def initial_conditions(plot, when, prefix="xdut."):

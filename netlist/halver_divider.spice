@@ -49,11 +49,13 @@ XRB14 bot14 bot15 gnd sky130_fd_pr__res_high_po_0p35 l=20
 XRB15 bot15 gnd gnd sky130_fd_pr__res_high_po_0p35 l=20
 
 * Compensation
-* The ratio 2.0 : 0.9 pF matches the DC ratio at tap 8 (0.690), so a VOUT step reaches the
-* tap undivided in time and the comparator's kickback lands on 2.9 pF instead of the string.
-XCT vout tap8 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6 ; 2.0 pF, bottom plate on vout
-XCB tap8 gnd sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3 ; 0.88 pF, plus the tap's wiring
-Cwire8 tap8 gnd 20f ; tap wiring and tree junctions, estimate
+* The pair sits on vfb, after the tap tree. At 0.9 V neither device of a tree gate has much
+* drive when cold, and with the pair on tap 8 vfb reached only 0.27 of a VOUT step within
+* 6 ns at -40 C, so the comparator missed the running event and fired the next clock too.
+* The ratio matches the DC ratio at code 8 (0.690) with the comparator's input included.
+XCT vout vfb sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6 ; 2.0 pF, bottom plate on vout
+XCB vfb gnd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.86 pF
+Cwire vfb gnd 20f ; tree output and comparator input wiring, estimate
 
 * Trim buffers
 * TRIM arrives at vio (up to 1.89 V); the VOUT-supplied inverters take it on their gates.
