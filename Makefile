@@ -36,26 +36,32 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The converter's configuration takes longest, so it starts at once and the others run beside
-# it; the starting state of its benches is built first, beside them too.
+# The converter's configuration takes longest and starts once the starting state of its
+# benches is built. signoff/crossings.toml reads the same starting state and runs beside it,
+# and the other configurations run beside both from the start.
 LONG_CONFIG := signoff/halver.toml
-SHORT_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+STEADY_CONFIGS := signoff/crossings.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG) $(STEADY_CONFIGS),$(CONFIGS))
 
 signoff: ctrl
-	@mkdir -p build/logs; status=0; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; status=0; \
 	for config in $(SHORT_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; \
 	if $(MAKE) --no-print-directory steady > build/logs/steady.log 2>&1; then \
+	  for config in $(STEADY_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  done; \
 	  echo "== signoff run $(LONG_CONFIG)"; signoff run $(LONG_CONFIG) || status=1; \
 	else \
-	  cat build/logs/steady.log; echo "== $(LONG_CONFIG) not run: the warm-up for its starting state failed"; status=1; \
+	  cat build/logs/steady.log; echo "== $(LONG_CONFIG) $(STEADY_CONFIGS) not run: the warm-up for their starting state failed"; status=1; \
 	fi; \
 	wait; \
-	for config in $(SHORT_CONFIGS); do \
+	for config in $(SHORT_CONFIGS) $(STEADY_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log 2>/dev/null || echo "not run"; \
 	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status

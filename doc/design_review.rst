@@ -317,3 +317,10 @@ Findings from the converter's own runs after the fourth round, kept here with th
      - None yet
      - signoff/pending core_extracted, startup_stress
      - open
+   * - L2
+     - At 3 mA, 3.6 V and -40 C events paired on consecutive clocks (90.3 mV at tt, 93.7 mV at ff),
+       because vfb lagged VOUT through the cold tap tree.
+     - Breaks ripple
+     - Compensation pair moved onto vfb
+     - signoff/crossings.toml
+     - met

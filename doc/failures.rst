@@ -155,6 +155,24 @@ Filter latch current and overlap at low VOUT
   and ss the break path was slower than the make path and P1 and P2 overlapped by 0.3 ns; each
   phase now waits until the other's gates have released.
 
+Divider
+-------
+
+Compensation before a slow tap tree
+  The divider's 2.0 and 0.88 pF compensation pair sat on tap 8, before the tap tree. At -40 C
+  the tree's gates pass 0.9 V with little drive, and vfb reached only 0.27 of a VOUT step within
+  6 ns at tt (0.64 after 45 ns). At its strobe the comparator then saw almost none of the
+  running event and fired the next clock too, so at 3 mA, 3.6 V and -40 C events paired on
+  consecutive clocks and the ripple reached 90.3 mV at tt and 93.7 mV at ff (signoff/crossings.toml
+  at commit 9782209). The pair now sits on vfb, with its bottom plate set to 0.86 pF so that the
+  step ratio matches the DC ratio at code 8 with the comparator's input included (0.6886 against
+  0.6884). The starting state of the benches leaves vfb and the tree to the operating point, so
+  that a trim check at another code does not start with vfb at code 8's level on 2.9 pF. With the
+  pair on vfb the ripple at 3.6 V and -40 C is 72.5 mV at tt, 45.2 mV at ss and 46.9 mV at ff
+  (signoff sim at commit 7804cc2). The same runs before and after the change give efficiency at
+  2 mA and 3.3 V of 50.0 and 51.6% at ss and 58.8 and 56.7% at ff, and a cold start at ss that
+  ends at 0.855 and 0.780 V.
+
 Measurements
 ------------
 

@@ -25,7 +25,7 @@ Every switch is an nfet_01v8 in its own isolated p-well, driven by an inverter c
 | halver | netlist/halver.spice | top level, included by the benches |
 | halver_core | netlist/halver_core.spice | switches, CF array, balance capacitors, drivers with lvt where they conduct between events, gate presets, bootstraps, refresh PMOS, shifters, VOUTH pump, decoupling; drawn by layout/halver_core.py |
 | halver_startup | netlist/halver_startup.spice | ladder, VMID, keepers, presets of M1, CT, M3 and CB held while RUN is low, M1 clamp, precharge, READY |
-| halver_divider | netlist/halver_divider.spice | trimmed res_high_po divider and its tap tree |
+| halver_divider | netlist/halver_divider.spice | trimmed res_high_po divider, its tap tree and the compensation pair on its output |
 | halver_comparator | netlist/halver_comparator.spice | StrongARM latch and SR stage |
 | halver_phasegen | netlist/halver_phasegen.spice | metastability filter, P2 hold, starved-inverter non-overlap, strobe delay |
 | halver_ctrl | rtl/halver_ctrl.sv | decision latch, synchronisers, domain-fill wait, RUN and the start-up handshake; synthesised to sky130_fd_sc_hd by `make ctrl` |
@@ -50,6 +50,14 @@ The whole converter regulates on transistors at all three corners, with the cont
 | Start-up to 95% at 1 mA | at most 2 us | ends at 1.126 V | ends at 0.855 V | 0.48 us | F |
 | Input current with no load | at most 80 uA | 27.7 uA | | | F |
 | Controller outputs unknown after reset | 0 | 0 | | | F |
+
+The locked corners pair 3.6 V with 85 C and 3.0 V with -40 C, while the largest event comes at the highest VIN and the coldest die. The ripple row therefore also runs at 3.6 V and -40 C at every process in CI (signoff/crossings.toml), and the ripple bench was run once at every crossing of 3.0 and 3.6 V with -40 and 85 C (signoff sim at commit 7804cc2, schematic):
+
+| Ripple at 3 mA (at most 90 mV) | 3.0 V, -40 C | 3.0 V, 85 C | 3.6 V, -40 C | 3.6 V, 85 C |
+|---|---|---|---|---|
+| tt | 34.5 mV | 30.3 mV | 72.5 mV | 70.7 mV |
+| ss | the ss_m40c_3v0 corner above | 29.4 mV | 45.2 mV | 63.1 mV |
+| ff | 20.8 mV | 21.6 mV | 46.9 mV | 72.8 mV |
 
 The start-up fails at tt and ss: an empty floating domain does not fill before the first event, and the cold start stalls below the regulation band. Efficiency fails at ss and ff. The M1 domain turns S1a on with about 1.0 V of VB, so at ss each event moves about half the charge that it moves at tt (44.5 against 81.9 pC) for the same drive.
 
@@ -115,7 +123,7 @@ Run the tests and the whole sign-off, as CI does:
 
     bash .ci/run
 
-The test command is `make test signoff`: pytest on the measurement code, then `signoff run` on each configuration in signoff/, whole. signoff/halver.toml starts first, after the warm-up that builds its starting state, and signoff/blocks.toml runs beside it. Outside CI, `make review` runs the design review's converter runs (review/review.toml), `make drawn` the core's drawn checks (review/core.toml), and `signoff run review/ladder.toml` the core's ladder bench at 300 back-to-back and 300 isolated events.
+The test command is `make test signoff`: pytest on the measurement code, then `signoff run` on each configuration in signoff/, whole. signoff/blocks.toml starts at once. signoff/halver.toml starts after the warm-up that builds the starting state of its benches, and signoff/crossings.toml, which reads the same starting state, runs beside it. Outside CI, `make review` runs the design review's converter runs (review/review.toml), `make drawn` the core's drawn checks (review/core.toml), and `signoff run review/ladder.toml` the core's ladder bench at 300 back-to-back and 300 isolated events.
 
 ## Tools
 
