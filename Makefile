@@ -37,8 +37,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The converter's configuration takes longest and starts once the starting state of its
-# benches is built. signoff/crossings.toml reads the same starting state and runs beside it,
-# and the other configurations run beside both from the start.
+# benches is built. signoff/crossings.toml reads the same starting state and runs beside it at
+# the lowest priority, so that it takes cores only as the converter's runs free them and does not
+# lengthen the run; the other configurations run beside both from the start.
 LONG_CONFIG := signoff/halver.toml
 STEADY_CONFIGS := signoff/crossings.toml
 SHORT_CONFIGS := $(filter-out $(LONG_CONFIG) $(STEADY_CONFIGS),$(CONFIGS))
@@ -52,7 +53,7 @@ signoff: ctrl
 	if $(MAKE) --no-print-directory steady > build/logs/steady.log 2>&1; then \
 	  for config in $(STEADY_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	    ( nice -n 19 signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	  done; \
 	  echo "== signoff run $(LONG_CONFIG)"; signoff run $(LONG_CONFIG) || status=1; \
 	else \
