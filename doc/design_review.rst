@@ -5,7 +5,7 @@ The plan of the halver was read against the specification before any circuit was
 in three rounds of hand calculation, and again after the first whole-converter runs. The converter runs named below are in
 review/review.toml (make review, outside CI) and their figures come from signoff sim on the
 schematic; the other figures name their run. Run E is `signoff run signoff/halver.toml` at commit
-99f1cf1 (schematic). Run F is `bash .ci/run` from a clean clone at commit 4204ab7 (schematic). Each finding below gives the case that failed, how
+99f1cf1 (schematic). Run F is `bash .ci/run` from a clean clone at commit 4204ab7 (schematic), and run H the same at commit 5e45a60. Each finding below gives the case that failed, how
 serious it is, what the plan does about it, and the run that shows the fix. The status
 column says what that run gives today.
 
@@ -323,4 +323,4 @@ Findings from the converter's own runs after the fourth round, kept here with th
      - Breaks ripple
      - Compensation pair moved onto vfb
      - signoff/crossings.toml
-     - met
+     - met, run H

@@ -171,7 +171,8 @@ Compensation before a slow tap tree
   pair on vfb the ripple at 3.6 V and -40 C is 72.5 mV at tt, 45.2 mV at ss and 46.9 mV at ff
   (signoff sim at commit 7804cc2). The same runs before and after the change give efficiency at
   2 mA and 3.3 V of 50.0 and 51.6% at ss and 58.8 and 56.7% at ff, and a cold start at ss that
-  ends at 0.855 and 0.780 V.
+  ends at 0.855 and 0.780 V. At tt the clean-clone run H gives 60.4% (61.2% in run F), and its
+  cold start now comes into regulation in 0.67 us.
 
 Measurements
 ------------

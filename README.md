@@ -34,22 +34,23 @@ The controller raises RUN 32 clocks after READY, one clock before its first even
 
 ## Results
 
-The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked F come from run F, `bash .ci/run` from a clean clone at commit 4204ab7 with an empty HOME (signoff run of signoff/halver.toml and signoff/blocks.toml); the commits after it change documents, the pending list and the core's drawn configuration only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked H come from run H, `bash .ci/run` from a clean clone at commit 5e45a60 with an empty HOME (signoff run of signoff/halver.toml, signoff/crossings.toml and signoff/blocks.toml); the commit after it changes documents and the pending list only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
-| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.314 V | 1.307 V | 1.321 V | F |
-| Largest error after trim, 3.0 to 3.6 V, -40 to 85 C | at most 40 mV | 16.2 mV | 14.5 mV | 11.9 mV | F |
-| Largest error after trim, four mismatch samples at tt | at most 40 mV | 8.9 to 16.1 mV | | | F |
-| Error before trim, 3.3 V and 27 C (four samples 15.4 to 20.9 mV) | printed | 13.5 mV | 19.7 mV | 14.6 mV | F |
-| Spread of the trimmed VOUT at 3.3 V alone | printed | 3.3 mV | 13.3 mV | 2.1 mV | F |
-| Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 61.2% | 50.0% | 58.8% | F |
-| Ripple at 3 mA | at most 90 mV | 58.8 mV | 44.2 mV | 71.6 mV | F |
-| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 20.3 mV | 37.4 mV | 18.3 mV | F |
-| 2 MHz tone at 3 mA | at most -20 dB | -25.6 dB | -27.0 dB | -43.5 dB | F |
-| Start-up to 95% at 1 mA | at most 2 us | ends at 1.126 V | ends at 0.855 V | 0.48 us | F |
-| Input current with no load | at most 80 uA | 27.7 uA | | | F |
-| Controller outputs unknown after reset | 0 | 0 | | | F |
+| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.315 V | 1.308 V | 1.321 V | H |
+| Largest error after trim, 3.0 to 3.6 V, -40 to 85 C | at most 40 mV | 16.9 mV | 10.1 mV | 11.4 mV | H |
+| Largest error after trim, four mismatch samples at tt | at most 40 mV | 14.2 to 17.8 mV | | | H |
+| Error before trim, 3.3 V and 27 C (four samples 16.5 to 21.3 mV) | printed | 14.5 mV | 9.1 mV | 15.4 mV | H |
+| Spread of the trimmed VOUT at 3.3 V alone | printed | 6.5 mV | 8.1 mV | 8.1 mV | H |
+| Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 60.4% | 51.6% | 56.7% | H |
+| Ripple at 3 mA | at most 90 mV | 55.7 mV | 32.5 mV | 72.8 mV | H |
+| Ripple at 3 mA, 3.6 V and -40 C | at most 90 mV | 71.5 mV | 45.2 mV | 47.2 mV | H |
+| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 18.7 mV | 28.9 mV | 16.6 mV | H |
+| 2 MHz tone at 3 mA | at most -20 dB | -28.5 dB | -39.7 dB | -37.5 dB | H |
+| Start-up to 95% at 1 mA | at most 2 us | 0.67 us | ends at 0.780 V | 0.48 us | H |
+| Input current with no load | at most 80 uA | 27.6 uA | | | H |
+| Controller outputs unknown after reset | 0 | 0 | | | H |
 
 The locked corners pair 3.6 V with 85 C and 3.0 V with -40 C, while the largest event comes at the highest VIN and the coldest die. The ripple row therefore also runs at 3.6 V and -40 C at every process in CI (signoff/crossings.toml), and the ripple bench was run once at every crossing of 3.0 and 3.6 V with -40 and 85 C (signoff sim at commit 7804cc2, schematic):
 
@@ -59,40 +60,41 @@ The locked corners pair 3.6 V with 85 C and 3.0 V with -40 C, while the largest 
 | ss | the ss_m40c_3v0 corner above | 29.4 mV | 45.2 mV | 63.1 mV |
 | ff | 20.8 mV | 21.6 mV | 46.9 mV | 72.8 mV |
 
-The start-up fails at tt and ss: an empty floating domain does not fill before the first event, and the cold start stalls below the regulation band. Efficiency fails at ss and ff. The M1 domain turns S1a on with about 1.0 V of VB, so at ss each event moves about half the charge that it moves at tt (44.5 against 81.9 pC) for the same drive.
+The start-up fails at ss: an empty floating domain does not fill before the first event, and the cold start stalls below the regulation band. Efficiency fails at ss and ff, and holds at tt with 0.4 points to spare. The M1 domain turns S1a on with about 1.0 V of VB, so at ss each event moves about half the charge that it moves at tt (45.4 against 81.3 pC) for the same drive.
 
-The largest voltage on any 1.8 V device, per run (limit 1.98 V, run F):
+The largest voltage on any 1.8 V device, per run (limit 1.98 V, run H):
 
 | Run | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 |
 |---|---|---|---|
-| Regulation | 1.842 V | 1.797 V | 1.917 V |
-| Trim checks | 1.866 V | 1.889 V | 1.937 V |
-| Efficiency | 1.841 V | 1.797 V | 1.917 V |
-| Ripple | 1.841 V | 1.797 V | 1.938 V |
-| Load step | 1.842 V | 1.797 V | 1.930 V |
-| Supply tone | 1.842 V | 1.797 V | 1.953 V |
-| Start-up | over 1.98 V (S1b), fails | no figure | 1.984 V (S1a) |
+| Regulation | 1.840 V | 1.797 V | 1.917 V |
+| Trim checks | 1.866 V | 1.869 V | 1.940 V |
+| Efficiency | 1.842 V | 1.797 V | 1.917 V |
+| Ripple | 1.842 V | 1.797 V | 1.937 V |
+| Ripple at 3.6 V and -40 C | 1.865 V | 1.898 V | 1.934 V |
+| Load step | 1.840 V | 1.797 V | 1.936 V |
+| Supply tone | 1.841 V | 1.797 V | 1.944 V |
+| Start-up | 1.890 V; from a VIN ramp over 1.98 V (S1b), fails | no figure | 1.992 V (S1a) |
 | No load | 1.840 V | | |
 
-Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.889 V. At ff the cold start puts 1.984 V across S1a while the domains fill in the first events. The benches other than start-up begin from a warm-up whose floating domains are set full (bench/warmup.sp).
+Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.869 V. At ff the cold start puts 1.992 V across S1a while the domains fill in the first events. At tt the start-up bench, which raises EN with VIN already present, stays at 1.890 V, but a cold start with VIN ramped up from 0 put more than 1.98 V across S1b at commit 9782209, and it has not been run since the divider changed. The benches other than start-up begin from a warm-up whose floating domains are set full (bench/warmup.sp).
 
-The efficiency run meters each block's rails (bench/metered.inc), so its losses are measured by share. At 2 mA and 3.3 V, run F:
+The efficiency run meters each block's rails (bench/metered.inc), so its losses are measured by share. At 2 mA and 3.3 V, run H:
 
 | Share | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 |
 |---|---|---|---|
-| Ratio loss, (VIN - 2 VOUT) times the core's VIN charge | 865 uW | 1082 uW | 898 uW |
-| Drive and plate charge from VOUT | 727 uW | 1405 uW | 859 uW |
-| Drive per event, and per delivered pC | 29.1 pJ, 0.355 pJ/pC | 30.0 pJ, 0.673 pJ/pC | 30.7 pJ, 0.420 pJ/pC |
-| Control from VOUT | 63 uW | 70 uW | 63 uW |
-| VIN bias and ladder | 12 uW | 11 uW | 27 uW |
+| Ratio loss, (VIN - 2 VOUT) times the core's VIN charge | 877 uW | 1053 uW | 934 uW |
+| Drive and plate charge from VOUT | 762 uW | 1301 uW | 944 uW |
+| Drive per event, and per delivered pC | 30.1 pJ, 0.370 pJ/pC | 28.7 pJ, 0.632 pJ/pC | 32.6 pJ, 0.454 pJ/pC |
+| Control from VOUT | 64 uW | 69 uW | 64 uW |
+| VIN bias and ladder | 12 uW | 11 uW | 26 uW |
 
-doc/losses.rst gives the table at typical against the plan's allocation.
+doc/losses.rst gives the table at typical against the plan's allocation, from the eff bench at commit 872ce86.
 
 | Block figure | Budget | Result | Run |
 |---|---|---|---|
-| Divider taps, codes 0, 8, 15 | -75, +5, +75 mV around 1.3 V | within a quarter step at every corner | F |
-| Precharge, READY, comparator, dead times and windows | the block rows of signoff/blocks.toml | all 20 rows met, SIGNOFF PASS | F |
-| M1 less VMID while RUN is low, VIN 3.7 V | within 50 mV | 2.7 to 12.9 mV | F |
+| Divider taps, codes 0, 8, 15 | -75, +5, +75 mV around 1.3 V | within a quarter step at every corner | H |
+| Precharge, READY, comparator, dead times and windows | the block rows of signoff/blocks.toml | all 20 rows met, SIGNOFF PASS | H |
+| M1 less VMID while RUN is low, VIN 3.7 V | within 50 mV | 2.7 to 12.9 mV | H |
 | VB at turn-on after 300 events, M1 / CT / M3 at ss | at least 1.235 V | 1.032 / 1.124 / 1.169 V | L |
 | VB of M1 after a 5 us gap at ff | at least 1.235 V | 0.845 V | L |
 | Leakage of the CB / M1 / M3 domains at ff | 217 / 217 / 650 nA | 881 / 634 / 747 nA | L |
@@ -102,7 +104,7 @@ doc/losses.rst gives the table at typical against the plan's allocation.
 
 The plot is the reg bench at tt_27c_3v3 at commit 4681904 (schematic, signoff sim), made by doc/plot_regulation.py; it predates the present core.
 
-CPU time: each converter run is one single-threaded ngspice. In run F, with eight runs at once on 8 cores, a run took (minutes, per corner tt / ss / ff): reg 5.6 / 6.3 / 5.4, eff 7.0 / 8.2 / 7.3, ripple 9.2 / 10.3 / 7.6, loadstep 7.0 / 8.1 / 7.0, psrr 10.6 / 12.3 / 9.9, startup 9.2 / 6.7 / 8.6, the trim bench 30 to 32 at each corner and sample (seven simulations one after another), and the 14 us no-load run 39 at tt. signoff starts its runs in the order of the locked rows, so the no-load run, whose rows come last, starts last and ends the run. Run F took 87 minutes in all, against the aim of 30 and the 90-minute bound (signoff/pending, ci_time).
+CPU time: each converter run is one single-threaded ngspice. In run H, with up to eight runs at once on 8 cores, a run took (minutes, per corner tt / ss / ff): reg 8.2 / 8.8 / 7.9, eff 8.5 / 9.5 / 6.2, ripple 11.2 / 13.2 / 9.1, loadstep 8.1 / 9.9 / 9.0, psrr 12.3 / 15.3 / 12.3, startup 10.9 / 7.7 / 9.8, the trim bench 33 to 38 at each corner and sample (seven simulations one after another), and the 14 us no-load run 44.7 at tt. The crossings configuration's three ripple runs took about 10 to 12 CPU minutes each, and the warm-up that builds the benches' starting state about 10 minutes before the converter's configuration starts. That is about 520 CPU minutes in all, against the 200 of the plan's budget. signoff starts its runs in the order of the locked rows, so the no-load run, whose rows come last, starts last and ends the run, and signoff/crossings.toml runs at the lowest priority beside the converter's configuration, taking cores as they free up. Run H took 102 minutes in all, against the aim of 30 and the 90-minute bound (signoff/pending, ci_time).
 
 ## Layout
 
