@@ -295,6 +295,84 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - re-enable after 1, 10, 50 and 200 us low at ss and ff
      - open: the domains are not emptied together (signoff/pending, domain_empty)
 
+Fifth round
+-----------
+
+After the first drawn core and its cold starts, the review re-ran the start-up and efficiency benches, read
+the netlists and timed the sign-off (30 to 35); one more reading by hand calculation gave 36 to 39.
+The status column gives run H or the ladder bench (L) where they bear on the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 30
+     - With CT and M3 preset to VOUT, the CT and M1 domains fill only through refresh PMOS whose drivers power up off; at tt the cold start ran 73 weak events and ended at 1.126 V.
+     - Breaks startup at tt and ss
+     - Commanded fill: refresh latches power up on and are held through the fill; M1 fills from VIN.
+     - startup bench from empty domains at every corner; review cold starts
+     - open: not built; run H ends at 0.780 V at ss and now regulates at tt (0.67 us)
+   * - 31
+     - Two events fired at VOUT 0.83 V before READY in a cold start at tt; the controller has no reset.
+     - Risks every stress row at start-up
+     - FIRE gated by READY on transistors in the phase generator.
+     - the cold starts, counting events before READY
+     - open: not built (signoff/pending early_fire)
+   * - 32
+     - signoff's Magic DRC crashes in some runs on a clean GDS, and the whole drawn configuration was moved out of CI.
+     - Every row naming the core goes unjudged
+     - The core's configuration in CI, only the Magic DRC item as a 'tool:' row, KLayout standing in.
+     - clean-clone .ci/run with LVS matched
+     - open: drawn checks still outside CI, LVS not matched
+   * - 33
+     - A sign-off of about 440 CPU minutes, 87 minutes on 8 cores and over three hours on 2; the no-load run ends last and holds 15.6 GB.
+     - Blocks landing on a smaller machine
+     - Runs save only what they measure, about 2.5 GB each; 200 CPU minutes in all.
+     - clean-clone .ci/run printing CPU minutes
+     - open: run H took 102 minutes, about 520 CPU minutes
+   * - 34
+     - The drawing's 0.6 to 1.7 pF per high rail gives 57.7% at tt against 61.2% on the schematic.
+     - Breaks efficiency on the extraction
+     - Extraction budgeted at 3 points; tiles as small as their devices; schematic at 64% or more.
+     - efficiency on schematic and extraction at every corner
+     - open: the extraction fails in the converter (L1); run H 60.4 / 51.6 / 56.7% on the schematic
+   * - 35
+     - lvt logic left M1 at 1.03 V of VB at ss, and an ss event moves 44.5 against 81.9 pC at tt.
+     - Breaks efficiency at ss
+     - Chain mended step by step, largest loss part first; series time constant next; higher VOUTH last, reviewed first.
+     - ladder per-step split at ss and ff; efficiency at ss
+     - open: split not built; VB of M1 1.032 V (L)
+   * - 36
+     - A refresh held to the end of its phase moves its reference, not its bootstrap, and holds a midpoint at the next make (S3a 1.85 to 1.96 V at ff).
+     - Risks every stress row
+     - Each refresh still opens before its switch breaks.
+     - ladder split at ss and ff; stress_v naming every refresh PMOS
+     - open: refresh timing unchanged; split not built
+   * - 37
+     - Filling M1H from VIN before CTH puts up to 2.75 V across the M1 refresh PMOS, and a refresh latch powering up on would turn S1a on.
+     - Breaks stress in every cold start
+     - M1 fills last through a path that stops at CTH + 1.5 V; switch latches power up off.
+     - cold starts at ss and ff, 1 and 3 mA
+     - open: not built (domain_fill)
+   * - 38
+     - Running every converter bench on schematic and extraction would take about 840 CPU minutes.
+     - Blocks landing
+     - Each row once per corner, on the extraction once the layout key is set; short trim and no-load windows.
+     - clean-clone .ci/run printing CPU minutes
+     - open: about 520 CPU minutes in run H
+   * - 39
+     - At ss, 64% needs events about 90% settled while today's settle about 60%; two-clock events cost 3.7 mV a clock after a load step.
+     - Risks efficiency at ss and the load step
+     - Series time constant at ss first; events stretched only over clocks that decide not to fire.
+     - efficiency at ss; load step at ss
+     - open: 51.6% at ss in run H; no stretched events
+
 Later findings
 --------------
 
