@@ -172,7 +172,7 @@ Compensation before a slow tap tree
   (signoff sim at commit 7804cc2). The same runs before and after the change give efficiency at
   2 mA and 3.3 V of 50.0 and 51.6% at ss and 58.8 and 56.7% at ff, and a cold start at ss that
   ends at 0.855 and 0.780 V. At tt the clean-clone run H gives 60.4% (61.2% in run F), and its
-  cold start now comes into regulation in 0.67 us.
+  start-up bench, which raises EN with VIN already present, reaches 95% in 0.67 us.
 
 Measurements
 ------------
@@ -316,6 +316,14 @@ A cold start at typical that no longer hands over
   start empty and fill only in the first events, through body diodes, and the fill paths that
   would fill them before the first event are not in the core yet. The cause of the stall at tt
   was not traced further in this run.
+
+A cold start from a VIN ramp that cycles at typical
+  With VIN ramped from 0 in 0.1 us and EN raised 0.2 us later, VOUT first reaches 95% about 0.7 us
+  after EN, but each time RUN rises the events fire on every clock, VOUT falls to about 1.0 V,
+  READY and RUN fall, and the cycle repeats about every 0.7 us (signoff sim at commit e00e93b, tt,
+  schematic). S1b sees 2.753 V in it. The cause is the same: the domains are not filled before
+  the first events. No fix is built yet; the start-up bench raises EN with VIN already present
+  and does not show it.
 
 Measurement
 -----------
