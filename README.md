@@ -105,7 +105,7 @@ doc/losses.rst gives the table at typical against the plan's allocation, from th
 
 The plot is the reg bench at tt_27c_3v3 at commit 4681904 (schematic, signoff sim), made by doc/plot_regulation.py; it predates the present core.
 
-CPU time: each converter run is one single-threaded ngspice. In run H, with up to eight runs at once on 8 cores, a run took (minutes, per corner tt / ss / ff): reg 8.2 / 8.8 / 7.9, eff 8.5 / 9.5 / 6.2, ripple 11.2 / 13.2 / 9.1, loadstep 8.1 / 9.9 / 9.0, psrr 12.3 / 15.3 / 12.3, startup 10.9 / 7.7 / 9.8, the trim bench 33 to 38 at each corner and sample (seven simulations one after another), and the 14 us no-load run 44.7 at tt. The crossings configuration's three ripple runs took about 10 to 12 CPU minutes each, and the warm-up that builds the benches' starting state about 10 minutes before the converter's configuration starts. That is about 520 CPU minutes in all, against the 200 of the plan's budget. signoff starts its runs in the order of the locked rows, so the no-load run, whose rows come last, starts last and ends the run, and signoff/crossings.toml runs at the lowest priority beside the converter's configuration, taking cores as they free up. Run H took 102 minutes in all, against the aim of 30 and the 90-minute bound (signoff/pending, ci_time).
+CPU time: each converter run is one single-threaded ngspice. In run H, with up to eight runs at once on 8 cores, a run took (minutes, per corner tt / ss / ff): reg 8.2 / 8.8 / 7.9, eff 8.5 / 9.5 / 6.2, ripple 11.2 / 13.2 / 9.1, loadstep 8.1 / 9.9 / 9.0, psrr 12.3 / 15.3 / 12.3, startup 10.9 / 7.7 / 9.8, the trim bench 33 to 38 at each corner and sample (seven simulations one after another), and the 14 us no-load run 44.7 at tt. The crossings configuration's three ripple runs took about 10 to 12 CPU minutes each, and the warm-up that builds the benches' starting state about 10 minutes before the converter's configuration starts. That is about 520 CPU minutes in all, against the 200 of the plan's budget. signoff starts its runs in the order of the locked rows, so the no-load run, whose rows come last, starts last and ends the run, and signoff/crossings.toml runs at the lowest priority beside the converter's configuration, taking cores as they free up. Run H took 102 minutes in all, against the aim of 30 and the 90-minute bound (signoff/pending, ci_time). Run I, the same `bash .ci/run` from a clean clone at commit 86d108e with an empty HOME and the same benches, exited 0 with every figure equal to run H's, but took 143 minutes and 726 CPU minutes on this machine: each run was 1.3 to 1.8 times slower (the no-load run 71.8 minutes, each trim bench about 47), so on a slow day a whole run passes the 120 minutes at which CI stops.
 
 ## Layout
 
