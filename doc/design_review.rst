@@ -300,7 +300,7 @@ Fifth round
 
 After the first drawn core and its cold starts, the review re-ran the start-up and efficiency benches, read
 the netlists and timed the sign-off (30 to 35); one more reading by hand calculation gave 36 to 39.
-The status column gives run H or the ladder bench (L) where they bear on the finding.
+The status column gives run H or the ladder bench (L) where they bear on the finding, and run I (the clean-clone CI run at commit 86d108e, same figures as run H) for CI time.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Blocks landing on a smaller machine
      - Runs save only what they measure, about 2.5 GB each; 200 CPU minutes in all.
      - clean-clone .ci/run printing CPU minutes
-     - open: run H took 102 minutes, about 520 CPU minutes
+     - open: run H took 102 minutes, about 520 CPU minutes; run I 143 minutes, 726 CPU minutes
    * - 34
      - The drawing's 0.6 to 1.7 pF per high rail gives 57.7% at tt against 61.2% on the schematic.
      - Breaks efficiency on the extraction
@@ -353,7 +353,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Risks every stress row
      - Each refresh still opens before its switch breaks.
      - ladder split at ss and ff; stress_v naming every refresh PMOS
-     - open: refresh timing unchanged; split not built
+     - open: refresh timing unchanged; split not built (signoff/pending refresh_timing)
    * - 37
      - Filling M1H from VIN before CTH puts up to 2.75 V across the M1 refresh PMOS, and a refresh latch powering up on would turn S1a on.
      - Breaks stress in every cold start
@@ -365,13 +365,13 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Blocks landing
      - Each row once per corner, on the extraction once the layout key is set; short trim and no-load windows.
      - clean-clone .ci/run printing CPU minutes
-     - open: about 520 CPU minutes in run H
+     - open: about 520 CPU minutes in run H, 726 in run I
    * - 39
      - At ss, 64% needs events about 90% settled while today's settle about 60%; two-clock events cost 3.7 mV a clock after a load step.
      - Risks efficiency at ss and the load step
      - Series time constant at ss first; events stretched only over clocks that decide not to fire.
      - efficiency at ss; load step at ss
-     - open: 51.6% at ss in run H; no stretched events
+     - open: 51.6% at ss in run H; no stretched events (signoff/pending event_settling)
 
 Later findings
 --------------
