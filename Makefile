@@ -33,38 +33,50 @@ layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/halver_core.py build/gds/halver_core.gds
 
-test:
+test: ctrl
 	$(PYTHON) -m pytest -q tests
 
-# The converter's configuration takes longest and starts once the starting state of its
-# benches is built. signoff/crossings.toml reads the same starting state and runs beside it at
-# the lowest priority, so that it takes cores only as the converter's runs free them and does not
-# lengthen the run; the other configurations run beside both from the start.
+# Every configuration starts at once, from the committed starting state of the benches
+# (bench/steady.inc, whose input digest the tests check). The converter's configuration takes
+# longest; signoff/crossings.toml runs beside it at the lowest priority, so that it takes cores
+# only as the converter's runs free them, and signoff/blocks.toml runs beside both. bash's time
+# gives each configuration's CPU time: signoff's own and that of every simulation it waits for.
 LONG_CONFIG := signoff/halver.toml
-STEADY_CONFIGS := signoff/crossings.toml
-SHORT_CONFIGS := $(filter-out $(LONG_CONFIG) $(STEADY_CONFIGS),$(CONFIGS))
+LOW_CONFIGS := signoff/crossings.toml
+SHORT_CONFIGS := $(filter-out $(LONG_CONFIG) $(LOW_CONFIGS),$(CONFIGS))
 
+signoff: SHELL := /bin/bash
 signoff: ctrl
-	@mkdir -p build/logs; rm -f build/logs/*.status; status=0; \
-	for config in $(SHORT_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	@mkdir -p build/logs; rm -f build/logs/*.status build/logs/*.cpu; status=0; started=$$SECONDS; \
+	TIMEFORMAT='%U %S %R'; \
+	for config in $(SHORT_CONFIGS) $(LOW_CONFIGS); do \
+	  name=$$(basename $$config .toml); nice=0; \
+	  case " $(LOW_CONFIGS) " in *" $$config "*) nice=19;; esac; \
+	  ( { time nice -n $$nice signoff run $$config > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.status; } 2> build/logs/$$name.cpu ) & \
 	done; \
-	if $(MAKE) --no-print-directory steady > build/logs/steady.log 2>&1; then \
-	  for config in $(STEADY_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( nice -n 19 signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	  done; \
-	  echo "== signoff run $(LONG_CONFIG)"; signoff run $(LONG_CONFIG) || status=1; \
-	else \
-	  cat build/logs/steady.log; echo "== $(LONG_CONFIG) $(STEADY_CONFIGS) not run: the warm-up for their starting state failed"; status=1; \
-	fi; \
+	name=$$(basename $(LONG_CONFIG) .toml); \
+	echo "== signoff run $(LONG_CONFIG)"; \
+	{ time signoff run $(LONG_CONFIG) 2>&1; } 2> build/logs/$$name.cpu || status=1; \
 	wait; \
-	for config in $(SHORT_CONFIGS) $(STEADY_CONFIGS); do \
+	for config in $(SHORT_CONFIGS) $(LOW_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/logs/$$name.log 2>/dev/null || echo "not run"; \
 	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
+	echo "== CPU minutes of the sign-off (user + system, every simulation included)"; \
+	total=0; \
+	for config in $(LONG_CONFIG) $(SHORT_CONFIGS) $(LOW_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if read user system wall < build/logs/$$name.cpu 2>/dev/null && [ -n "$$wall" ]; then \
+	    cpu=$$(echo "$$user $$system" | awk '{printf "%.1f", ($$1 + $$2) / 60}'); \
+	    total=$$(echo "$$total $$cpu" | awk '{printf "%.1f", $$1 + $$2}'); \
+	    echo "$$config: $$cpu CPU minutes in $$(echo $$wall | awk '{printf "%.1f", $$1 / 60}') minutes"; \
+	  else \
+	    echo "$$config: no CPU time was recorded"; status=1; \
+	  fi; \
+	done; \
+	echo "all configurations: $$total CPU minutes; the sign-off took $$(( (SECONDS - started) / 60 )) minutes"; \
 	exit $$status
 
 # the design review's converter runs, too long for CI (18 runs of 2 to 15 minutes each); results in doc/design_review.rst

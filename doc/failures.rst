@@ -337,7 +337,18 @@ A coarser time step for CI
   With `.tran 250p` the regulation run took 28% less time than with 100p, but a latch node inside a
   kit cell swung to -1.16 V and the stress check reported 2.54 V (2.84 V in the efficiency run),
   where the 100 ps run gave 1.84 V (reg and eff benches at tt, signoff sim at commit 3aa8363). The
-  benches keep 100 ps, and CI time is cut by shorter windows instead.
+  benches keep 100 ps, and CI time is cut by shorter windows instead. With `.tran 1n` the
+  regulation run at tt took 29% less time but read 1.326 V against 1.315 V and 2.60 V of stress;
+  with Gear integration, at 1 ns and at 200 ps, VOUT came within 1.7 mV and the stress within
+  18 mV, but the runs took as many Newton iterations as the 100 ps trapezoidal run and saved 5 to
+  11% of the time (signoff sim at commit f812012, tt).
+
+A window that starts before the output settles
+  The benches start from the state of a 1 mA run. Moving the efficiency window's start from 0.6 us
+  to 0.3 us gave 58.7% at tt against 60.4%: events delivered 2.09 mA into a 2 mA load, so part of
+  the input charged the output's capacitance (signoff sim at commit f812012, tt, schematic). The
+  efficiency window keeps its start at 0.6 us; the windows that were shortened for CI (regulation,
+  trim points) start where 1 mA runs had settled to within 1.6 mV.
 
 Extracted core
 --------------

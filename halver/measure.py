@@ -38,12 +38,18 @@ def average(time, values, start, stop):
     return integral(time, values, start, stop) / (stop - start)
 
 
-def average_over_events(time, values, command, vout, start, stop):
+def enough_events(edges, periods):
+    """Fail unless the event starts bound at least `periods` whole event periods."""
+    if len(edges) < max(periods, 1) + 1:
+        raise MeasureError(f"{len(edges)} event start(s) in the window; {max(periods, 1)} whole event period(s) "
+                           f"need at least {max(periods, 1) + 1}")
+
+
+def average_over_events(time, values, command, vout, start, stop, periods=1):
     """Average from the first event start in the window to the last, so the ripple's sawtooth averages out."""
     check_window(time, start, stop)
     edges = event_starts(time, command, vout, start, stop)
-    if len(edges) < 2:
-        raise MeasureError(f"{len(edges)} event start(s) in the window; whole event periods need at least two")
+    enough_events(edges, periods)
     return average(time, values, edges[0], edges[-1]), len(edges)
 
 
@@ -100,12 +106,11 @@ class Efficiency:
     drive_pj_per_event: float = math.nan
 
 
-def efficiency(time, vin, iin, vout, iload, command, start, stop, drive_power=None):
+def efficiency(time, vin, iin, vout, iload, command, start, stop, drive_power=None, periods=1):
     """Output over input power across whole event periods, from the first event start in the window to the last."""
     check_window(time, start, stop)
     edges = event_starts(time, command, vout, start, stop)
-    if len(edges) < 2:
-        raise MeasureError(f"{len(edges)} event start(s) in the window; whole event periods need at least two")
+    enough_events(edges, periods)
     first, last = edges[0], edges[-1]
     power_in = average(time, vin * iin, first, last)
     power_out = average(time, vout * iload, first, last)
@@ -173,7 +178,7 @@ def tone_amplitude(time, values, frequency, start, periods, points_per_period):
     return float(2 * abs(spectrum[periods]) / count)
 
 
-def tone(time, vin, vout, frequency, start, stop):
+def tone(time, vin, vout, frequency, start, stop, least=1):
     """Tone at VOUT over tone at VIN, in dB.
 
     The window is cut to a whole number of tone periods, so the tone lands exactly on one FFT bin and needs
@@ -184,6 +189,8 @@ def tone(time, vin, vout, frequency, start, stop):
     periods = int(math.floor((stop - start) * frequency * (1 + 1e-9)))
     if periods < 1:
         raise MeasureError(f"the window holds no whole period of {frequency:.4g} Hz")
+    if periods < least:
+        raise MeasureError(f"the window holds {periods} whole period(s) of {frequency:.4g} Hz, fewer than {least}")
 
     # Resample at least as finely as the simulator stepped, so no ripple edge is smoothed away
     inside = (time >= start) & (time <= stop)

@@ -69,7 +69,8 @@ def report_stress(plot, deck):
 def reg(plot, options, start, stop):
     time = plot.time
     vout = vector(plot, options.vout)
-    value, events = measure.average_over_events(time, vout, vector(plot, options.command), vout, start, stop)
+    value, events = measure.average_over_events(time, vout, vector(plot, options.command), vout, start, stop,
+                                                options.periods)
     return [f"vout_avg_v = {value:.6f}", f"averaged over {events - 1} event periods"]
 
 def eff(plot, options, start, stop):
@@ -84,7 +85,7 @@ def eff(plot, options, start, stop):
         core_vout = vector(plot, options.core_vout_i)
         drive = vout * (2 * core_vin + core_vout)
     result = measure.efficiency(time, vin, vector(plot, options.iin), vout, vector(plot, options.iload),
-                                vector(plot, options.command), start, stop, drive)
+                                vector(plot, options.command), start, stop, drive, options.periods)
     lines = [f"efficiency_pct = {result.efficiency_pct:.4f}",
              f"events_per_us = {result.events_per_us:.4f}",
              f"input_uw = {result.input_w * 1e6:.4f}",
@@ -129,7 +130,8 @@ def loadstep(plot, options, start, stop):
 
 def psrr(plot, options, start, stop):
     time = plot.time
-    result = measure.tone(time, vector(plot, options.vin), vector(plot, options.vout), options.freq, start, stop)
+    result = measure.tone(time, vector(plot, options.vin), vector(plot, options.vout), options.freq, start, stop,
+                          options.periods)
     return [f"tone_db = {result.gain_db:.4f}",
             f"vin_tone_mv = {result.input_amplitude * 1e3:.4f}",
             f"vout_tone_mv = {result.output_amplitude * 1e3:.4f}",
@@ -152,8 +154,7 @@ def idle(plot, options, start, stop):
     """Input current averaged over whole event periods, at least three of them."""
     time = plot.time
     edges = measure.event_starts(time, vector(plot, options.command), vector(plot, options.vout), start, stop)
-    if len(edges) < 4:
-        raise measure.MeasureError(f"{len(edges)} event start(s) in the window; the idle average needs three whole event periods")
+    measure.enough_events(edges, max(options.periods, 3))
     first, last = edges[0], edges[-1]
     return [f"iin_ua = {measure.average(time, vector(plot, options.iin), first, last) * 1e6:.4f}",
             f"averaged over {len(edges) - 1} event periods from {first * 1e6:.4f} to {last * 1e6:.4f} us"]
@@ -179,6 +180,8 @@ def parser():
     make.add_argument("--core-vout-i", help="current into the core's VOUT pin")
     make.add_argument("--bias-i", help="currents from VIN into the bias blocks, comma-separated; gives bias_uw")
     make.add_argument("--control-i", help="currents from VOUT into the control blocks, comma-separated; gives control_uw")
+    make.add_argument("--periods", type=int, default=1,
+                      help="least whole periods in the window: event periods (reg, eff, idle: at least 3) or tone periods (psrr)")
     make.add_argument("--period", type=seconds, default=None, help="clock period, s (ripple default 10n; idle: whole periods)")
     make.add_argument("--step", type=seconds, help="load step time, s (loadstep)")
     make.add_argument("--before", type=seconds, default=200e-9, help="length of the pre-step valley window, s (default 200n)")

@@ -30,8 +30,10 @@ def signoff_inputs():
     return found
 
 
-def deck_text(body, name, header, netlist, save=()):
-    """A whole deck: title, header, cells, the body's circuit and analysis, and a control block that writes NAME.raw."""
+def deck_text(body, name, header, netlist, save=(), stop_when=None):
+    """A whole deck: title, header, cells, the body's circuit and analysis, and a control block that writes NAME.raw.
+
+    stop_when, a condition such as 'v(events) > 3.9', ends the run early at its first time point where it holds."""
     if re.search(r"(?im)^\s*\.control\b", body):
         raise SpiceError("the body holds its own .control block; give the analysis as a dot card (e.g. .tran) instead")
     if re.search(r"(?im)^\s*\.temp\b", body):
@@ -40,11 +42,13 @@ def deck_text(body, name, header, netlist, save=()):
     lines += [".control", "set num_threads=1"]
     if save:
         lines.append("save " + " ".join(save))
+    if stop_when:
+        lines.append(f"stop when {stop_when}")
     lines += ["run", f"write {name}.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(body, folder, name="run", header=None, netlist=None, save=(), minutes=30):
+def simulate(body, folder, name="run", header=None, netlist=None, save=(), minutes=30, stop_when=None):
     """Run a bench body in folder and return its transient vectors. Any failure raises SpiceError."""
     if header is None or netlist is None:
         given_header, given_netlist = signoff_inputs()
@@ -56,7 +60,7 @@ def simulate(body, folder, name="run", header=None, netlist=None, save=(), minut
     raw_file = folder / f"{name}.raw"
     raw_file.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(body, name, Path(header).resolve(), Path(netlist).resolve(), save))
+    deck.write_text(deck_text(body, name, Path(header).resolve(), Path(netlist).resolve(), save, stop_when))
 
     log = spice.ngspice(deck, folder, minutes)
     if not raw_file.exists():

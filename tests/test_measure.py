@@ -277,3 +277,21 @@ def test_trim_rejects_a_reading_that_is_not_regulation():
     for reading in ("nan", "abc", 0.5, 2.0):
         with pytest.raises(trim.TrimError):
             trim.code_for_reading(reading)
+
+
+def test_averages_need_the_asked_number_of_event_periods():
+    time = np.linspace(0, 1e-6, 10001)
+    command = np.where((time % 300e-9) < 5e-9, 1.3, 0.0)
+    vout = np.full_like(time, 1.3)
+    value, starts = measure.average_over_events(time, vout, command, vout, 0.05e-6, 1e-6, 2)
+    assert starts == 3 and value == pytest.approx(1.3)
+    with pytest.raises(measure.MeasureError, match="3 whole event period"):
+        measure.average_over_events(time, vout, command, vout, 0.05e-6, 1e-6, 3)
+
+
+def test_tone_needs_the_asked_number_of_periods():
+    time = np.linspace(0, 2e-6, 20001)
+    vin = 3.3 + 0.1 * np.sin(2 * np.pi * 2e6 * time)
+    assert measure.tone(time, vin, vin, 2e6, 0.3e-6, 1.8e-6, 3).periods == 3
+    with pytest.raises(measure.MeasureError, match="fewer than 4"):
+        measure.tone(time, vin, vin, 2e6, 0.3e-6, 1.8e-6, 4)

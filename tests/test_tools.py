@@ -1,9 +1,10 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from halver import logic_spice, merge_fingers, metered, post
+from halver import logic_spice, merge_fingers, metered, post, steady
 from test_measure import write_ascii_raw
 
 LIBRARY = """\
@@ -115,3 +116,22 @@ def test_merge_fingers_sums_a_device_in_either_orientation():
 def test_merge_fingers_refuses_a_multiplier():
     with pytest.raises(merge_fingers.MergeError, match="multiplier"):
         merge_fingers.merge("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n")
+
+
+def test_bench_starting_state_is_current():
+    """bench/steady.inc is committed and read by every converter bench; it must come from the
+    present warm-up deck, netlists (the controller's as built by make ctrl) and generator."""
+    recorded = steady.recorded_digest(steady.ROOT / "bench" / "steady.inc")
+    assert recorded == steady.input_digest(), "bench/steady.inc is stale: run make steady"
+
+
+def test_digest_follows_every_input(tmp_path):
+    for name in steady.DIGEST_INPUTS:
+        Path(tmp_path, name).parent.mkdir(parents=True, exist_ok=True)
+        Path(tmp_path, name).write_text(name)
+    first = steady.input_digest(tmp_path)
+    Path(tmp_path, steady.DIGEST_INPUTS[-1]).write_text("changed")
+    assert steady.input_digest(tmp_path) != first
+    Path(tmp_path, steady.DIGEST_INPUTS[0]).unlink()
+    with pytest.raises(OSError):
+        steady.input_digest(tmp_path)
