@@ -350,6 +350,14 @@ A window that starts before the output settles
   efficiency window keeps its start at 0.6 us; the windows that were shortened for CI (regulation,
   trim points) start where 1 mA runs had settled to within 1.6 mV.
 
+An event counter that counted ripple
+  The first count-ended runs counted events with a behavioural source that added up every rise of
+  S1ON. At ss, 3.0 V and 85 C events came in pairs one clock apart, S1ON rang near its top in the
+  second, the counter took that event as 1.55, and the trim point stopped after three event starts;
+  its measurement failed on the count (clean-clone CI run at commit ab1a0b7). The runs now count in
+  ngspice's control block, S1ON falling through 0.3 V and then rising through 0.65 V, end 1 ns after
+  the last rise, and never resume past the analysis's end, where a resume would start a new run.
+
 Extracted core
 --------------
 

@@ -30,10 +30,28 @@ def signoff_inputs():
     return found
 
 
-def deck_text(body, name, header, netlist, save=(), stop_when=None):
+def count_events(count_from, events, end, command="xdut.s1on", high=0.65, low=0.3):
+    """Control lines that run from count_from (s) until the command has fallen through `low` and then
+    risen through `high` `events` times, and end the run 1 ns after the last rise, so that the last
+    rise has passed half of VOUT where the measurement marks an event start. The loop stops once the
+    run reaches `end` (s, the analysis's stop time), since a resume after that would start a new
+    run; such a run keeps fewer events, and its measurement fails on the count."""
+    done = f"  if time[length(time) - 1] > {end - 1e-9:g}"
+    return [f"stop when time > {max(count_from, 1e-12):g}", "run", "delete all",
+            f"repeat {events}",
+            f"  stop when v({command}) < {low}", "  resume", "  delete all", done, "    break", "  end",
+            f"  stop when v({command}) > {high}", "  resume", "  delete all", done, "    break", "  end",
+            "end",
+            f"if time[length(time) - 1] < {end - 1e-9:g}",
+            "  let stop_time = time[length(time) - 1] + 1n", "  stop when time > $&stop_time", "  resume",
+            "  delete all",
+            "end"]
+
+
+def deck_text(body, name, header, netlist, save=(), run=("run",)):
     """A whole deck: title, header, cells, the body's circuit and analysis, and a control block that writes NAME.raw.
 
-    stop_when, a condition such as 'v(events) > 3.9', ends the run early at its first time point where it holds."""
+    run gives the control lines that run the analysis (default: 'run'), such as count_events()."""
     if re.search(r"(?im)^\s*\.control\b", body):
         raise SpiceError("the body holds its own .control block; give the analysis as a dot card (e.g. .tran) instead")
     if re.search(r"(?im)^\s*\.temp\b", body):
@@ -42,13 +60,11 @@ def deck_text(body, name, header, netlist, save=(), stop_when=None):
     lines += [".control", "set num_threads=1"]
     if save:
         lines.append("save " + " ".join(save))
-    if stop_when:
-        lines.append(f"stop when {stop_when}")
-    lines += ["run", f"write {name}.raw", "quit", ".endc", ".end"]
+    lines += [*run, f"write {name}.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(body, folder, name="run", header=None, netlist=None, save=(), minutes=30, stop_when=None):
+def simulate(body, folder, name="run", header=None, netlist=None, save=(), minutes=30, run=("run",)):
     """Run a bench body in folder and return its transient vectors. Any failure raises SpiceError."""
     if header is None or netlist is None:
         given_header, given_netlist = signoff_inputs()
@@ -60,7 +76,7 @@ def simulate(body, folder, name="run", header=None, netlist=None, save=(), minut
     raw_file = folder / f"{name}.raw"
     raw_file.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(body, name, Path(header).resolve(), Path(netlist).resolve(), save, stop_when))
+    deck.write_text(deck_text(body, name, Path(header).resolve(), Path(netlist).resolve(), save, run))
 
     log = spice.ngspice(deck, folder, minutes)
     if not raw_file.exists():

@@ -20,14 +20,14 @@ ROOT = Path(__file__).resolve().parent.parent
 READING = (3.3, 27)
 CHECKS = [(vdd, temp) for vdd in (3.0, 3.3, 3.6) for temp in (-40, 85)]
 # Each point starts from the near-steady state of bench/steady.inc and averages VOUT over three
-# whole event periods after 150 ns: the run ends in the fourth event start after 150 ns
-# (bench/counter.inc), or at 1 us, in which case the point fails on the count. At 1 mA an event
+# whole event periods after 150 ns: the run ends 1 ns after the fourth event start after 150 ns
+# (halver.sim.count_events), or at 1 us, in which case the point fails on the count. At 1 mA an event
 # period is 70 to 80 ns at tt and 100 to 110 ns at ff, 85 C and 3.6 V at code 8. At ss and ff,
 # 3.0 V and -40 C and 3.6 V and 85 C, windows starting at 0.15 or 0.2 us gave averages within
 # 1.6 mV of a window from 0.4 to 1.0 us (schematic, code 8, signoff sim of 1 us runs at commit
 # f812012).
 SETTLE_S, STOP_S, LEAST_PERIODS = 0.15e-6, 1.0e-6, 3
-STOP_WHEN = f"v(events) > {LEAST_PERIODS + 1 - 0.1:.1f}"
+RUN = sim.count_events(SETTLE_S, LEAST_PERIODS + 1, STOP_S)
 
 
 def point_header(header_text, vdd, temp):
@@ -57,8 +57,6 @@ def body(code):
         "REN en_source en 1k",
         "ILOAD load 0 1m",
         (ROOT / "bench" / "steady.inc").read_text(),
-        f".param count_from={SETTLE_S}",
-        (ROOT / "bench" / "counter.inc").read_text(),
         f".tran 100p {STOP_S}",
     ])
 
@@ -67,7 +65,7 @@ def run_point(folder, header_text, netlist_path, code, vdd, temp):
     name = f"code{code}_{vdd:.1f}v_{'m' if temp < 0 else ''}{abs(temp)}c".replace(".", "v", 1)
     header = Path(folder, f"{name}.header.spice")
     header.write_text(point_header(header_text, vdd, temp))
-    result = sim.simulate(body(code), folder, name, header, netlist_path, stop_when=STOP_WHEN)
+    result = sim.simulate(body(code), folder, name, header, netlist_path, run=RUN)
     time = result.plot.time
     vout_wave = result.plot.column("vout")
     vout, _ = measure.average_over_events(time, vout_wave, result.plot.column("xdut.s1on"), vout_wave, SETTLE_S,
