@@ -102,3 +102,28 @@ From the droop of each bootstrap over the ladder bench's 5 us gap at ff_85c_3v6 
 
 The CB, M1 and M3 domains stay over budget. The leakage is that of the pfet_01v8 at L 0.15 that are
 off between events, and a longer L costs the make at ss.
+
+CI time (the plan's 200 CPU minutes for a whole sign-off, and a .ci/run under 90 minutes)
+-----------------------------------------------------------------------------------------
+
+Each figure is a clean-clone `bash .ci/run` on this machine (8 logical cores), schematic.
+
+1. Windows as long as their measurements need, regulation and trim checks over whole event
+   periods, signoff/blocks.toml beside the converter's configuration: about 87 minutes at commit
+   4204ab7, with the 14 us no-load run starting last.
+2. A 250 ps time step: 28% less time, but wrong stress figures (doc/failures.rst). Rejected.
+3. The no-load run first: ended by the out-of-memory killer at 15.6 GB (design review, finding 33).
+4. signoff/crossings.toml at the lowest priority beside the converter's configuration: 102 minutes
+   and about 520 CPU minutes in run H at commit 5e45a60; 143 minutes and 726 CPU minutes in run I
+   at commit 86d108e with the same benches on a slower day.
+5. The trim points, the regulation run and the no-load run end on a count of three whole event
+   periods; shorter ripple, load-step and tone windows; the committed starting state instead of
+   the warm-up in CI; every configuration started at once. At commit ab1a0b7: 67 minutes and
+   428.4 CPU minutes (signoff/halver.toml 388.9, signoff/blocks.toml 14.0, signoff/crossings.toml
+   25.5), but its event counter stopped one trim point early and the run failed (doc/failures.rst).
+6. The same with the count taken in ngspice's control block (run K, commit 1c04c76): 60 minutes
+   and 411.4 CPU minutes (signoff/halver.toml 372.2, signoff/blocks.toml 15.4,
+   signoff/crossings.toml 23.8); every converter row gave the figures in the README.
+
+The no-load run sets the end: at no load an event period is 2.1 us at tt, so its three periods
+take about 6.4 us of simulation, and signoff starts it last because its rows come last.

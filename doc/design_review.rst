@@ -273,7 +273,7 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - Windows as long as their measurements need, the long configuration started first with the
        others beside it.
      - the clean-clone .ci/run, with each bench's CPU time in the README
-     - open: the regulation, efficiency and ripple windows are shorter, regulation and the trim checks average over whole event periods, and signoff/blocks.toml runs beside the converter's configuration; the clean-clone run at commit 4204ab7 took about 87 minutes, because the no-load run starts last (README, signoff/pending ci_time)
+     - open: the regulation, efficiency and ripple windows are shorter, regulation and the trim checks average over whole event periods, and signoff/blocks.toml runs beside the converter's configuration; the clean-clone run at commit 4204ab7 took about 87 minutes, and run K at commit 1c04c76, with count-ended trim and no-load runs, 60 minutes; the no-load run still starts last (README, signoff/pending ci_time)
    * - 27
      - The 2 MOhm leakers take 0.65 uA from each bootstrap, and over a 5 us gap VB falls 0.16 V, so S1a
        turns on near 0.9 V at ss and 3.6 V.
@@ -300,7 +300,7 @@ Fifth round
 
 After the first drawn core and its cold starts, the review re-ran the start-up and efficiency benches, read
 the netlists and timed the sign-off (30 to 35); one more reading by hand calculation gave 36 to 39.
-The status column gives run H or the ladder bench (L) where they bear on the finding, and run I (the clean-clone CI run at commit 86d108e, same figures as run H) for CI time.
+The status column gives run H or the ladder bench (L) where they bear on the finding, and runs I and K (the clean-clone CI runs at commits 86d108e and 1c04c76) for CI time.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Blocks landing on a smaller machine
      - Runs save only what they measure, about 2.5 GB each; 200 CPU minutes in all.
      - clean-clone .ci/run printing CPU minutes
-     - open: run H took 102 minutes, about 520 CPU minutes; run I 143 minutes, 726 CPU minutes
+     - open: run K took 60 minutes and 411.4 CPU minutes (run I 143 and 726); runs still save every node (a 5 us no-load run held 2.5 GB, signoff sim at commit f812012)
    * - 34
      - The drawing's 0.6 to 1.7 pF per high rail gives 57.7% at tt against 61.2% on the schematic.
      - Breaks efficiency on the extraction
@@ -365,7 +365,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Blocks landing
      - Each row once per corner, on the extraction once the layout key is set; short trim and no-load windows.
      - clean-clone .ci/run printing CPU minutes
-     - open: about 520 CPU minutes in run H, 726 in run I
+     - open: trim and no-load runs end on three event periods; 411.4 CPU minutes in run K against 200
    * - 39
      - At ss, 64% needs events about 90% settled while today's settle about 60%; two-clock events cost 3.7 mV a clock after a load step.
      - Risks efficiency at ss and the load step

@@ -34,24 +34,24 @@ The controller raises RUN 32 clocks after READY, one clock before its first even
 
 ## Results
 
-The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked H come from run H, `bash .ci/run` from a clean clone at commit 5e45a60 with an empty HOME (signoff run of signoff/halver.toml, signoff/crossings.toml and signoff/blocks.toml); the commit after it changes documents and the pending list only. Figures marked V come from run V, signoff sim at commit e00e93b of a deck that is not kept in the tree: the start-up bench with VIN ramped from 0 to 3.3 V in 0.1 us, EN raised 0.2 us after the ramp, no initial condition, 3.0 us after EN, at tt only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked K come from run K, `bash .ci/run` from a clean clone at commit 1c04c76 with an empty HOME (signoff run of signoff/halver.toml, signoff/crossings.toml and signoff/blocks.toml); the commits after it change documents and the pending list only. Figures marked H come from run H, the same at commit 5e45a60 with the longer windows of that time; the efficiency, start-up and block benches have not changed since, and gave the same figures in run K. Figures marked V come from run V, signoff sim at commit e00e93b of a deck that is not kept in the tree: the start-up bench with VIN ramped from 0 to 3.3 V in 0.1 us, EN raised 0.2 us after the ramp, no initial condition, 3.0 us after EN, at tt only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
-| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.315 V | 1.308 V | 1.321 V | H |
-| Largest error after trim, 3.0 to 3.6 V, -40 to 85 C | at most 40 mV | 16.9 mV | 10.1 mV | 11.4 mV | H |
-| Largest error after trim, four mismatch samples at tt | at most 40 mV | 14.2 to 17.8 mV | | | H |
-| Error before trim, 3.3 V and 27 C (four samples 16.5 to 21.3 mV) | printed | 14.5 mV | 9.1 mV | 15.4 mV | H |
-| Spread of the trimmed VOUT at 3.3 V alone | printed | 6.5 mV | 8.1 mV | 8.1 mV | H |
+| Average VOUT at 1 mA, code 8 | 1.22 to 1.38 V | 1.316 V | 1.308 V | 1.321 V | K |
+| Largest error after trim, 3.0 to 3.6 V, -40 to 85 C | at most 40 mV | 18.2 mV | 13.7 mV | 19.6 mV | K |
+| Largest error after trim, four mismatch samples at tt | at most 40 mV | 17.9 to 21.5 mV | | | K |
+| Error before trim, 3.3 V and 27 C (four samples 16.0 to 21.7 mV) | printed | 14.8 mV | 9.7 mV | 14.3 mV | K |
+| Spread of the trimmed VOUT at 3.3 V alone | printed | 4.5 mV | 9.0 mV | 4.2 mV | K |
 | Efficiency at 2 mA, 3.3 V | at least 60% (70% stretch) | 60.4% | 51.6% | 56.7% | H |
-| Ripple at 3 mA | at most 90 mV | 55.7 mV | 32.5 mV | 72.8 mV | H |
-| Ripple at 3 mA, 3.6 V and -40 C | at most 90 mV | 71.5 mV | 45.2 mV | 47.2 mV | H |
-| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 18.7 mV | 28.9 mV | 16.6 mV | H |
-| 2 MHz tone at 3 mA | at most -20 dB | -28.5 dB | -39.7 dB | -37.5 dB | H |
+| Ripple at 3 mA | at most 90 mV | 55.5 mV | 32.0 mV | 72.4 mV | K |
+| Ripple at 3 mA, 3.6 V and -40 C | at most 90 mV | 71.1 mV | 44.3 mV | 46.8 mV | K |
+| Load step 0.2 to 3 mA, undershoot | at most 60 mV | 18.2 mV | 29.6 mV | 17.4 mV | K |
+| 2 MHz tone at 3 mA | at most -20 dB | -28.4 dB | -36.2 dB | -38.9 dB | K |
 | Start-up to 95% at 1 mA, EN raised with VIN already present | at most 2 us | 0.67 us | ends at 0.780 V | 0.48 us | H |
 | Start-up at 1 mA, cold from a VIN ramp | at most 2 us | fails: VOUT cycles between about 1.0 and 1.31 V and does not come into regulation | not run | not run | V |
-| Input current with no load | at most 80 uA | 27.6 uA | | | H |
-| Controller outputs unknown after reset | 0 | 0 | | | H |
+| Input current with no load | at most 80 uA | 28.0 uA | | | K |
+| Controller outputs unknown after reset | 0 | 0 | | | K |
 
 The locked corners pair 3.6 V with 85 C and 3.0 V with -40 C, while the largest event comes at the highest VIN and the coldest die. The ripple row therefore also runs at 3.6 V and -40 C at every process in CI (signoff/crossings.toml), and the ripple bench was run once at every crossing of 3.0 and 3.6 V with -40 and 85 C (signoff sim at commit 7804cc2, schematic):
 
@@ -63,21 +63,21 @@ The locked corners pair 3.6 V with 85 C and 3.0 V with -40 C, while the largest 
 
 The start-up fails at ss: an empty floating domain does not fill before the first event, and the cold start stalls below the regulation band. It fails at tt too for a cold start from a VIN ramp (run V): VOUT first reaches 95% about 0.7 us after EN, but each time RUN rises the events fire on every clock and pull VOUT down to about 1.0 V, READY and RUN fall, the start-up block lifts VOUT back, and this repeats about every 0.7 us, so the converter never hands over to the loop (the same cause, domain_fill). The 0.67 us at tt and 0.48 us at ff come from the start-up bench, which raises EN with VIN already present from the operating point. The start-up figure is the first crossing of 95% of the average VOUT over the last 300 ns, with that average asked to lie in 1.22 to 1.38 V; it does not show that VOUT stays in the band, and a run that cycles can read as a start-up of about 0.7 us when its last 300 ns fall in a high phase. Efficiency fails at ss and ff, and holds at tt with 0.4 points to spare. The M1 domain turns S1a on with about 1.0 V of VB, so at ss each event moves about half the charge that it moves at tt (45.4 against 81.3 pC) for the same drive.
 
-The largest voltage on any 1.8 V device, per run (limit 1.98 V, run H):
+The largest voltage on any 1.8 V device, per run (limit 1.98 V, run K):
 
 | Run | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 |
 |---|---|---|---|
-| Regulation | 1.840 V | 1.797 V | 1.917 V |
-| Trim checks | 1.866 V | 1.869 V | 1.940 V |
+| Regulation | 1.839 V | 1.797 V | 1.917 V |
+| Trim checks | 1.856 V | 1.846 V | 1.938 V |
 | Efficiency | 1.842 V | 1.797 V | 1.917 V |
 | Ripple | 1.842 V | 1.797 V | 1.937 V |
 | Ripple at 3.6 V and -40 C | 1.865 V | 1.898 V | 1.934 V |
-| Load step | 1.840 V | 1.797 V | 1.936 V |
+| Load step | 1.841 V | 1.797 V | 1.936 V |
 | Supply tone | 1.841 V | 1.797 V | 1.944 V |
 | Start-up | 1.890 V; from a VIN ramp 2.753 V (S1b, run V), fails | no figure | 1.992 V (S1a) |
-| No load | 1.840 V | | |
+| No load | 1.839 V | | |
 
-Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.869 V. At ff the cold start puts 1.992 V across S1a while the domains fill in the first events. At tt the start-up bench, which raises EN with VIN already present, stays at 1.890 V, but a cold start with VIN ramped up from 0 in 0.1 us puts 2.753 V across S1b 0.3 us after EN, and 2.098 V across S1a at the end of the ramp while EN is still low (run V). The benches other than start-up begin from a warm-up whose floating domains are set full (bench/warmup.sp).
+Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.846 V. At ff the cold start puts 1.992 V across S1a while the domains fill in the first events. At tt the start-up bench, which raises EN with VIN already present, stays at 1.890 V, but a cold start with VIN ramped up from 0 in 0.1 us puts 2.753 V across S1b 0.3 us after EN, and 2.098 V across S1a at the end of the ramp while EN is still low (run V). The benches other than start-up begin from the state of a warm-up whose floating domains are set full (bench/warmup.sp, written to bench/steady.inc by `make steady`).
 
 The efficiency run meters each block's rails (bench/metered.inc), so its losses are measured by share. At 2 mA and 3.3 V, run H:
 
@@ -105,7 +105,7 @@ doc/losses.rst gives the table at typical against the plan's allocation, from th
 
 The plot is the reg bench at tt_27c_3v3 at commit 4681904 (schematic, signoff sim), made by doc/plot_regulation.py; it predates the present core.
 
-CPU time: each converter run is one single-threaded ngspice. In run H, with up to eight runs at once on 8 cores, a run took (minutes, per corner tt / ss / ff): reg 8.2 / 8.8 / 7.9, eff 8.5 / 9.5 / 6.2, ripple 11.2 / 13.2 / 9.1, loadstep 8.1 / 9.9 / 9.0, psrr 12.3 / 15.3 / 12.3, startup 10.9 / 7.7 / 9.8, the trim bench 33 to 38 at each corner and sample (seven simulations one after another), and the 14 us no-load run 44.7 at tt. The crossings configuration's three ripple runs took about 10 to 12 CPU minutes each, and the warm-up that builds the benches' starting state about 10 minutes before the converter's configuration starts. That is about 520 CPU minutes in all, against the 200 of the plan's budget. signoff starts its runs in the order of the locked rows, so the no-load run, whose rows come last, starts last and ends the run, and signoff/crossings.toml runs at the lowest priority beside the converter's configuration, taking cores as they free up. Run H took 102 minutes in all, against the aim of 30 and the 90-minute bound (signoff/pending, ci_time). Run I, the same `bash .ci/run` from a clean clone at commit 86d108e with an empty HOME and the same benches, exited 0 with every figure equal to run H's, but took 143 minutes and 726 CPU minutes on this machine: each run was 1.3 to 1.8 times slower (the no-load run 71.8 minutes, each trim bench about 47), so on a slow day a whole run passes the 120 minutes at which CI stops.
+CPU time: each converter run is one single-threaded ngspice, and `make signoff` prints each configuration's CPU minutes (user and system time of signoff and every simulation it waits for) and their sum. In run K, on this machine's 8 logical cores, with all three configurations started at once: signoff/halver.toml 372.2 CPU minutes in 60.0 minutes, signoff/blocks.toml 15.4 in 5.3, signoff/crossings.toml 23.8 in 47.1 (at the lowest priority), 411.4 CPU minutes in all and 60 minutes for the sign-off, against the plan's 200 CPU minutes and the aim of 30 minutes (signoff/pending, ci_time). The trim points, the regulation run and the no-load run end 1 ns after the fourth event start after their settling time, so each averages three whole event periods; the ripple, load-step and tone windows are shorter than in run H; and CI reads the committed starting state instead of running the warm-up. The no-load run sets the end: at no load an event period is 2.1 us at tt, so its three periods took 6.4 us of simulation (0.03 to 6.41 us), and signoff starts it last, 34 minutes into run K, because its rows come last. For comparison, run H (commit 5e45a60, the longer windows and the warm-up) took 102 minutes and about 520 CPU minutes, and run I (commit 86d108e, the same benches) 143 minutes and 726 CPU minutes on a slower day, over the 120 minutes at which CI stops. The per-run CPU minutes of each bench are not printed; a 2-core machine of this kind would need about 411 / 2, some 206 minutes, for run K's simulations.
 
 ## Layout
 
@@ -126,7 +126,7 @@ Run the tests and the whole sign-off, as CI does:
 
     bash .ci/run
 
-The test command is `make test signoff`: pytest on the measurement code, then `signoff run` on each configuration in signoff/, whole. signoff/blocks.toml starts at once. signoff/halver.toml starts after the warm-up that builds the starting state of its benches, and signoff/crossings.toml, which reads the same starting state, runs beside it. Outside CI, `make review` runs the design review's converter runs (review/review.toml), `make drawn` the core's drawn checks (review/core.toml), and `signoff run review/ladder.toml` the core's ladder bench at 300 back-to-back and 300 isolated events.
+The test command is `make test signoff`: pytest on the measurement code, then `signoff run` on each configuration in signoff/, whole. Every configuration starts at once from the committed starting state of the benches, bench/steady.inc, which `make steady` writes from the warm-up with a digest of the warm-up's inputs; a test fails when any of those inputs has changed since. signoff/blocks.toml runs beside signoff/halver.toml, and signoff/crossings.toml beside both at the lowest priority. `make signoff` ends by printing each configuration's CPU minutes (bash's time: signoff and every simulation it waits for) and their sum. Outside CI, `make review` runs the design review's converter runs (review/review.toml), `make drawn` the core's drawn checks (review/core.toml), and `signoff run review/ladder.toml` the core's ladder bench at 300 back-to-back and 300 isolated events.
 
 ## Tools
 
