@@ -1,6 +1,6 @@
 * halver input current with no load
 * Window: three whole event periods (2.1 us each at tt) from the first event start; the run ends in the
-* fourth event start (the control block), or at 10 us with too few events, which fails the post
+* fourth event start, 1 ns after it (control block below), or at 10 us with too few events, which fails the post
 .include ../netlist/halver.spice
 .include harness.inc
 .include supply.inc

@@ -1,6 +1,6 @@
 * halver regulation at 1 mA, trim code 8
-* Window: three whole event periods from 0.2 us; the run ends in the fourth event start after 0.2 us
-* (the control block), or at 1.2 us with too few events, which fails the post (--periods 3)
+* Window: three whole event periods from 0.2 us; the run ends 1 ns after the fourth event start after 0.2 us
+* (control block below), or at 1.2 us with too few events, which fails the post (--periods 3)
 .include ../netlist/halver.spice
 .include harness.inc
 .include supply.inc
