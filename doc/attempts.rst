@@ -121,7 +121,7 @@ Each figure is a clean-clone `bash .ci/run` on this machine (8 logical cores), s
    the warm-up in CI; every configuration started at once. At commit ab1a0b7: 67 minutes and
    428.4 CPU minutes (signoff/halver.toml 388.9, signoff/blocks.toml 14.0, signoff/crossings.toml
    25.5), but its event counter stopped one trim point early and the run failed (doc/failures.rst).
-6. The same with the count taken in ngspice's control block (run K, commit 1c04c76): 60 minutes
+6. The same with the count taken in ngspice's control block (run K, commit 1c04c76): 60.2 minutes
    and 411.4 CPU minutes (signoff/halver.toml 372.2, signoff/blocks.toml 15.4,
    signoff/crossings.toml 23.8); every converter row gave the figures in the README.
 

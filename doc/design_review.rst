@@ -273,7 +273,7 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - Windows as long as their measurements need, the long configuration started first with the
        others beside it.
      - the clean-clone .ci/run, with each bench's CPU time in the README
-     - open: the regulation, efficiency and ripple windows are shorter, regulation and the trim checks average over whole event periods, and signoff/blocks.toml runs beside the converter's configuration; the clean-clone run at commit 4204ab7 took about 87 minutes, and run K at commit 1c04c76, with count-ended trim and no-load runs, 60 minutes; the no-load run still starts last (README, signoff/pending ci_time)
+     - open: the regulation, efficiency and ripple windows are shorter, regulation and the trim checks average over whole event periods, and signoff/blocks.toml runs beside the converter's configuration; the clean-clone run at commit 4204ab7 took about 87 minutes, and run K at commit 1c04c76, with count-ended trim and no-load runs, 60.2 minutes; the no-load run still starts last (README, signoff/pending ci_time)
    * - 27
      - The 2 MOhm leakers take 0.65 uA from each bootstrap, and over a 5 us gap VB falls 0.16 V, so S1a
        turns on near 0.9 V at ss and 3.6 V.
@@ -335,7 +335,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Blocks landing on a smaller machine
      - Runs save only what they measure, about 2.5 GB each; 200 CPU minutes in all.
      - clean-clone .ci/run printing CPU minutes
-     - open: run K took 60 minutes and 411.4 CPU minutes (run I 143 and 726); runs still save every node (a 5 us no-load run held 2.5 GB, signoff sim at commit f812012)
+     - open: run K took 60.2 minutes and 411.4 CPU minutes (run I 143 and 726); runs still save every node (a 5 us no-load run held 2.5 GB, signoff sim at commit f812012)
    * - 34
      - The drawing's 0.6 to 1.7 pF per high rail gives 57.7% at tt against 61.2% on the schematic.
      - Breaks efficiency on the extraction

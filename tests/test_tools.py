@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -135,3 +136,13 @@ def test_digest_follows_every_input(tmp_path):
     Path(tmp_path, steady.DIGEST_INPUTS[0]).unlink()
     with pytest.raises(OSError):
         steady.input_digest(tmp_path)
+
+
+@pytest.mark.parametrize("deck, count_from, end", [("reg", 0.2e-6, 1.2e-6), ("idle", 0, 10e-6)])
+def test_count_ended_decks_use_the_trim_benchs_loop(deck, count_from, end):
+    """The regulation and no-load decks are plain ngspice decks, so they carry a copy of the control
+    lines that halver.sim.count_events gives the trim points; the copy must stay the same."""
+    from halver import sim
+    text = (steady.ROOT / "bench" / f"{deck}.sp").read_text()
+    assert re.search(r"(?m)^\.tran 100p (\S+)$", text)[1] == f"{end * 1e6:g}u"
+    assert "\n".join(sim.count_events(count_from, 4, end)) + "\nwrite bench.raw" in text

@@ -34,7 +34,7 @@ The controller raises RUN 32 clocks after READY, one clock before its first even
 
 ## Results
 
-The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked K come from run K, `bash .ci/run` from a clean clone at commit 1c04c76 with an empty HOME (signoff run of signoff/halver.toml, signoff/crossings.toml and signoff/blocks.toml); the commits after it change documents and the pending list only. Figures marked H come from run H, the same at commit 5e45a60 with the longer windows of that time; the efficiency, start-up and block benches have not changed since, and gave the same figures in run K. Figures marked V come from run V, signoff sim at commit e00e93b of a deck that is not kept in the tree: the start-up bench with VIN ramped from 0 to 3.3 V in 0.1 us, EN raised 0.2 us after the ramp, no initial condition, 3.0 us after EN, at tt only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked K come from run K, `bash .ci/run` from a clean clone at commit 1c04c76 with an empty HOME (signoff run of signoff/halver.toml, signoff/crossings.toml and signoff/blocks.toml); the commits after it change documents and the pending list only. Figures marked H come from run H, the same at commit 5e45a60 with the longer windows of that time; the efficiency and start-up benches have not changed since and gave the same figures in run K, and the block benches have not changed since and signoff/blocks.toml passed in run K (20 rows met). Figures marked V come from run V, signoff sim at commit e00e93b of a deck that is not kept in the tree: the start-up bench with VIN ramped from 0 to 3.3 V in 0.1 us, EN raised 0.2 us after the ramp, no initial condition, 3.0 us after EN, at tt only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ doc/losses.rst gives the table at typical against the plan's allocation, from th
 
 The plot is the reg bench at tt_27c_3v3 at commit 4681904 (schematic, signoff sim), made by doc/plot_regulation.py; it predates the present core.
 
-CPU time: each converter run is one single-threaded ngspice, and `make signoff` prints each configuration's CPU minutes (user and system time of signoff and every simulation it waits for) and their sum. In run K, on this machine's 8 logical cores, with all three configurations started at once: signoff/halver.toml 372.2 CPU minutes in 60.0 minutes, signoff/blocks.toml 15.4 in 5.3, signoff/crossings.toml 23.8 in 47.1 (at the lowest priority), 411.4 CPU minutes in all and 60 minutes for the sign-off, against the plan's 200 CPU minutes and the aim of 30 minutes (signoff/pending, ci_time). The trim points, the regulation run and the no-load run end 1 ns after the fourth event start after their settling time, so each averages three whole event periods; the ripple, load-step and tone windows are shorter than in run H; and CI reads the committed starting state instead of running the warm-up. The no-load run sets the end: at no load an event period is 2.1 us at tt, so its three periods took 6.4 us of simulation (0.03 to 6.41 us), and signoff starts it last, 34 minutes into run K, because its rows come last. For comparison, run H (commit 5e45a60, the longer windows and the warm-up) took 102 minutes and about 520 CPU minutes, and run I (commit 86d108e, the same benches) 143 minutes and 726 CPU minutes on a slower day, over the 120 minutes at which CI stops. The per-run CPU minutes of each bench are not printed; a 2-core machine of this kind would need about 411 / 2, some 206 minutes, for run K's simulations.
+CPU time: each converter run is one single-threaded ngspice, and `make signoff` prints each configuration's CPU minutes (user and system time of signoff and every simulation it waits for) and their sum. In run K, on this machine's 8 logical cores, with all three configurations started at once: signoff/halver.toml 372.2 CPU minutes in 60.0 minutes, signoff/blocks.toml 15.4 in 5.3, signoff/crossings.toml 23.8 in 47.1 (at the lowest priority), 411.4 CPU minutes in all, 60 minutes for the sign-off and 60.2 minutes (3,611 s) for the whole `bash .ci/run`, against the plan's 200 CPU minutes and the aim of 30 minutes (signoff/pending, ci_time). The trim points, the regulation run and the no-load run end 1 ns after the fourth event start after their settling time, so each averages three whole event periods; the ripple, load-step and tone windows are shorter than in run H; and CI reads the committed starting state instead of running the warm-up. The no-load run sets the end: at no load an event period is 2.1 us at tt, so its three periods took 6.4 us of simulation (0.03 to 6.41 us), and signoff starts it last, 34 minutes into run K, because its rows come last. For comparison, run H (commit 5e45a60, the longer windows and the warm-up) took 102 minutes and about 520 CPU minutes, and run I (commit 86d108e, the same benches) 143 minutes and 726 CPU minutes on a slower day, over the 120 minutes at which CI stops. The per-run CPU minutes of each bench are not printed; a 2-core machine of this kind would need about 411 / 2, some 206 minutes, for run K's simulations.
 
 ## Layout
 
