@@ -317,7 +317,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Breaks startup at tt and ss
      - Commanded fill: refresh latches power up on and are held through the fill; M1 fills from VIN.
      - startup bench from empty domains at every corner; review cold starts
-     - open: not built; run H ends at 0.780 V at ss; at tt 0.67 us with VIN already present, but a cold start from a VIN ramp cycles (L3)
+     - open: not built; run H ends at 0.780 V at ss; at tt the start-up cycles and never regulates, from a VIN ramp and with VIN already present (L3); at ff 0.48 us, after one fall back under the band (run W in the README)
    * - 31
      - Two events fired at VOUT 0.83 V before READY in a cold start at tt; the controller has no reset.
      - Risks every stress row at start-up
@@ -403,8 +403,9 @@ Findings from the converter's own runs after the fourth round, kept here with th
      - signoff/crossings.toml
      - met, run H
    * - L3
-     - At tt a cold start from a VIN ramp cycles: each RUN rise fires every clock, VOUT falls to
-       about 1.0 V, READY drops, and it never regulates. The 95% figure can still read 0.7 us.
+     - At tt a start-up cycles, from a VIN ramp and with VIN already present: each RUN rise fires
+       every clock, VOUT falls to about 1.0 V, READY drops, and it never regulates. The 95% figure
+       can still read 0.7 us.
      - Breaks start-up
      - None yet (domain_fill)
      - signoff/pending startup

@@ -171,8 +171,7 @@ Compensation before a slow tap tree
   pair on vfb the ripple at 3.6 V and -40 C is 72.5 mV at tt, 45.2 mV at ss and 46.9 mV at ff
   (signoff sim at commit 7804cc2). The same runs before and after the change give efficiency at
   2 mA and 3.3 V of 50.0 and 51.6% at ss and 58.8 and 56.7% at ff, and a cold start at ss that
-  ends at 0.855 and 0.780 V. At tt the clean-clone run H gives 60.4% (61.2% in run F), and its
-  start-up bench, which raises EN with VIN already present, reaches 95% in 0.67 us.
+  ends at 0.855 and 0.780 V. At tt the clean-clone run H gives 60.4% (61.2% in run F).
 
 Measurements
 ------------
@@ -322,8 +321,10 @@ A cold start from a VIN ramp that cycles at typical
   after EN, but each time RUN rises the events fire on every clock, VOUT falls to about 1.0 V,
   READY and RUN fall, and the cycle repeats about every 0.7 us (signoff sim at commit e00e93b, tt,
   schematic). S1b sees 2.753 V in it. The cause is the same: the domains are not filled before
-  the first events. No fix is built yet; the start-up bench raises EN with VIN already present
-  and does not show it.
+  the first events. No fix is built yet. With EN raised on VIN already present the start-up at
+  tt cycles the same way: the start-up bench taken from 2.5 to 5 us shows RUN rising six times
+  and VOUT averaging 1.137 V over the last 300 ns (signoff sim at commit ea84692, schematic),
+  while its 2.5 us run ends in a high phase and reads 0.67 us.
 
 Measurement
 -----------

@@ -34,7 +34,7 @@ The controller raises RUN 32 clocks after READY, one clock before its first even
 
 ## Results
 
-The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked K come from run K, `bash .ci/run` from a clean clone at commit 1c04c76 with an empty HOME (signoff run of signoff/halver.toml, signoff/crossings.toml and signoff/blocks.toml); the commits after it change documents and the pending list only. Figures marked H come from run H, the same at commit 5e45a60 with the longer windows of that time; the efficiency and start-up benches have not changed since and gave the same figures in run K, and the block benches have not changed since and signoff/blocks.toml passed in run K (20 rows met). Figures marked V come from run V, signoff sim at commit e00e93b of a deck that is not kept in the tree: the start-up bench with VIN ramped from 0 to 3.3 V in 0.1 us, EN raised 0.2 us after the ramp, no initial condition, 3.0 us after EN, at tt only. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
+The whole converter regulates on transistors at all three corners, with the controller simulated as the kit's cells. Every converter figure below is schematic. The core is drawn, and its extraction, simulated in the whole converter, fails: S3b's level shifter misses its P2 command in a share of events at every corner, so the trim, efficiency and device-stress rows fail on the drawn core. Figures marked K come from run K, `bash .ci/run` from a clean clone at commit 1c04c76 with an empty HOME (signoff run of signoff/halver.toml, signoff/crossings.toml and signoff/blocks.toml); the commits after it change documents and the pending list only. Figures marked H come from run H, the same at commit 5e45a60 with the longer windows of that time; the efficiency and start-up benches have not changed since and gave the same figures in run K, and the block benches have not changed since and signoff/blocks.toml passed in run K (20 rows met). Figures marked V come from run V, signoff sim at commit e00e93b of a deck that is not kept in the tree: the start-up bench with VIN ramped from 0 to 3.3 V in 0.1 us, EN raised 0.2 us after the ramp, no initial condition, 3.0 us after EN, at tt only. Figures marked W come from run W, signoff sim at commit ea84692 of the start-up bench with only its stop time moved from 2.5 to 5 us (a deck that is not kept in the tree), at tt and ff. Figures marked L come from the core's ladder bench (review/ladder.toml, signoff sim at commit 872ce86). The rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt_27c_3v3 | ss_m40c_3v0 | ff_85c_3v6 | Run |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The whole converter regulates on transistors at all three corners, with the cont
 | Ripple at 3 mA, 3.6 V and -40 C | at most 90 mV | 71.1 mV | 44.3 mV | 46.8 mV | K |
 | Load step 0.2 to 3 mA, undershoot | at most 60 mV | 18.2 mV | 29.6 mV | 17.4 mV | K |
 | 2 MHz tone at 3 mA | at most -20 dB | -28.4 dB | -36.2 dB | -38.9 dB | K |
-| Start-up to 95% at 1 mA, EN raised with VIN already present | at most 2 us | 0.67 us | ends at 0.780 V | 0.48 us | H |
+| Start-up to 95% at 1 mA, EN raised with VIN already present | at most 2 us | fails: VOUT cycles as from a VIN ramp and does not come into regulation | ends at 0.780 V | 0.48 us | W; ss H |
 | Start-up at 1 mA, cold from a VIN ramp | at most 2 us | fails: VOUT cycles between about 1.0 and 1.31 V and does not come into regulation | not run | not run | V |
 | Input current with no load | at most 80 uA | 28.0 uA | | | K |
 | Controller outputs unknown after reset | 0 | 0 | | | K |
@@ -61,7 +61,7 @@ The locked corners pair 3.6 V with 85 C and 3.0 V with -40 C, while the largest 
 | ss | the ss_m40c_3v0 corner above | 29.4 mV | 45.2 mV | 63.1 mV |
 | ff | 20.8 mV | 21.6 mV | 46.9 mV | 72.8 mV |
 
-The start-up fails at ss: an empty floating domain does not fill before the first event, and the cold start stalls below the regulation band. It fails at tt too for a cold start from a VIN ramp (run V): VOUT first reaches 95% about 0.7 us after EN, but each time RUN rises the events fire on every clock and pull VOUT down to about 1.0 V, READY and RUN fall, the start-up block lifts VOUT back, and this repeats about every 0.7 us, so the converter never hands over to the loop (the same cause, domain_fill). The 0.67 us at tt and 0.48 us at ff come from the start-up bench, which raises EN with VIN already present from the operating point. The start-up figure is the first crossing of 95% of the average VOUT over the last 300 ns, with that average asked to lie in 1.22 to 1.38 V; it does not show that VOUT stays in the band, and a run that cycles can read as a start-up of about 0.7 us when its last 300 ns fall in a high phase. Efficiency fails at ss and ff, and holds at tt with 0.4 points to spare. The M1 domain turns S1a on with about 1.0 V of VB, so at ss each event moves about half the charge that it moves at tt (45.4 against 81.3 pC) for the same drive.
+The start-up fails at ss: an empty floating domain does not fill before the first event, and the cold start stalls below the regulation band. It fails at tt too, both for a cold start from a VIN ramp (run V) and with EN raised on VIN already present (run W): VOUT first reaches 95% about 0.7 us after EN, but each time RUN rises the events fire on every clock and pull VOUT down to about 1.0 V, READY and RUN fall, the start-up block lifts VOUT back to about 1.33 V, and this repeats about every 0.7 us, so the converter never hands over to the loop (the same cause, domain_fill). In run W RUN rises six times in 5 us and VOUT averages 1.137 V over the last 300 ns. At ff, with VIN already present, VOUT reaches 95% 0.48 us after EN, falls back under the band once, to 1.074 V, and stays within 1.22 to 1.38 V from 1.04 us after EN (run W). The start-up figure is the first crossing of 95% of the average VOUT over the last 300 ns, with that average asked to lie in 1.22 to 1.38 V; it does not show that VOUT stays in the band, and a run that cycles can read as a start-up of about 0.7 us when its last 300 ns fall in a high phase, as the 2.5 us start-up bench at tt does. Efficiency fails at ss and ff, and holds at tt with 0.4 points to spare. The M1 domain turns S1a on with about 1.0 V of VB, so at ss each event moves about half the charge that it moves at tt (45.4 against 81.3 pC) for the same drive.
 
 The largest voltage on any 1.8 V device, per run (limit 1.98 V, run K):
 
@@ -77,7 +77,7 @@ The largest voltage on any 1.8 V device, per run (limit 1.98 V, run K):
 | Start-up | 1.890 V; from a VIN ramp 2.753 V (S1b, run V), fails | no figure | 1.992 V (S1a) |
 | No load | 1.839 V | | |
 
-Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.846 V. At ff the cold start puts 1.992 V across S1a while the domains fill in the first events. At tt the start-up bench, which raises EN with VIN already present, stays at 1.890 V, but a cold start with VIN ramped up from 0 in 0.1 us puts 2.753 V across S1b 0.3 us after EN, and 2.098 V across S1a at the end of the ramp while EN is still low (run V). The benches other than start-up begin from the state of a warm-up whose floating domains are set full (bench/warmup.sp, written to bench/steady.inc by `make steady`).
+Every run but the start-up stays under 1.98 V at every corner; the trim checks at ss, which reached 2.35 V on S1b before the floating logic moved to lvt, now reach 1.846 V. At ff the cold start puts 1.992 V across S1a while the domains fill in the first events. At tt the start-up bench, which raises EN with VIN already present, stays at 1.890 V, over 5 us as well (run W), but a cold start with VIN ramped up from 0 in 0.1 us puts 2.753 V across S1b 0.3 us after EN, and 2.098 V across S1a at the end of the ramp while EN is still low (run V). The benches other than start-up begin from the state of a warm-up whose floating domains are set full (bench/warmup.sp, written to bench/steady.inc by `make steady`).
 
 The efficiency run meters each block's rails (bench/metered.inc), so its losses are measured by share. At 2 mA and 3.3 V, run H:
 
