@@ -5,7 +5,7 @@ The plan of the halver was read against the specification before any circuit was
 in three rounds of hand calculation, and again after the first whole-converter runs. The converter runs named below are in
 review/review.toml (make review, outside CI) and their figures come from signoff sim on the
 schematic; the other figures name their run. Run E is `signoff run signoff/halver.toml` at commit
-99f1cf1 (schematic). Run F is `bash .ci/run` from a clean clone at commit 4204ab7 (schematic), and run H the same at commit 5e45a60. Each finding below gives the case that failed, how
+99f1cf1 (schematic). Run F is `bash .ci/run` from a clean clone at commit 4204ab7 (schematic), and run H the same at commit 5e45a60. Runs K, M, V and W are those of the README. Each finding below gives the case that failed, how
 serious it is, what the plan does about it, and the run that shows the fix. The status
 column says what that run gives today.
 
@@ -273,7 +273,7 @@ events) and the presets' from the startup_block bench in signoff/blocks.toml, al
      - Windows as long as their measurements need, the long configuration started first with the
        others beside it.
      - the clean-clone .ci/run, with each bench's CPU time in the README
-     - open: the regulation, efficiency and ripple windows are shorter, regulation and the trim checks average over whole event periods, and signoff/blocks.toml runs beside the converter's configuration; the clean-clone run at commit 4204ab7 took about 87 minutes, and run K at commit 1c04c76, with count-ended trim and no-load runs, 60.2 minutes; the no-load run still starts last (README, signoff/pending ci_time)
+     - open: the regulation, efficiency and ripple windows are shorter, regulation and the trim checks average over whole event periods, and signoff/blocks.toml runs beside the converter's configuration; the clean-clone run at commit 4204ab7 took about 87 minutes, and run K at commit 1c04c76, with count-ended trim and no-load runs, 60.2 minutes, and run M at commit 5321ce9 56.3 minutes; the no-load run still starts last (README, signoff/pending ci_time)
    * - 27
      - The 2 MOhm leakers take 0.65 uA from each bootstrap, and over a 5 us gap VB falls 0.16 V, so S1a
        turns on near 0.9 V at ss and 3.6 V.
@@ -335,7 +335,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Blocks landing on a smaller machine
      - Runs save only what they measure, about 2.5 GB each; 200 CPU minutes in all.
      - clean-clone .ci/run printing CPU minutes
-     - open: run K took 60.2 minutes and 411.4 CPU minutes (run I 143 and 726); runs still save every node (a 5 us no-load run held 2.5 GB, signoff sim at commit f812012)
+     - open: run M took 56.3 minutes and 364.9 CPU minutes (run K 60.2 and 411.4, run I 143 and 726); runs still save every node (a 5 us no-load run held 2.5 GB, signoff sim at commit f812012)
    * - 34
      - The drawing's 0.6 to 1.7 pF per high rail gives 57.7% at tt against 61.2% on the schematic.
      - Breaks efficiency on the extraction
@@ -365,7 +365,7 @@ The status column gives run H or the ladder bench (L) where they bear on the fin
      - Blocks landing
      - Each row once per corner, on the extraction once the layout key is set; short trim and no-load windows.
      - clean-clone .ci/run printing CPU minutes
-     - open: trim and no-load runs end on three event periods; 411.4 CPU minutes in run K against 200
+     - open: trim and no-load runs end on three event periods; 364.9 CPU minutes in run M against 200
    * - 39
      - At ss, 64% needs events about 90% settled while today's settle about 60%; two-clock events cost 3.7 mV a clock after a load step.
      - Risks efficiency at ss and the load step

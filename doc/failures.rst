@@ -322,9 +322,10 @@ A cold start from a VIN ramp that cycles at typical
   READY and RUN fall, and the cycle repeats about every 0.7 us (signoff sim at commit e00e93b, tt,
   schematic). S1b sees 2.753 V in it. The cause is the same: the domains are not filled before
   the first events. No fix is built yet. With EN raised on VIN already present the start-up at
-  tt cycles the same way: the start-up bench taken from 2.5 to 5 us shows RUN rising six times
-  and VOUT averaging 1.137 V over the last 300 ns (signoff sim at commit ea84692, schematic),
-  while its 2.5 us run ends in a high phase and reads 0.67 us.
+  tt cycles the same way (run W in the README, schematic); the 2.5 us start-up bench ends in a
+  high phase of a cycle and reads 0.67 us, so it does not show the failure. The start-up
+  measurement asks only the last 300 ns to lie in the band; a check that VOUT stays in the band
+  after its first crossing is not built.
 
 Measurement
 -----------

@@ -105,7 +105,7 @@ doc/losses.rst gives the table at typical against the plan's allocation, from th
 
 The plot is the reg bench at tt_27c_3v3 at commit 4681904 (schematic, signoff sim), made by doc/plot_regulation.py; it predates the present core.
 
-CPU time: each converter run is one single-threaded ngspice, and `make signoff` prints each configuration's CPU minutes (user and system time of signoff and every simulation it waits for) and their sum. In run K, on this machine's 8 logical cores, with all three configurations started at once: signoff/halver.toml 372.2 CPU minutes in 60.0 minutes, signoff/blocks.toml 15.4 in 5.3, signoff/crossings.toml 23.8 in 47.1 (at the lowest priority), 411.4 CPU minutes in all, 60 minutes for the sign-off and 60.2 minutes (3,611 s) for the whole `bash .ci/run`, against the plan's 200 CPU minutes and the aim of 30 minutes (signoff/pending, ci_time). The trim points, the regulation run and the no-load run end 1 ns after the fourth event start after their settling time, so each averages three whole event periods; the ripple, load-step and tone windows are shorter than in run H; and CI reads the committed starting state instead of running the warm-up. The no-load run sets the end: at no load an event period is 2.1 us at tt, so its three periods took 6.4 us of simulation (0.03 to 6.41 us), and signoff starts it last, 34 minutes into run K, because its rows come last. For comparison, run H (commit 5e45a60, the longer windows and the warm-up) took 102 minutes and about 520 CPU minutes, and run I (commit 86d108e, the same benches) 143 minutes and 726 CPU minutes on a slower day, over the 120 minutes at which CI stops. The per-run CPU minutes of each bench are not printed; a 2-core machine of this kind would need about 411 / 2, some 206 minutes, for run K's simulations.
+CPU time: each converter run is one single-threaded ngspice, and `make signoff` prints each configuration's CPU minutes (user and system time of signoff and every simulation it waits for) and their sum. In run K, on this machine's 8 logical cores, with all three configurations started at once: signoff/halver.toml 372.2 CPU minutes in 60.0 minutes, signoff/blocks.toml 15.4 in 5.3, signoff/crossings.toml 23.8 in 47.1 (at the lowest priority), 411.4 CPU minutes in all, 60 minutes for the sign-off and 60.2 minutes (3,611 s) for the whole `bash .ci/run`, against the plan's 200 CPU minutes and the aim of 30 minutes (signoff/pending, ci_time). The trim points, the regulation run and the no-load run end 1 ns after the fourth event start after their settling time, so each averages three whole event periods; the ripple, load-step and tone windows are shorter than in run H; and CI reads the committed starting state instead of running the warm-up. The no-load run sets the end: at no load an event period is 2.1 us at tt, so its three periods took 6.4 us of simulation (0.03 to 6.41 us), and signoff starts it last, 34 minutes into run K, because its rows come last. For comparison, run H (commit 5e45a60, the longer windows and the warm-up) took 102 minutes and about 520 CPU minutes, and run I (commit 86d108e, the same benches) 143 minutes and 726 CPU minutes on a slower day, over the 120 minutes at which CI stops. The latest whole run, run M (a fresh clone at commit 5321ce9, empty HOME, the same benches), took 56.3 minutes (3,375 s) and 364.9 CPU minutes (signoff/halver.toml 326.1, signoff/blocks.toml 12.1, signoff/crossings.toml 26.7) and gave the same converter figures as run K. The per-run CPU minutes of each bench are not printed; a 2-core machine of this kind would need about 411 / 2, some 206 minutes, for run K's simulations, and about 182 for run M's.
 
 ## Layout
 
